@@ -1,0 +1,100 @@
+* Castor-GMC ac bench: cutoff at every code, noise at the best code
+* ============================================================================
+* ac.sp   Cutoff, tuning steps, peaking and noise of the whole filter
+* ============================================================================
+
+.include netlist/castor_gm.spice
+.include netlist/castor_integ.spice
+.include netlist/castor_cmfb.spice
+.include netlist/castor_gmc.spice
+
+.param code = 4
+.param bit3 = 'floor(code/8)'
+.param bit2 = 'floor(code/4) - 2*floor(code/8)'
+.param bit1 = 'floor(code/2) - 2*floor(code/4)'
+.param bit0 = 'code - 2*floor(code/2)'
+
+* supply and static controls
+vdd    vdd  0   {vdd}
+vmid   mid  0   {vdd}
+vpre   pre  0   0
+ve4    e4   0   {vdd}
+ve3    e3   0   {vdd*bit3}
+ve2    e2   0   {vdd*bit2}
+ve1    e1   0   {vdd*bit1}
+ve0    e0   0   {vdd*bit0}
+
+* driver: balanced source on the macro's VCM, 500 ohm per side
+vin    vin  0   dc 0 ac 1
+evcm   cm   0   vcm 0 1
+einp   sp   cm  vin 0 0.5
+einn   sn   cm  vin 0 -0.5
+rsp    sp   inp 500
+rsn    sn   inn 500
+
+xdut   inp inn outp outn vcm e4 e3 e2 e1 e0 pre mid vdd 0 castor_gmc
+
+* ADC sampling input
+cadcp  outp 0   0.1p
+cadcn  outn 0   0.1p
+
+.control
+set noaskquit
+let target = 150e6
+let cutoff = vector(16)
+let peak = vector(16)
+
+* cutoff at every code
+let index = 0
+while index < 16
+  alterparam code = $&index
+  reset
+  ac dec 50 1e6 2e9
+  let gain = db(v(outp) - v(outn))
+  meas ac gdc find gain at=1e6
+  meas ac gmax max gain
+  let level = gdc - 3
+  meas ac f3 when gain=$&level fall=last
+  let cutoff[index] = f3
+  let peak[index] = gmax - gdc
+  let megahertz = f3 / 1e6
+  echo cutoff_mhz = $&megahertz code $&index
+  echo passband_db = $&gdc code $&index
+  let peaking = gmax - gdc
+  echo peaking_db = $&peaking
+  destroy all
+  let index = index + 1
+end
+
+* tuning steps
+let index = 1
+while index < 16
+  let step = 100 * (cutoff[index] / cutoff[index - 1] - 1)
+  echo step_pct = $&step
+  let index = index + 1
+end
+
+* best code
+let best = 0
+let error = 100 * abs(cutoff[0] / target - 1)
+let index = 1
+while index < 16
+  let trial = 100 * abs(cutoff[index] / target - 1)
+  if trial < error
+    let error = trial
+    let best = index
+  end
+  let index = index + 1
+end
+echo best_code = $&best
+echo cutoff_error_pct = $&error
+
+* noise at the best code, source resistors included
+alterparam code = $&best
+reset
+noise v(outp,outn) vin dec 20 1e6 1e9
+setplot noise2
+let total = onoise_total * 1e6
+echo noise_uv = $&total
+.endc
+.end

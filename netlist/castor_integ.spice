@@ -1,0 +1,13 @@
+* ============================================================================
+* castor_integ.spice   DTA integrator with its MIM capacitors
+* ============================================================================
+
+.subckt castor_integ INP INN OUTP OUTN EN4 EN3 EN2 EN1 EN0 VDD VSS
+
+xgm   INP INN OUTP OUTN EN4 EN3 EN2 EN1 EN0 VDD VSS castor_gm ws=1
+
+* integrating capacitors, top plate on the signal
+xcp   OUTP VSS cap_cmim w=14u l=14u
+xcn   OUTN VSS cap_cmim w=14u l=14u
+
+.ends castor_integ
