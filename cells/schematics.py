@@ -31,7 +31,7 @@ DTA = {
 
         # input transmission gates
         ("MTNN", "n", "IN", "EN", "GN", "VSS", "'nf*ws*wt'", "0.13u", "nf",
-         "Ron noise about 40% of the finger, C held to 8 fF"),
+         "0.6 um per finger, 0.3 um gave 434 uV at ss_cold"),
         ("MTNP", "p", "IN", "ENB", "GN", "VDD", "'nf*ws*wt'", "0.13u", "nf",
          "PMOS half keeps Ron flat at mid-rail"),
         ("MTPN", "n", "IN", "EN", "GP", "VSS", "'nf*ws*wt'", "0.13u", "nf",
@@ -47,7 +47,7 @@ DTA = {
 
         # dummy gate load
         ("MDN", "n", "EN", "IN", "EN", "VSS", "'nf*ws*wdn'", "lu", "nf",
-         "inverted when EN low, depleted when high"),
+         "wdn, wdp match the cell input C on and off"),
         ("MDP", "p", "ENB", "IN", "ENB", "VDD", "'nf*ws*wdp'", "lu", "nf",
          "inverted when ENB high, depleted when low"),
 
@@ -61,7 +61,7 @@ DTA = {
 
 # The dummy widths are part of the unit: they are placed in params so that
 # the corner bench can scale them with the unit.
-DTA["params"] += " wt=0.3u wdn=0.65u wdp=0.65u"
+DTA["params"] += " wt=0.6u wdn=0.82u wdp=0.82u"
 
 
 # ----------------------------------------------------------------------------

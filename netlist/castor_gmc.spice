@@ -2,7 +2,12 @@
 * castor_gmc.spice   Castor-GMC second-order gm-C low-pass filter
 * ============================================================================
 
-.subckt castor_gmc INP INN OUTP OUTN VCM EN4 EN3 EN2 EN1 EN0 PRE MID_EN VDD VSS
+* ----------------------------------------------------------------------------
+* Core: G1's inputs are pins of their own, so that a testbench can open the
+* common-mode loop there
+* ----------------------------------------------------------------------------
+
+.subckt castor_core INP INN OUTP OUTN FBP FBN VCM EN4 EN3 EN2 EN1 EN0 PRE MID_EN VDD VSS
 
 * digital input buffers
 xb4     EN4    en4     VDD VSS castor_buf
@@ -17,7 +22,7 @@ xbmid   MID_EN mid_en  VDD VSS castor_buf
 xgin    INP INN XP XN en4 en3 en2 en1 en0 VDD VSS castor_gm ws=1
 
 * first integrator, fed back from the output with its sides crossed
-xint1   OUTP OUTN XN XP en4 en3 en2 en1 en0 VDD VSS castor_integ
+xint1   FBP FBN XN XP en4 en3 en2 en1 en0 VDD VSS castor_integ
 
 * second integrator
 xint2   XP XN OUTP OUTN en4 en3 en2 en1 en0 VDD VSS castor_integ
@@ -48,4 +53,12 @@ cwe0    en0    VSS 30f
 cwpre   pre    VSS 30f
 cwmid   mid_en VSS 10f
 
+.ends castor_core
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+
+.subckt castor_gmc INP INN OUTP OUTN VCM EN4 EN3 EN2 EN1 EN0 PRE MID_EN VDD VSS
+xcore   INP INN OUTP OUTN OUTP OUTN VCM EN4 EN3 EN2 EN1 EN0 PRE MID_EN VDD VSS castor_core
 .ends castor_gmc

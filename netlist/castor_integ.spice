@@ -7,7 +7,7 @@
 xgm   INP INN OUTP OUTN EN4 EN3 EN2 EN1 EN0 VDD VSS castor_gm ws=1
 
 * integrating capacitors, top plate on the signal
-xcp   OUTP VSS cap_cmim w=14u l=14u
-xcn   OUTN VSS cap_cmim w=14u l=14u
+xcp   OUTP VSS cap_cmim w=12.8u l=12.8u
+xcn   OUTN VSS cap_cmim w=12.8u l=12.8u
 
 .ends castor_integ

@@ -1,0 +1,56 @@
+* Castor-GMC midrail bench: VCM start-up from either rail
+* ============================================================================
+* midrail.sp   Mid-rail generator start-up with X, Y and VCM at a rail
+* ============================================================================
+
+.include netlist/castor_gm.spice
+.include netlist/castor_integ.spice
+.include netlist/castor_cmfb.spice
+.include netlist/castor_gmc.spice
+
+.param level = 0
+.param start = 'level*vdd'
+.param ton = 2n
+
+* supply and controls, 100 ohm drivers with 100 ps edges
+vdd    vdd  0   {vdd}
+vmid   mids 0   pwl(0 0 {ton} 0 {ton+100p} {vdd})
+rmid   mids mid 100
+vpre   pres 0   pwl(0 0 {ton} 0 {ton+100p} {vdd})
+rpre   pres pre 100
+ve     e    0   0
+
+* driver at the macro's VCM
+evcm   cm   0   vcm 0 1
+rsp    cm   inp 500
+rsn    cm   inn 500
+
+xdut   inp inn outp outn vcm e e e e e pre mid vdd 0 castor_gmc
+
+cadcp  outp 0   0.1p
+cadcn  outn 0   0.1p
+
+* every node that floats in power-down starts at the same rail
+.ic v(vcm)={start} v(outp)={start} v(outn)={start} v(xdut.xcore.xp)={start} v(xdut.xcore.xn)={start}
+
+.control
+set noaskquit
+save vcm xdut.xcore.xp outp
+foreach level 0 1
+  alterparam level = $level
+  reset
+  tran 50p 60n
+  meas tran final avg v(vcm) from=50n to=60n
+  let error = abs(v(vcm) - final) / final
+  meas tran settled when error=0.01 fall=last
+  let start_ns = (settled - 2e-9) * 1e9
+  echo start_ns = $&start_ns
+  let xerror = abs(v(xdut.xcore.xp) - final) / final
+  meas tran xsettled when xerror=0.01 fall=last
+  let x_ns = (xsettled - 2e-9) * 1e9
+  echo precharge_x_ns = $&x_ns
+  echo vcm_v = $&final
+  destroy all
+end
+.endc
+.end
