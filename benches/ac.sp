@@ -8,21 +8,15 @@
 .include netlist/castor_cmfb.spice
 .include netlist/castor_gmc.spice
 
-.param code = 4
-.param bit3 = 'floor(code/8)'
-.param bit2 = 'floor(code/4) - 2*floor(code/8)'
-.param bit1 = 'floor(code/2) - 2*floor(code/4)'
-.param bit0 = 'code - 2*floor(code/2)'
-
 * supply and static controls
 vdd    vdd  0   {vdd}
 vmid   mid  0   {vdd}
 vpre   pre  0   0
 ve4    e4   0   {vdd}
-ve3    e3   0   {vdd*bit3}
-ve2    e2   0   {vdd*bit2}
-ve1    e1   0   {vdd*bit1}
-ve0    e0   0   {vdd*bit0}
+ve3    e3   0   0
+ve2    e2   0   0
+ve1    e1   0   0
+ve0    e0   0   0
 
 * driver: balanced source on the macro's VCM, 500 ohm per side
 vin    vin  0   dc 0 ac 1
@@ -40,15 +34,21 @@ cadcn  outn 0   0.1p
 
 .control
 set noaskquit
+let supply = @vdd[dc]
 let target = 150e6
 let cutoff = vector(16)
-let peak = vector(16)
 
 * cutoff at every code
 let index = 0
 while index < 16
-  alterparam code = $&index
-  reset
+  let level3 = supply * floor(index / 8)
+  let level2 = supply * (floor(index / 4) - 2 * floor(index / 8))
+  let level1 = supply * (floor(index / 2) - 2 * floor(index / 4))
+  let level0 = supply * (index - 2 * floor(index / 2))
+  alter ve3 dc = $&level3
+  alter ve2 dc = $&level2
+  alter ve1 dc = $&level1
+  alter ve0 dc = $&level0
   ac dec 50 1e6 2e9
   let gain = db(v(outp) - v(outn))
   meas ac gdc find gain at=1e6
@@ -56,7 +56,6 @@ while index < 16
   let level = gdc - 3
   meas ac f3 when gain=$&level fall=last
   let cutoff[index] = f3
-  let peak[index] = gmax - gdc
   let megahertz = f3 / 1e6
   echo cutoff_mhz = $&megahertz code $&index
   echo passband_db = $&gdc code $&index
@@ -90,8 +89,14 @@ echo best_code = $&best
 echo cutoff_error_pct = $&error
 
 * noise at the best code, source resistors included
-alterparam code = $&best
-reset
+let level3 = supply * floor(best / 8)
+let level2 = supply * (floor(best / 4) - 2 * floor(best / 8))
+let level1 = supply * (floor(best / 2) - 2 * floor(best / 4))
+let level0 = supply * (best - 2 * floor(best / 2))
+alter ve3 dc = $&level3
+alter ve2 dc = $&level2
+alter ve1 dc = $&level1
+alter ve0 dc = $&level0
 noise v(outp,outn) vin dec 20 1e6 1e9
 setplot noise2
 let total = onoise_total * 1e6

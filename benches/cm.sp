@@ -8,21 +8,15 @@
 .include netlist/castor_cmfb.spice
 .include netlist/castor_gmc.spice
 
-.param code = 0
-.param bit3 = 'floor(code/8)'
-.param bit2 = 'floor(code/4) - 2*floor(code/8)'
-.param bit1 = 'floor(code/2) - 2*floor(code/4)'
-.param bit0 = 'code - 2*floor(code/2)'
-
 * supply and static controls
 vdd    vdd  0   {vdd}
 vmid   mid  0   {vdd}
 vpre   pre  0   0
 ve4    e4   0   {vdd}
-ve3    e3   0   {vdd*bit3}
-ve2    e2   0   {vdd*bit2}
-ve1    e1   0   {vdd*bit1}
-ve0    e0   0   {vdd*bit0}
+ve3    e3   0   0
+ve2    e2   0   0
+ve1    e1   0   0
+ve0    e0   0   0
 
 * driver at the macro's VCM, 500 ohm per side
 evcm   cm   0   vcm 0 1
@@ -42,10 +36,17 @@ cadcn  outn 0   0.1p
 
 .control
 set noaskquit
+let supply = @vdd[dc]
 let index = 0
 while index < 16
-  alterparam code = $&index
-  reset
+  let level3 = supply * floor(index / 8)
+  let level2 = supply * (floor(index / 4) - 2 * floor(index / 8))
+  let level1 = supply * (floor(index / 2) - 2 * floor(index / 4))
+  let level0 = supply * (index - 2 * floor(index / 2))
+  alter ve3 dc = $&level3
+  alter ve2 dc = $&level2
+  alter ve1 dc = $&level1
+  alter ve0 dc = $&level0
   ac lin 1 1e6 1e6
   let returned = (v(outp) + v(outn)) / 2
   let forward = (v(fbp) + v(fbn)) / 2

@@ -29,21 +29,20 @@ vcode0 code0 0  {vdd}
 
 * One threshold at mid-supply, so that an edge never passes through an
 * unknown state. Icarus would count 0-X-1 on clk as two rising edges.
-.model to_digital adc_bridge in_low     = 0.6    in_high    = 0.6
-+                            rise_delay = 50p    fall_delay = 50p
-.model to_analog  dac_bridge out_low    = 0      out_high   = 1.2
-+                            out_undef  = 0.6    input_load = 1f
-+                            t_rise     = 100p   t_fall     = 100p
+.model to_digital adc_bridge in_low     = {vdd/2}  in_high    = {vdd/2}
++                            rise_delay = 50p      fall_delay = 50p
+.model to_analog  dac_bridge out_low    = 0        out_high   = {vdd}
++                            out_undef  = {vdd/2}  input_load = 1f
++                            t_rise     = 100p     t_fall     = 100p
 
 * The image path is resolved against the folder that ngspice runs in.
-.model sequencer  d_cosim    simulation = "ivlng"
-+                            sim_args   = ["build/rtl/castor_seq_cosim.vvp"]
+.model sequencer  d_cosim    simulation = "build/rtl/castor_seq_cosim.so"
 +                            delay      = 50p
 
 ain  [clk rst_n pd code3 code2 code1 code0]
 +    [clk_d rst_n_d pd_d code3_d code2_d code1_d code0_d] to_digital
 
-* MSB first: din = {code[3:0], pd, rst_n, clk}, dout = {ready, mid_en, pre, en[4:0]}
+* d_cosim takes the first node of each list as the MSB of din and dout
 aseq [code3_d code2_d code1_d code0_d pd_d rst_n_d clk_d]
 +    [ready_d mid_en_d pre_d en4_d en3_d en2_d en1_d en0_d] sequencer
 
@@ -56,6 +55,7 @@ aout [ready_d mid_en_d pre_d en4_d en3_d en2_d en1_d en0_d]
 
 .control
 set num_threads=1
+option noinit
 save clk pd ready mid_en pre en4 en3 en2 en1 en0
 tran 10p 130n
 

@@ -13,30 +13,30 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=YP}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=YN}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN w=10.5u l=0.5u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN w=16.8u l=0.5u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {50 DTA units, 0.25 mA and 3.3 mS at tt} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP w=37u l=0.5u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80 DTA units, 0.4 mA and 5 mS at tt; 50 took 21 ns at ss_cold} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP w=59.2u l=0.5u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {same unit ratio, so VCM tracks the cells' trip point} 380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MHP w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MHP w=40u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=MID_ENB}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {under 10 mV drop at 0.25 mA} 780 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MFN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {under 10 mV drop at 0.4 mA} 780 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MFN w=14u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=MID_EN}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {under 10 mV drop at 0.25 mA} 1180 50 0 0 0.2 0.2 {}
+T {under 10 mV drop at 0.4 mA} 1180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MIN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=MID_ENB}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=MID_EN}

@@ -94,16 +94,16 @@ MIDRAIL = {
     "params": "",
     "devices": [
         # self-biased inverter
-        ("MN", "n", "VCM", "VCM", "FOOT", "VSS", "10.5u", "0.5u", "50",
-         "50 DTA units, 0.25 mA and 3.3 mS at tt"),
-        ("MP", "p", "VCM", "VCM", "HEAD", "VDD", "37u", "0.5u", "50",
+        ("MN", "n", "VCM", "VCM", "FOOT", "VSS", "16.8u", "0.5u", "80",
+         "80 DTA units, 0.4 mA and 5 mS at tt; 50 took 21 ns at ss_cold"),
+        ("MP", "p", "VCM", "VCM", "HEAD", "VDD", "59.2u", "0.5u", "80",
          "same unit ratio, so VCM tracks the cells' trip point"),
 
         # power-down header and footer
-        ("MHP", "p", "HEAD", "MID_ENB", "VDD", "VDD", "24u", "0.13u", "8",
-         "under 10 mV drop at 0.25 mA"),
-        ("MFN", "n", "FOOT", "MID_EN", "VSS", "VSS", "8u", "0.13u", "4",
-         "under 10 mV drop at 0.25 mA"),
+        ("MHP", "p", "HEAD", "MID_ENB", "VDD", "VDD", "40u", "0.13u", "16",
+         "under 10 mV drop at 0.4 mA"),
+        ("MFN", "n", "FOOT", "MID_EN", "VSS", "VSS", "14u", "0.13u", "8",
+         "under 10 mV drop at 0.4 mA"),
         ("MIN", "n", "MID_ENB", "MID_EN", "VSS", "VSS", "0.3u", "0.13u", "1",
          "enable inverter"),
         ("MIP", "p", "MID_ENB", "MID_EN", "VDD", "VDD", "0.6u", "0.13u", "1",

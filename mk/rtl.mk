@@ -1,5 +1,5 @@
 # ============================================================================
-# rtl.mk   Sequencer RTL builds and Icarus smoke test
+# rtl.mk   Sequencer RTL builds and tests
 # ============================================================================
 
 # ----------------------------------------------------------------------------
@@ -9,6 +9,7 @@
 IVERILOG       ?= iverilog
 VVP            ?= vvp
 NGSPICE        ?= ngspice
+RTL_TIMEOUT    ?= timeout 300
 IVERILOG_FLAGS ?= -g2012 -Wall
 
 RTL_DIR        := rtl
@@ -17,7 +18,8 @@ RTL_BUILD      := build/rtl
 
 RTL_SOURCES    := $(RTL_DIR)/castor_seq.sv
 RTL_COSIM_TOP  := castor_seq_cosim
-RTL_COSIM_VVP  := $(RTL_BUILD)/$(RTL_COSIM_TOP).vvp
+RTL_COSIM_LIB  := $(RTL_BUILD)/$(RTL_COSIM_TOP).so
+RTL_COSIM_WORK := $(RTL_BUILD)/verilator
 RTL_SMOKE_TOP  := seq_smoke_tb
 RTL_SMOKE_VVP  := $(RTL_BUILD)/$(RTL_SMOKE_TOP).vvp
 RTL_SMOKE_DECK := benches/cosim_smoke.sp
@@ -28,13 +30,19 @@ RTL_SMOKE_DECK := benches/cosim_smoke.sp
 # d_cosim image
 # ----------------------------------------------------------------------------
 
-# -s names the wrapper as the only root, because ivlng takes the first
-# top-level module it finds as the one whose ports face ngspice.
-rtl: $(RTL_COSIM_VVP)
+# Verilator, not Icarus: an ivlng instance cannot start again after the
+# first analysis of a session, and the benches run .ac before the transient.
+# vlnggen names its library after a .v source, so the .sv build comes out as
+# .so and is renamed here.
+rtl: $(RTL_COSIM_LIB)
 
-$(RTL_COSIM_VVP): $(RTL_DIR)/$(RTL_COSIM_TOP).sv $(RTL_SOURCES)
-	@mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s $(RTL_COSIM_TOP) -o $@ $^
+$(RTL_COSIM_LIB): $(RTL_DIR)/$(RTL_COSIM_TOP).sv $(RTL_SOURCES)
+	rm -rf $(RTL_COSIM_WORK)
+	mkdir -p $(RTL_COSIM_WORK)
+	cd $(RTL_COSIM_WORK) && $(NGSPICE) vlnggen $(abspath $^) > build.log 2>&1 \
+	    || { cat build.log; exit 1; }
+	test -s $(RTL_COSIM_WORK)/.so
+	mv $(RTL_COSIM_WORK)/.so $@
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -47,8 +55,10 @@ $(RTL_SMOKE_VVP): $(RTL_TEST_DIR)/$(RTL_SMOKE_TOP).sv $(RTL_SOURCES)
 rtl-test: $(RTL_SMOKE_VVP)
 	$(VVP) -n $(RTL_SMOKE_VVP)
 
-rtl-cosim-smoke: $(RTL_COSIM_VVP)
-	$(NGSPICE) -b $(RTL_SMOKE_DECK)
+# The time-out turns a hang into a failure. ngspice 45 can spin forever in
+# the transient when ivlng cannot open the image.
+rtl-cosim-smoke: $(RTL_COSIM_LIB)
+	$(RTL_TIMEOUT) $(NGSPICE) -b $(RTL_SMOKE_DECK)
 
 rtl-clean:
 	rm -rf $(RTL_BUILD)

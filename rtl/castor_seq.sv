@@ -37,8 +37,7 @@ module castor_seq #(
     // Asynchronous clear
     // ------------------------------------------------------------------------
 
-    // Timing exception: pd drives the asynchronous clear of every flop, so a
-    // pd pulse of any width restarts the sequence without a clock edge.
+    // Asynchronous path from pd (timing exception), so any pulse restarts all
     logic clear_n;
 
     assign clear_n = rst_n & ~pd;
@@ -96,8 +95,7 @@ module castor_seq #(
     // Unclocked outputs
     // ------------------------------------------------------------------------
 
-    // Timing exception: mid_en and pre follow pd combinationally so that VCM
-    // starts while pd is still in the synchroniser.
+    // Asynchronous path from pd (timing exception), so VCM starts at once
     assign mid_en = clear_n;
     assign pre    = clear_n & pre_held;
 

@@ -1,0 +1,62 @@
+* ============================================================================
+* find_code.inc   Code search by bisection on the cutoff
+* ============================================================================
+* Control lines for a bench's .control block. The bench drives the code pins
+* from the sources ve3 to ve0, has an ac source vin and outputs outp and outn.
+* Leaves the best code on those sources and in the vector best.
+* Codes are set with alter, so the circuit is never parsed again.
+
+let supply = @vdd[dc]
+let target = 150e6
+let low = 0
+let high = 15
+let best = 0
+let miss = 1e99
+let trial = 0
+let step = 0
+
+* four bisection steps, the two codes either side of the crossing, then
+* the best one set on the pins
+while step < 7
+  if step < 4
+    let trial = floor((low + high) / 2)
+  else
+    if step < 6
+      let trial = low - 5 + step
+    else
+      let trial = best
+    end
+  end
+  if trial >= 0
+    let level3 = supply * floor(trial / 8)
+    let level2 = supply * (floor(trial / 4) - 2 * floor(trial / 8))
+    let level1 = supply * (floor(trial / 2) - 2 * floor(trial / 4))
+    let level0 = supply * (trial - 2 * floor(trial / 2))
+    alter ve3 dc = $&level3
+    alter ve2 dc = $&level2
+    alter ve1 dc = $&level1
+    alter ve0 dc = $&level0
+  end
+  if trial >= 0 and step < 6
+    ac dec 50 1e6 2e9
+    let gain = db(v(outp) - v(outn))
+    meas ac search_dc find gain at=1e6
+    let level = search_dc - 3
+    meas ac search_f3 when gain=$&level fall=last
+    if step < 4
+      if search_f3 < target
+        let low = trial + 1
+      else
+        let high = trial
+      end
+    else
+      if abs(search_f3 / target - 1) < miss
+        let miss = abs(search_f3 / target - 1)
+        let best = trial
+      end
+    end
+    destroy all
+  end
+  let step = step + 1
+end
+echo best_code = $&best

@@ -1,0 +1,58 @@
+* Castor-GMC wake bench: whole circuit wake-up with the sequencer
+* ============================================================================
+* wake.sp   Output settling and READY after the pd fall
+* ============================================================================
+
+.include netlist/castor_gm.spice
+.include netlist/castor_integ.spice
+.include netlist/castor_cmfb.spice
+.include netlist/castor_gmc.spice
+
+* pd falls 0.15 ns after the clock edge at 8 ns, the worst phase
+.param tpd    = 8.2n
+
+vdd    vdd  0   {vdd}
+vpds   pds  0   pwl(0 {vdd} {tpd-50p} {vdd} {tpd+50p} 0)
+rpd    pds  pd  50
+
+.include benches/sequencer.inc
+
+* driver: 100 mV held across the inputs, on the macro's VCM, 500 ohm per side
+vin    vin  0   dc 0.1 ac 1
+evcm   cm   0   vcm 0 1
+einp   sp   cm  vin 0 0.5
+einn   sn   cm  vin 0 -0.5
+rsp    sp   inp 500
+rsn    sn   inn 500
+
+xdut   inp inn outp outn vcm e4 e3 e2 e1 e0 pre mid vdd 0 castor_gmc
+
+cadcp  outp 0   0.1p
+cadcn  outn 0   0.1p
+
+* after a long power-down the floating nodes may sit at a rail
+.ic v(vcm)=0 v(outp)=0 v(outn)=0 v(xdut.xcore.xp)=0 v(xdut.xcore.xn)=0
+
+.control
+set noaskquit
+.include benches/find_code.inc
+
+.include benches/sequencer_run.inc
+save outp outn ready
+tran 20p 100n
+let output = v(outp) - v(outn)
+meas tran final avg output from=90n to=100n
+let error = abs(output - final) / abs(final)
+meas tran settled when error=0.01 fall=last
+meas tran readied when v(ready)=0.6 rise=1
+let tpd = 8.2e-9
+let settle_ns = (settled - tpd) * 1e9
+let ready_ns = (readied - tpd) * 1e9
+let ready_margin_ns = ready_ns - settle_ns
+let final_mv = final * 1e3
+echo final_mv = $&final_mv
+echo settle_ns = $&settle_ns
+echo ready_ns = $&ready_ns
+echo ready_margin_ns = $&ready_margin_ns
+.endc
+.end
