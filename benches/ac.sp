@@ -50,17 +50,12 @@ while index < 16
   alter ve1 dc = $&level1
   alter ve0 dc = $&level0
   ac dec 50 1e6 2e9
-  let gain = db(v(outp) - v(outn))
-  meas ac gdc find gain at=1e6
-  meas ac gmax max gain
-  let level = gdc - 3
-  meas ac f3 when gain=$&level fall=last
-  let cutoff[index] = f3
-  let megahertz = f3 / 1e6
+.include benches/cutoff.inc
+  let cutoff[index] = cutoff_hz
+  let megahertz = cutoff_hz / 1e6
   echo cutoff_mhz = $&megahertz code $&index
-  echo passband_db = $&gdc code $&index
-  let peaking = gmax - gdc
-  echo peaking_db = $&peaking
+  echo passband_db = $&passband_db code $&index
+  echo peaking_db = $&peaking_db
   destroy all
   let index = index + 1
 end

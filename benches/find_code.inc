@@ -39,19 +39,16 @@ while step < 7
   end
   if trial >= 0 and step < 6
     ac dec 50 1e6 2e9
-    let gain = db(v(outp) - v(outn))
-    meas ac search_dc find gain at=1e6
-    let level = search_dc - 3
-    meas ac search_f3 when gain=$&level fall=last
+.include benches/cutoff.inc
     if step < 4
-      if search_f3 < target
+      if cutoff_hz < target
         let low = trial + 1
       else
         let high = trial
       end
     else
-      if abs(search_f3 / target - 1) < miss
-        let miss = abs(search_f3 / target - 1)
+      if abs(cutoff_hz / target - 1) < miss
+        let miss = abs(cutoff_hz / target - 1)
         let best = trial
       end
     end

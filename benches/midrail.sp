@@ -40,15 +40,15 @@ foreach level 0 1
   alterparam level = $level
   reset
   tran 50p 60n
-  meas tran final avg v(vcm) from=50n to=60n
-  let error = abs(v(vcm) - final) / final
-  meas tran settled when error=0.01 fall=last
-  let start_ns = (settled - 2e-9) * 1e9
-  echo start_ns = $&start_ns
-  let xerror = abs(v(xdut.xcore.xp) - final) / final
-  meas tran xsettled when xerror=0.01 fall=last
-  let x_ns = (xsettled - 2e-9) * 1e9
-  echo precharge_x_ns = $&x_ns
+  let start = 2e-9
+  let final_from = 50e-9
+  let final_to = 60e-9
+  let output = v(xdut.xcore.xp)
+.include benches/settle.inc
+  echo precharge_x_ns = $&settle_ns
+  let output = v(vcm)
+.include benches/settle.inc
+  echo start_ns = $&settle_ns
   echo vcm_v = $&final
   destroy all
 end

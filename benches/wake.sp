@@ -41,13 +41,12 @@ set noaskquit
 save outp outn ready
 tran 20p 100n
 let output = v(outp) - v(outn)
-meas tran final avg output from=90n to=100n
-let error = abs(output - final) / abs(final)
-meas tran settled when error=0.01 fall=last
+let start = 8.2e-9
+let final_from = 90e-9
+let final_to = 100e-9
+.include benches/settle.inc
 meas tran readied when v(ready)=0.6 rise=1
-let tpd = 8.2e-9
-let settle_ns = (settled - tpd) * 1e9
-let ready_ns = (readied - tpd) * 1e9
+let ready_ns = (readied - start) * 1e9
 let ready_margin_ns = ready_ns - settle_ns
 let final_mv = final * 1e3
 echo final_mv = $&final_mv

@@ -1,0 +1,74 @@
+* Castor-GMC filter bench: pass and stop tones after wake-up
+* ============================================================================
+* filter.sp   Whole circuit, 20 MHz and 600 MHz in one transient
+* ============================================================================
+
+.include netlist/castor_gm.spice
+.include netlist/castor_integ.spice
+.include netlist/castor_cmfb.spice
+.include netlist/castor_gmc.spice
+
+* pd falls 0.15 ns after the clock edge at 8 ns, the worst phase
+.param tpd = 8.2n
+
+vdd    vdd  0   {vdd}
+vpds   pds  0   pwl(0 {vdd} {tpd-50p} {vdd} {tpd+50p} 0)
+rpd    pds  pd  50
+
+.include benches/sequencer.inc
+
+* driver: two tones of 100 mVpp differential each, on the macro's VCM
+vpass  vin  vmid dc 0 ac 1 sin(0 50m 20meg)
+vstop  vmid 0   dc 0 sin(0 50m 600meg)
+evcm   cm   0   vcm 0 1
+einp   sp   cm  vin 0 0.5
+einn   sn   cm  vin 0 -0.5
+rsp    sp   inp 500
+rsn    sn   inn 500
+
+xdut   inp inn outp outn vcm e4 e3 e2 e1 e0 pre mid vdd 0 castor_gmc
+
+cadcp  outp 0   0.1p
+cadcn  outn 0   0.1p
+
+.control
+set noaskquit
+.include benches/find_code.inc
+
+.include benches/sequencer_run.inc
+save outp outn inp inn ready
+tran 10p 110n
+meas tran readied when v(ready)=0.6 rise=1
+let ready_ns = (readied - 8.2e-9) * 1e9
+echo ready_ns = $&ready_ns
+
+* one 20 MHz period after READY, which holds 30 periods of 600 MHz
+linearize outp outn inp inn
+let dt = time[1] - time[0]
+let first = floor(60e-9 / dt + 0.5)
+let last = first + floor(50e-9 / dt + 0.5) - 1
+let t = time[$&first,$&last]
+let output = v(outp)[$&first,$&last] - v(outn)[$&first,$&last]
+let input = v(inp)[$&first,$&last] - v(inn)[$&first,$&last]
+let omega = 2 * pi * 20e6
+let signal = output
+.include benches/tone.inc
+let pass_gain_db = 20 * log10(amplitude)
+let signal = input
+.include benches/tone.inc
+let pass_gain_db = pass_gain_db - 20 * log10(amplitude)
+
+let omega = 2 * pi * 600e6
+let signal = output
+.include benches/tone.inc
+let stop_gain_db = 20 * log10(amplitude)
+let signal = input
+.include benches/tone.inc
+let stop_gain_db = stop_gain_db - 20 * log10(amplitude)
+
+let stop_rejection_db = pass_gain_db - stop_gain_db
+echo pass_gain_db = $&pass_gain_db
+echo stop_gain_db = $&stop_gain_db
+echo stop_rejection_db = $&stop_rejection_db
+.endc
+.end

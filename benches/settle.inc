@@ -1,0 +1,12 @@
+* ============================================================================
+* settle.inc   Settling time to 1% of the final value
+* ============================================================================
+* Control lines, after a transient. Takes the vector output, the event time
+* start and the window final_from to final_to over which the output is at its
+* final value. Sets final and settle_ns, the last time that the error leaves
+* the 1% band, counted from start.
+
+meas tran final avg output from=$&final_from to=$&final_to
+let error = abs(output - final) / abs(final)
+meas tran settled when error=0.01 fall=last
+let settle_ns = (settled - start) * 1e9
