@@ -8,7 +8,7 @@ CELLS        := castor_dta castor_buf castor_midrail
 CELL_NETLIST := $(CELLS:%=build/cells/%.spice)
 CONFIG       := signoff/castor_gmc.toml
 
-.PHONY: all cells check test clean
+.PHONY: all cells check test response clean
 
 all: cells rtl
 
@@ -22,6 +22,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym tools/netlist_cell.sh
 	tools/netlist_cell.sh $* build/cells
 
 include mk/rtl.mk
+include mk/measure.mk
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
@@ -30,7 +31,19 @@ include mk/rtl.mk
 check: all
 	signoff run $(CONFIG)
 
-test: all rtl-test check
+test: all rtl-test measure-test check
+
+# ----------------------------------------------------------------------------
+# Main job: response at every code, tt
+# ----------------------------------------------------------------------------
+
+RESPONSE_RUN := build/signoff/castor_gmc.sim.ac/spec/ac/tt
+
+response: all
+	python3 -c "import matplotlib" 2> /dev/null || python3 -m pip install --quiet matplotlib
+	rm -f $(RESPONSE_RUN)/response.txt
+	signoff sim $(CONFIG) ac --corner tt
+	python3 doc/plot_response.py $(RESPONSE_RUN)/response.txt doc/response.png
 
 clean:
 	rm -rf build

@@ -38,7 +38,9 @@ let supply = @vdd[dc]
 let target = 150e6
 let cutoff = vector(16)
 
-* cutoff at every code
+* cutoff at every code, responses appended to response.txt for the plot
+set appendwrite
+set wr_singlescale
 let index = 0
 while index < 16
   let level3 = supply * floor(index / 8)
@@ -56,6 +58,7 @@ while index < 16
   echo cutoff_mhz = $&megahertz code $&index
   echo passband_db = $&passband_db code $&index
   echo peaking_db = $&peaking_db
+  wrdata response.txt gain
   destroy all
   let index = index + 1
 end
