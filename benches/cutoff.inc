@@ -5,6 +5,7 @@
 * Sets passband_db (gain at 1 MHz), peaking_db and cutoff_hz, the last fall
 * through passband less 3 dB.
 
+let cutoff_hz = -1
 let gain = db(v(outp) - v(outn))
 meas ac passband_db find gain at=1e6
 meas ac highest_db max gain

@@ -3,7 +3,9 @@
 * ============================================================================
 * Control lines for a bench's .control block. The bench drives the code pins
 * from the sources ve3 to ve0, has an ac source vin and outputs outp and outn.
-* Leaves the best code on those sources and in the vector best.
+* Leaves the best code on those sources and in the vector best. It must come
+* before any other analysis, because its state vectors live in the plot that
+* is current when it starts.
 * Codes are set with alter, so the circuit is never parsed again.
 
 let supply = @vdd[dc]
