@@ -30,9 +30,10 @@ that covers it. Rows named in the last column run in CI through
        the cell is off and depleted when it is on, sized so that the input
        capacitance is the same in both states. g_H stays at 9 g0. The unit
        length was chosen from the corner runs of the ac bench.
-     - ``ac`` bench at all five corners (rows cutoff, step_max, step_rise).
-       The castor_integ block bench with node capacitance at codes 0 and 15
-       is not built yet and is listed as pending.
+     - ``ac`` bench at all five corners (rows cutoff, step_max, step_rise),
+       and the ``integ`` block bench, which prints the node capacitance and
+       unity frequency of castor_integ at codes 0 and 15 at every corner
+       (recorded goals integ.node_c_ff and integ.unity_mhz, note 3.6).
    * - 2
      - The mid-rail generator settles too slowly at the slow corners, so VCM
        still moves when the precharge ends.
@@ -154,7 +155,43 @@ the SystemVerilog build comes out as ``.so`` and the Makefile renames it.
 ``meas ac ... vdb(outp,outn)`` inside a control block found no vector. The
 benches form ``db(v(outp) - v(outn))`` as a vector first and measure that.
 
-3.6 xschem subcircuit parameters
+3.6 Unit length
+---------------
+
+The unit finger was chosen from the ``integ`` bench run at all five corners
+for three unit lengths, with castor_dta's unit parameters overridden by hand
+outside CI (widths set for about 67 uS a finger at tt). The table gives the
+fixed-code spread of the unity frequency at code 0 (fastest over slowest
+corner) and the node capacitance at tt. The window of 139.5 MHz to 160.5 MHz
+tolerates a spread of 3.07 with the 2.67 tuning range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit (L, Wn, Wp)
+     - Spread at code 0
+     - Node C at code 0, tt
+     - Node C at code 15, tt
+   * - 0.35 um, 0.18 um, 0.63 um
+     - 2.48
+     - 964 fF
+     - 1032 fF
+   * - 0.5 um, 0.21 um, 0.74 um
+     - 2.32
+     - 1098 fF
+     - 1157 fF
+   * - 0.8 um, 0.3 um, 1.05 um
+     - 2.19
+     - 1480 fF
+     - 1576 fF
+
+L = 0.5 um was kept. The 0.8 um unit has the smallest spread but puts 1.5 pF
+on each node, so the same cutoff needs about 35% more current, while 0.5 um
+leaves margin at both ends of the window at about 1.1 pF. The dummy loads
+were sized for the 0.5 um unit, which is why the other two lengths show 7%
+more capacitance at code 15.
+
+3.7 xschem subcircuit parameters
 --------------------------------
 
 xschem writes a cell's parameters on its ``.subckt`` line only when it

@@ -1,0 +1,132 @@
+# Castor-GMC
+
+Castor-GMC is a hard-macro, fully differential second-order gm-C low-pass
+filter for IHP SG13G2 at 1.2 V. It sits ahead of the sampling ADC of a
+burst-mode optical receiver. A 4-bit code sets every transconductor to
+g_H + A g0 (quantum-transconductance DTA cells, g_H = 9 g0), so the cutoff
+scales with the code while Q and passband gain stay fixed. The code that
+puts the cutoff nearest 150 MHz is chosen at each corner. A wake-up
+sequencer brings the filter out of power-down within the preamble.
+
+## 1 Block diagram
+
+The filter is a two-integrator loop with Nauta common-mode control at X.
+
+```
+          +------+   X    +-------------+   Y = OUT
+ INP/N -->| Gin  |---+--->| G2 + C      |---+------+---> OUTP/N (ADC, 0.1 pF)
+          +------+   |    | castor_integ|   |      |
+        C, castor_cmfb    +-------------+  +----+  |
+      (self + cross GC)                    | GD |<-+  input tied to output
+                     ^    +-------------+  +----+
+                     +----| G1 + C      |<----------+  sides crossed
+                          | castor_integ|
+                          +-------------+
+ castor_midrail: VCM, precharge of X and Y (PRE), power-down (MID_EN)
+ castor_seq (SystemVerilog): pd, clk, code -> EN[4:0], PRE, MID_EN, READY
+```
+
+Each transconductor is five castor_dta cells per side (9, 8, 4, 2 and 1 unit
+fingers). A disabled cell opens its input transmission gates, pulls the NMOS
+gate to VSS and the PMOS gate to VDD, and leaves a MOS dummy load on its
+input in place of its gates, so the node capacitance barely moves with the
+code. No device is in series with the signal current.
+
+## 2 Ports
+
+The macro's ports are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.14 V to 1.26 V |
+| INP, INN | input | Differential input, common mode at VCM, driven through 500 ohm per side |
+| OUTP, OUTN | output | Filter output, node Y, for a 0.1 pF ADC load per side |
+| VCM | output | Mid-rail reference for the driver, floats in power-down |
+| EN[4:0] | input | Cell enables: EN[4] the g_H cells, EN[3:0] the code |
+| PRE | input | X and Y tied to VCM while high |
+| MID_EN | input | Mid-rail generator on |
+
+## 3 Results
+
+The figures below come from `signoff run signoff/castor_gmc.toml`, the CI
+run, on the schematic netlists (no layout is extracted yet). Each is the
+worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a
+corner is named.
+
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| Cutoff of the best code against 150 MHz | 7 % max | 3.11 % | tt |
+| Largest code step | 12 % max | 11.39 % | ss_cold |
+| Smallest code step (cutoff rises at every step) | 0.5 % min | 3.56 % | ff_cold |
+| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 302 uVrms | ss_cold |
+| Output noise at tt (stretch) | 300 uVrms max | 238 uVrms | tt |
+| Passband peaking | 1 dB max | 0.011 dB | ss_cold |
+| Common-mode loop gain at 1 MHz | 0.7 max | 0.424 | ss_cold |
+| Mid-rail start-up to 1 % | 20 ns max | 15.9 ns | ss_cold |
+| Output offset, 3 sigma of 30 samples | 25 mV max | 14.0 mV | ff_hot |
+| Output settled after pd release | 60 ns max | 27.5 ns | ss_cold |
+| READY after pd release | 60 ns max | 40.0 ns | ss_cold |
+| READY less settling time | 0 ns min | 12.5 ns | ss_cold |
+| Power-down supply current | 3 uA max | 1.02 uA | ff_hot |
+| Supply power at code 15 | 3.5 mW max | 2.21 mW | tt |
+| Gain at 20 MHz after READY | -1 dB to 1 dB | -0.11 dB | tt |
+| 20 MHz gain less 600 MHz gain | 20 dB min | 22.8 dB | ff_hot |
+| HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 48.1 dB | tt |
+
+The model's agreement, the sequencer's self-checking bench, its reset test
+and its OpenROAD flow are not built yet, and their rows stand in
+signoff/pending. The drawn and extracted integrator is not built yet either.
+The crossing runs outside CI (slow and cold, fast and hot at low supply) have
+not been run.
+
+![Response at every code](doc/response.png)
+
+The plot is made by `make response` (ac bench at tt, schematic).
+
+## 4 Use
+
+Two commands do all the work from a clone. The first runs the main job, the
+ac bench at tt with the response at all 16 codes, and writes
+doc/response.png. The second builds everything and passes the tests.
+
+```
+make response
+make test
+```
+
+`make test` builds the leaf-cell netlists and the sequencer library, runs
+the sequencer's Icarus smoke test and the tests of the bench measurement
+code, and then `signoff run signoff/castor_gmc.toml` whole. `.ci/run` runs
+the same command after installing what it needs. The last CI run took
+about 11 minutes on 8 cores, of which sign-off took 8.
+
+## 5 Tools
+
+The project needs these tools on the path, with the IHP SG13G2 kit under
+PDK_ROOT.
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 | Every bench, with the kit's PSP models |
+| xschem | Netlists the leaf cells |
+| Verilator | Builds the sequencer for ngspice d_cosim (through vlnggen) |
+| Icarus Verilog | Sequencer smoke test |
+| Python 3 | Cell schematic generator, response plot (matplotlib, installed by `make response`) |
+
+The sequencer runs in ngspice through d_cosim built with Verilator rather
+than Icarus, because an Icarus (ivlng) instance cannot start again after the
+first analysis, and the benches search their code with .ac before the
+transient.
+
+## 6 Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells, typed out by cells/schematics.py |
+| netlist/ | Hand-written SPICE levels: castor_gm, castor_integ, castor_cmfb, castor_gmc |
+| rtl/ | Wake-up sequencer and its d_cosim wrapper |
+| benches/ | ngspice benches and their measurement includes |
+| signoff/ | Sign-off configuration, locked limits and the pending list |
+| tests/ | Measurement tests, sequencer smoke test, planted faults |
+| doc/ | Design review, design notes, response plot |
