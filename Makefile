@@ -31,7 +31,7 @@ include mk/measure.mk
 check: all
 	signoff run $(CONFIG)
 
-test: all rtl-test measure-test check
+test: all rtl-test rtl-cosim-smoke measure-test check
 
 # ----------------------------------------------------------------------------
 # Main job: response at every code, tt

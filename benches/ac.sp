@@ -41,6 +41,7 @@ let cutoff = vector(16)
 * cutoff at every code, responses appended to response.txt for the plot
 set appendwrite
 set wr_singlescale
+save outp outn
 let index = 0
 while index < 16
   let level3 = supply * floor(index / 8)

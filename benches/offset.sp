@@ -33,6 +33,7 @@ cadcn  outn 0   0.1p
 
 .control
 set noaskquit
+save outp outn
 .include benches/find_code.inc
 op
 let offset_mv = (v(outp) - v(outn)) * 1e3
