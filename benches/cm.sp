@@ -37,16 +37,11 @@ cadcn  outn 0   0.1p
 .control
 set noaskquit
 let supply = @vdd[dc]
+let code = 0
 let index = 0
 while index < 16
-  let level3 = supply * floor(index / 8)
-  let level2 = supply * (floor(index / 4) - 2 * floor(index / 8))
-  let level1 = supply * (floor(index / 2) - 2 * floor(index / 4))
-  let level0 = supply * (index - 2 * floor(index / 2))
-  alter ve3 dc = $&level3
-  alter ve2 dc = $&level2
-  alter ve1 dc = $&level1
-  alter ve0 dc = $&level0
+  let code = index
+.include benches/set_code.inc
   ac lin 1 1e6 1e6
   let returned = (v(outp) + v(outn)) / 2
   let forward = (v(fbp) + v(fbn)) / 2

@@ -16,6 +16,7 @@ let best = 0
 let miss = 1e99
 let trial = 0
 let step = 0
+let code = 0
 
 * four bisection steps, the two codes either side of the crossing, then
 * the best one set on the pins
@@ -30,14 +31,8 @@ while step < 7
     end
   end
   if trial >= 0
-    let level3 = supply * floor(trial / 8)
-    let level2 = supply * (floor(trial / 4) - 2 * floor(trial / 8))
-    let level1 = supply * (floor(trial / 2) - 2 * floor(trial / 4))
-    let level0 = supply * (trial - 2 * floor(trial / 2))
-    alter ve3 dc = $&level3
-    alter ve2 dc = $&level2
-    alter ve1 dc = $&level1
-    alter ve0 dc = $&level0
+    let code = trial
+.include benches/set_code.inc
   end
   if trial >= 0 and step < 6
     ac dec 50 1e6 2e9
