@@ -25,7 +25,7 @@ fail() {
 
 # Decks run from the project root so that benches/*.inc resolves. stdbuf
 # keeps stdout and stderr in order in the log, which the reject_ decks need.
-for deck in tests/measure/*.sp; do
+for deck in tests/cases/measure/*.sp; do
     [ -f "$deck" ] || continue
     name=$(basename "$deck" .sp)
     log=$logs/$name.log
