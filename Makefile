@@ -8,7 +8,7 @@ CELLS        := castor_dta castor_buf castor_midrail
 CELL_NETLIST := $(CELLS:%=build/cells/%.spice)
 CONFIG       := signoff/castor_gmc.toml
 
-.PHONY: all cells check test response clean
+.PHONY: all cells check test integ response clean
 
 all: cells rtl
 
@@ -31,7 +31,13 @@ include mk/measure.mk
 check: all
 	signoff run $(CONFIG)
 
-test: all rtl-test rtl-cosim-smoke measure-test check
+test: all rtl-test rtl-cosim-smoke measure-test integ check
+
+# castor_integ's node capacitance and unity frequency at codes 0 and 15 at
+# every corner. No row of the specification holds these figures, so they
+# are printed for the record and judge nothing.
+integ: all
+	signoff sim $(CONFIG) integ
 
 # ----------------------------------------------------------------------------
 # Main job: response at every code, tt

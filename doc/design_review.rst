@@ -33,7 +33,7 @@ that covers it. Rows named in the last column run in CI through
      - ``ac`` bench at all five corners (rows cutoff, step_max, step_rise),
        and the ``integ`` block bench, which prints the node capacitance and
        unity frequency of castor_integ at codes 0 and 15 at every corner
-       (recorded goals integ.node_c_ff and integ.unity_mhz, note 3.6).
+       (``make integ``, part of ``make test``, note 3.6).
    * - 2
      - The mid-rail generator settles too slowly at the slow corners, so VCM
        still moves when the precharge ends.
