@@ -95,10 +95,13 @@ make test
 ```
 
 `make test` builds the leaf-cell netlists and the sequencer library, runs
-the sequencer's Icarus smoke test and the tests of the bench measurement
-code, and then `signoff run signoff/castor_gmc.toml` whole. `.ci/run` runs
-the same command after installing what it needs. The last CI run took
-about 11 minutes on 8 cores, of which sign-off took 8.
+the sequencer's Icarus and d_cosim smoke tests and the tests of the bench
+measurement code, prints the castor_integ block figures at every corner
+(`make integ`), and then runs `signoff run signoff/castor_gmc.toml` whole. `.ci/run` runs
+the same command after installing what it needs. The last run of .ci/run
+on a clean clone took 469 s on 8 cores, of which the specification rows took
+432 s. The longest bench is filter at a slow corner, about 3 minutes on one
+thread.
 
 ## 5 Tools
 
