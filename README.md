@@ -100,8 +100,7 @@ measurement code, prints the castor_integ block figures at every corner
 (`make integ`), and then runs `signoff run signoff/castor_gmc.toml` whole. `.ci/run` runs
 the same command after installing what it needs. The last run of .ci/run
 on a clean clone took 469 s on 8 cores, of which the specification rows took
-432 s. The longest bench is filter at a slow corner, about 3 minutes on one
-thread.
+432 s. The longest bench is filter, 178 s on one thread at ss_cold.
 
 ## 5 Tools
 
