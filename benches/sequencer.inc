@@ -14,7 +14,7 @@
 * ----------------------------------------------------------------------------
 
 * One threshold at mid-supply, so that an edge never passes through an
-* unknown state. Icarus would count 0-X-1 on clk as two rising edges.
+* unknown state, which a four-state model would see as two clock edges.
 .model to_digital adc_bridge in_low     = {vdd/2}  in_high    = {vdd/2}
 +                            rise_delay = 50p      fall_delay = 50p
 

@@ -197,3 +197,20 @@ more capacitance at code 15.
 xschem writes a cell's parameters on its ``.subckt`` line only when it
 netlists the cell below a parent. tools/netlist_cell.sh netlists each leaf
 cell under a one-instance parent and keeps the cell's own subcircuit.
+
+3.8 Settling on a drifting output
+---------------------------------
+
+The first settle measure took the last entry into the 1% band around the
+average of the final window. Its test with a slow RC (tau = 1 us) showed that
+a drifting output always crosses that average, so a settle time was reported
+for an output that had not settled. The measure now also requires the error
+to stay in the band from that entry to the end of the window, and prints an
+error otherwise.
+
+3.9 Saved vectors and .noise
+----------------------------
+
+A ``save outp outn`` line in the ac bench, meant to cut memory, stopped the
+.noise analysis with "no data saved for Noise analysis". The ac bench keeps
+the default save list.

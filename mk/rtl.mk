@@ -55,8 +55,8 @@ $(RTL_SMOKE_VVP): $(RTL_TEST_DIR)/$(RTL_SMOKE_TOP).sv $(RTL_SOURCES)
 rtl-test: $(RTL_SMOKE_VVP)
 	$(VVP) -n $(RTL_SMOKE_VVP)
 
-# The time-out turns a hang into a failure. ngspice 45 can spin forever in
-# the transient when ivlng cannot open the image.
+# The time-out turns a hang into a failure, for example when ngspice 45
+# spins in the transient after d_cosim has failed to load its model.
 rtl-cosim-smoke: $(RTL_COSIM_LIB)
 	$(RTL_TIMEOUT) $(NGSPICE) -b $(RTL_SMOKE_DECK)
 
