@@ -3,10 +3,7 @@
 * filter.sp   Whole circuit, 20 MHz and 600 MHz in one transient
 * ============================================================================
 
-.include netlist/castor_gm.spice
-.include netlist/castor_integ.spice
-.include netlist/castor_cmfb.spice
-.include netlist/castor_gmc.spice
+.include benches/macro_drive.inc
 
 * pd falls 0.15 ns after the clock edge at 8 ns, the worst phase
 .param tpd = 8.2n
@@ -17,19 +14,9 @@ rpd    pds  pd  50
 
 .include benches/sequencer.inc
 
-* driver: two tones of 100 mVpp differential each, on the macro's VCM
+* two tones of 100 mVpp differential each
 vpass  vin  vmid dc 0 ac 1 sin(0 50m 20meg)
 vstop  vmid 0   dc 0 sin(0 50m 600meg)
-evcm   cm   0   vcm 0 1
-einp   sp   cm  vin 0 0.5
-einn   sn   cm  vin 0 -0.5
-rsp    sp   inp 500
-rsn    sn   inn 500
-
-xdut   inp inn outp outn vcm e4 e3 e2 e1 e0 pre mid vdd 0 castor_gmc
-
-cadcp  outp 0   0.1p
-cadcn  outn 0   0.1p
 
 .control
 set noaskquit

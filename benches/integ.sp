@@ -56,12 +56,10 @@ rhn    hn   cm  1e-3
 set noaskquit
 let supply = @vdd[dc]
 let gm_us = 0
-foreach code 0 15
-  let level = supply * ($code / 15)
-  alter ve3 dc = $&level
-  alter ve2 dc = $&level
-  alter ve1 dc = $&level
-  alter ve0 dc = $&level
+let code = 0
+foreach setting 0 15
+  let code = $setting
+.include benches/set_code.inc
 
   * transconductance with X shorted
   alter rhp = 1e-3
@@ -69,7 +67,7 @@ foreach code 0 15
   ac lin 1 1e6 1e6
   let gm = mag(i(vsp) - i(vsn))
   let gm_us = gm * 1e6
-  echo gm_us = $&gm_us code $code
+  echo gm_us = $&gm_us code $setting
   destroy all
 
   * unity frequency with X open
@@ -80,8 +78,8 @@ foreach code 0 15
   meas ac unity_hz when gain=0 fall=1
   let unity_mhz = unity_hz / 1e6
   let node_c_ff = gm_us * 1e-6 / (2 * pi * unity_hz) * 1e15
-  echo unity_mhz = $&unity_mhz code $code
-  echo node_c_ff = $&node_c_ff code $code
+  echo unity_mhz = $&unity_mhz code $setting
+  echo node_c_ff = $&node_c_ff code $setting
   destroy all
 end
 .endc

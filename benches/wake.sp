@@ -3,10 +3,7 @@
 * wake.sp   Output settling and READY after the pd fall
 * ============================================================================
 
-.include netlist/castor_gm.spice
-.include netlist/castor_integ.spice
-.include netlist/castor_cmfb.spice
-.include netlist/castor_gmc.spice
+.include benches/macro_drive.inc
 
 * pd falls 0.15 ns after the clock edge at 8 ns, the worst phase
 .param tpd    = 8.2n
@@ -17,18 +14,8 @@ rpd    pds  pd  50
 
 .include benches/sequencer.inc
 
-* driver: 100 mV held across the inputs, on the macro's VCM, 500 ohm per side
+* 100 mV held across the inputs
 vin    vin  0   dc 0.1 ac 1
-evcm   cm   0   vcm 0 1
-einp   sp   cm  vin 0 0.5
-einn   sn   cm  vin 0 -0.5
-rsp    sp   inp 500
-rsn    sn   inn 500
-
-xdut   inp inn outp outn vcm e4 e3 e2 e1 e0 pre mid vdd 0 castor_gmc
-
-cadcp  outp 0   0.1p
-cadcn  outn 0   0.1p
 
 * after a long power-down the floating nodes may sit at a rail
 .ic v(vcm)=0 v(outp)=0 v(outn)=0 v(xdut.xcore.xp)=0 v(xdut.xcore.xn)=0
