@@ -24,6 +24,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym tools/netlist_cell.sh
 include mk/rtl.mk
 include mk/measure.mk
 include mk/lub.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
