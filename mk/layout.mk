@@ -11,7 +11,7 @@ LAYOUT_SIZES := $(LAYOUT_DIR)/castor_integ_netlist.tcl
 INTEG_SPICE  := build/integ/castor_integ.spice
 INTEG_LEVELS := build/cells/castor_dta.spice netlist/castor_gm.spice netlist/castor_integ.spice
 
-.PHONY: layout integ-spice
+.PHONY: layout integ-spice layout-plot
 
 layout: $(LAYOUT_GDS) $(INTEG_SPICE)
 
@@ -71,3 +71,10 @@ $(INTEG_SPICE): $(INTEG_LEVELS)
 	@mkdir -p $(@D)
 	( echo "* castor_integ levels for LVS, written by mk/layout.mk from $(INTEG_LEVELS)"; \
 	  for level in $(INTEG_LEVELS); do cat $$level; echo; done ) > $@
+
+# ----------------------------------------------------------------------------
+# Picture for the documents
+# ----------------------------------------------------------------------------
+
+layout-plot: $(LAYOUT_GDS)
+	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT_GDS) doc/castor_integ.png
