@@ -375,12 +375,27 @@ load castor_integ_parts
 set p_cells [dict get $sides $out_p]
 set counts {}
 foreach cell $p_cells {lappend counts [dict get [signal_device $cell n] fingers]}
-set row_count [tcl::mathop::+ {*}$counts]
-if {$row_count % 2} {
-    error "castor_integ: $row_count fingers a side; the rows share drains in pairs and need an even count"
-}
 set order [centroid_order $counts]
 set rank_count [llength $p_cells]
+
+# Slots of a half row from its outer end to the axis: rail dummies (-1), the
+# common-centroid order, and for an odd count an output dummy (-2). Every real
+# finger turns a source contact into a drain or back, so an odd count ends on
+# a drain. The diffusion then breaks at the axis, and the output dummy, with
+# all its terminals on the output, guards the inner end.
+set slots [concat [lrepeat $dummies -1] $order]
+if {[llength $order] % 2} {lappend slots -2}
+set slot_count [llength $slots]
+set contact_kind S
+foreach rank $slots {
+    set previous [lindex $contact_kind end]
+    if {$rank == -1} {set next S} elseif {$rank == -2} {set next D} \
+        elseif {$previous eq "S"} {set next D} else {set next S}
+    if {$rank < 0 && $next ne $previous} {error "castor_integ: a dummy finger would join a source to a drain"}
+    lappend contact_kind $next
+}
+set axis_break [expr {[lindex $contact_kind end] eq "D" ? 0.28 : 0.0}]
+set gate_gap   [expr {$axis_break > 0 ? 0.75 : 0.45}]
 
 set n_device [signal_device [lindex $p_cells 0] n]
 set p_device [signal_device [lindex $p_cells 0] p]
@@ -403,7 +418,7 @@ set gn_y {}
 for {set rank 0} {$rank < $rank_count} {incr rank} {
     lappend gn_y [expr {0.85 + 0.5 * ($rank_count - 1 - $rank)}]
 }
-set n_origin [expr {[lindex $gn_y 0] + 0.45 - [lindex [dict get $nf pad] 1]}]
+set n_origin [expr {[lindex $gn_y 0] + $gate_gap - [lindex [dict get $nf pad] 1]}]
 set vss_y    [expr {$n_origin + [lindex [dict get $nf bbox] 3] + 0.4}]
 set outn_y   [expr {$vss_y + 0.5}]
 set outp_y   [expr {$outn_y + 0.5}]
@@ -411,14 +426,14 @@ set vdd_y    [expr {$outp_y + 0.5}]
 set p_origin [expr {$vdd_y + 0.4 - [lindex [dict get $pf bbox] 1]}]
 set gp_y {}
 for {set rank 0} {$rank < $rank_count} {incr rank} {
-    lappend gp_y [expr {$p_origin + [lindex [dict get $pf pad] 3] + 0.45 + 0.5 * $rank}]
+    lappend gp_y [expr {$p_origin + [lindex [dict get $pf pad] 3] + $gate_gap + 0.5 * $rank}]
 }
 set rail_well [expr {[lindex $gp_y end] + 0.45}]
 
 set n_pitch [dict get $nf pitch]
 set p_pitch [dict get $pf pitch]
-proc finger_x {pitch index} {expr {-($::row_count - $index - 0.5) * $pitch}}
-proc contact_x {pitch index} {expr {-($::row_count - $index) * $pitch}}
+proc finger_x {pitch index} {expr {-($::slot_count - $index - 0.5) * $pitch - $::axis_break}}
+proc contact_x {pitch index} {expr {-($::slot_count - $index) * $pitch - $::axis_break}}
 
 # ----------------------------------------------------------------------------
 # Tile geometry, both sides alike
@@ -472,7 +487,7 @@ foreach tile $tiles {
         if {[dict exists $tile line_x $net]} {lappend crossing [dict get $tile line_x $net]}
     }
 }
-set out_x [expr {[contact_x $n_pitch -$dummies] - 1.0}]
+set out_x [expr {[contact_x $n_pitch 0] - 1.0}]
 while {1} {
     set clear 1
     foreach x $crossing {if {abs($x - $out_x) < 0.6} {set clear 0}}
@@ -504,19 +519,26 @@ foreach side [list $out_p $out_n] mirror_side {0 1} {
 
     # signal rows
     set gate_tracks [dict create]
+    set guard [dict create]
     foreach kind {n p} geometry [list $nf $pf] origin [list $n_origin $p_origin] {
         set pitch [dict get $geometry pitch]
         lassign [dict get $geometry pad] px0 py0 px1 py1
         lassign [dict get $geometry contact_y] cy0 cy1
-        for {set index -$dummies} {$index < $row_count} {incr index} {
+        foreach rank $slots index [lsearch -all $slots *] {
             set x [finger_x $pitch $index]
             place [dict get $geometry cell] $x $origin
-            if {$index < 0} {
+            if {$rank == -1} {
                 if {$kind eq "n"} {strip $x [expr {$origin + $py0}] [expr {$rail_bottom + 0.18}]} \
                     else {strip $x [expr {$origin + $py1}] [expr {$rail_well + 0.18}]}
                 continue
             }
-            set rank [lindex $order $index]
+            if {$rank == -2} {
+                set ty [expr {$kind eq "n" ? $origin + $py0 - 0.2 : $origin + $py1 + 0.2}]
+                strip $x [expr {$kind eq "n" ? $origin + $py0 : $origin + $py1}] [expr {$ty + ($kind eq "n" ? -0.15 : 0.15)}]
+                via via1 $x $ty
+                dict set guard $kind [list $x $ty]
+                continue
+            }
             if {$kind eq "n"} {
                 set ty [lindex $gn_y $rank]
                 strip $x [expr {$origin + $py0}] [expr {$ty - 0.15}]
@@ -527,9 +549,9 @@ foreach side [list $out_p $out_n] mirror_side {0 1} {
             via via1 $x $ty
             dict lappend gate_tracks "$kind$rank" $x
         }
-        for {set index -$dummies} {$index <= $row_count} {incr index} {
+        foreach kind_of_contact $contact_kind index [lsearch -all $contact_kind *] {
             set x [contact_x $pitch $index]
-            set drain [expr {$index > 0 && $index < $row_count && $index % 2}]
+            set drain [expr {$kind_of_contact eq "D"}]
             if {$kind eq "n"} {
                 set ty [expr {$drain ? $outn_y : $vss_y}]
                 strip $x [expr {$origin + $cy0}] [expr {$ty + 0.15}]
@@ -542,19 +564,33 @@ foreach side [list $out_p $out_n] mirror_side {0 1} {
     }
 
     # rail straps past the row ends
-    set strap_x [expr {[contact_x $n_pitch -$dummies] - 0.6}]
+    set strap_x [expr {[contact_x $n_pitch 0] - 0.6}]
     strip $strap_x [expr {$rail_bottom + 0.1}] [expr {$vss_y + 0.15}]
     via via1 $strap_x $vss_y
-    set strap_x [expr {[contact_x $p_pitch -$dummies] - 0.6}]
+    set strap_x [expr {[contact_x $p_pitch 0] - 0.6}]
     strip $strap_x [expr {$vdd_y - 0.15}] [expr {$rail_well + 0.26}]
     via via1 $strap_x $vdd_y
 
-    # output tracks, joined at both ends
-    set join_x [expr {[contact_x $n_pitch [expr {$row_count - 1}]] + 0.45}]
-    track $outn_y $out_x $join_x
-    track $outp_y $out_x $join_x
+    # output tracks, joined at both ends; the inner join also takes the
+    # gates of the output dummies
+    if {$axis_break > 0} {
+        set join_x [lindex [dict get $guard n] 0]
+        set join_y {}
+        foreach kind {n p} {
+            lassign [dict get $guard $kind] x y
+            rect metal2 [expr {min($x, $join_x) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $join_x) + 0.2}] [expr {$y + 0.2}]
+            via via2 $join_x $y
+            lappend join_y $y
+        }
+    } else {
+        set join_x [expr {[contact_x $n_pitch [expr {$slot_count - 1}]] + 0.45}]
+        set join_y [list $outn_y $outp_y]
+    }
+    set inner_x [expr {$axis_break > 0 ? max($join_x, [contact_x $p_pitch $slot_count]) : $join_x}]
+    track $outn_y $out_x $inner_x
+    track $outp_y $out_x $inner_x
     foreach y [list $outn_y $outp_y] {via via2 $join_x $y}
-    line $join_x $outn_y $outp_y
+    line $join_x {*}$join_y
     port_label $side metal2 [expr {$out_x + 0.5}] $outn_y
 
     # tiles
@@ -661,8 +697,9 @@ rect nwell $left_edge [expr {$p_origin + [lindex [dict get $pf bbox] 1]}] [expr 
 
 set vss_x [tcl::mathfunc::min {*}$crossing]
 foreach tile $tiles {if {[dict exists $tile line_x VSS]} {set vss_x [expr {min($vss_x, [dict get $tile line_x VSS])}]}}
-track $vss_y [expr {min($vss_x, [contact_x $n_pitch -$dummies] - 0.6)}] [expr {-min($vss_x, [contact_x $n_pitch -$dummies] - 0.6)}]
-track $vdd_y [expr {[contact_x $p_pitch -$dummies] - 0.6}] [expr {-[contact_x $p_pitch -$dummies] + 0.6}]
+set vss_x [expr {min($vss_x, [contact_x $n_pitch 0] - 0.6)}]
+track $vss_y $vss_x [expr {-$vss_x}]
+track $vdd_y [expr {[contact_x $p_pitch 0] - 0.6}] [expr {-[contact_x $p_pitch 0] + 0.6}]
 
 port_label VSS metal1 0 [expr {$rail_top + 0.18}]
 port_label VDD metal1 0 [expr {$rail_well + 0.18}]
@@ -673,7 +710,7 @@ port_label VDD metal1 0 [expr {$rail_well + 0.18}]
 
 select top cell
 lassign [box values] llx lly urx ury
-puts [format "castor_integ: %d fingers a side, order %s, %.2f um x %.2f um" $row_count $order \
+puts [format "castor_integ: %d slots a side, %s, %.2f um x %.2f um" $slot_count $slots \
     [expr {$urx - $llx}] [expr {$ury - $lly}]]
 flatten castor_integ
 load castor_integ
