@@ -67,9 +67,6 @@ proc port_map {model nets} {
 
 proc microns {metres} {expr {round($metres * 1e6 / 0.005) * 0.005}}
 
-set integ_map [dict create]
-foreach port [dict get $subckts castor_integ ports] {dict set integ_map $port $port}
-
 set cells {}
 set caps  [dict create]
 foreach item [dict get $elements castor_integ] {
@@ -204,7 +201,7 @@ proc port_label {net layer x y} {
 # anywhere along it.
 proc tie_rail {kind x0 x1 y} {
     lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] diffusion contact
-    rect $diffusion $x0 $y [expr {$x1}] [expr {$y + 0.36}]
+    rect $diffusion $x0 $y $x1 [expr {$y + 0.36}]
     rect $contact [expr {$x0 + 0.1}] [expr {$y + 0.1}] [expr {$x1 - 0.1}] [expr {$y + 0.26}]
     rect metal1 [expr {$x0 + 0.05}] [expr {$y + 0.03}] [expr {$x1 - 0.05}] [expr {$y + 0.33}]
 }
@@ -292,9 +289,8 @@ proc centroid_order {counts} {
 # Tiles: the switches, dummy loads and enable inverter of one cell
 # ----------------------------------------------------------------------------
 
-set pitch_track 0.5
-set pitch_line  0.5
-set dummies     2
+set pitch_line 0.5
+set dummies    2
 
 # One slice per device: a gate bar over its gate track, the fingers, and a
 # track for each of its source and drain nets. NMOS slices have the gate bar
@@ -594,7 +590,6 @@ foreach side [list $out_p $out_n] mirror_side {0 1} {
     port_label $side metal2 [expr {$out_x + 0.5}] $outn_y
 
     # tiles
-    set m4_index 0
     foreach tile $tiles cell $side_cells {
         set map [dict get $cell map]
         set vias [dict create]
@@ -695,9 +690,8 @@ tie_rail n [expr {$left_edge + 0.4}] [expr {-$left_edge - 0.4}] $rail_well
 tie_rail p $left_edge [expr {-$left_edge}] $rail_top
 rect nwell $left_edge [expr {$p_origin + [lindex [dict get $pf bbox] 1]}] [expr {-$left_edge}] [expr {$p_top + 0.1}]
 
-set vss_x [tcl::mathfunc::min {*}$crossing]
+set vss_x [expr {[contact_x $n_pitch 0] - 0.6}]
 foreach tile $tiles {if {[dict exists $tile line_x VSS]} {set vss_x [expr {min($vss_x, [dict get $tile line_x VSS])}]}}
-set vss_x [expr {min($vss_x, [contact_x $n_pitch 0] - 0.6)}]
 track $vss_y $vss_x [expr {-$vss_x}]
 track $vdd_y [expr {[contact_x $p_pitch 0] - 0.6}] [expr {-[contact_x $p_pitch 0] + 0.6}]
 
