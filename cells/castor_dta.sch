@@ -26,7 +26,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {0.6 um per finger, 0.3 um gave 434 uV at ss_cold} 780 50 0 0 0.2 0.2 {}
+T {0.9 um per finger: Ron mismatch spreads the code steps; 0.3 um gave 434 uV} 780 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MTNP w="'nf*ws*wt'" l=0.13u ng=nf m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=ENB}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l33 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 430 0 0 {name=l35 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {wdn, wdp match the cell input C on and off} -20 450 0 0 0.2 0.2 {}
+T {wdn, wdp match the cell input C on and off, tt to ff} -20 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MDP w="'nf*ws*wdp'" l=lu ng=nf m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l37 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 380 400 0 0 {name=l38 sig_type=std_logic lab=IN}

@@ -31,7 +31,7 @@ DTA = {
 
         # input transmission gates
         ("MTNN", "n", "IN", "EN", "GN", "VSS", "'nf*ws*wt'", "0.13u", "nf",
-         "0.6 um per finger, 0.3 um gave 434 uV at ss_cold"),
+         "0.9 um per finger: Ron mismatch spreads the code steps; 0.3 um gave 434 uV"),
         ("MTNP", "p", "IN", "ENB", "GN", "VDD", "'nf*ws*wt'", "0.13u", "nf",
          "PMOS half keeps Ron flat at mid-rail"),
         ("MTPN", "n", "IN", "EN", "GP", "VSS", "'nf*ws*wt'", "0.13u", "nf",
@@ -47,7 +47,7 @@ DTA = {
 
         # dummy gate load
         ("MDN", "n", "EN", "IN", "EN", "VSS", "'nf*ws*wdn'", "lu", "nf",
-         "wdn, wdp match the cell input C on and off"),
+         "wdn, wdp match the cell input C on and off, tt to ff"),
         ("MDP", "p", "ENB", "IN", "ENB", "VDD", "'nf*ws*wdp'", "lu", "nf",
          "inverted when ENB high, depleted when low"),
 
@@ -61,7 +61,7 @@ DTA = {
 
 # The dummy widths are part of the unit: they are placed in params so that
 # the corner bench can scale them with the unit.
-DTA["params"] += " wt=0.6u wdn=0.82u wdp=0.82u"
+DTA["params"] += " wt=0.9u wdn=0.95u wdp=0.95u"
 
 
 # ----------------------------------------------------------------------------
