@@ -7,6 +7,7 @@
 
 * pd falls 0.15 ns after the clock edge at 8 ns, the worst phase
 .param tpd = 8.2n
+.csparam tpd = {tpd}
 
 vdd    vdd  0   {vdd}
 vpds   pds  0   pwl(0 {vdd} {tpd-50p} {vdd} {tpd+50p} 0)
@@ -26,7 +27,7 @@ set noaskquit
 save outp outn inp inn ready
 tran 10p 110n
 meas tran readied when v(ready)=0.6 rise=1
-let ready_ns = (readied - 8.2e-9) * 1e9
+let ready_ns = (readied - tpd) * 1e9
 echo ready_ns = $&ready_ns
 
 * one 20 MHz period after READY, which holds 30 periods of 600 MHz

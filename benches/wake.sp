@@ -7,6 +7,7 @@
 
 * pd falls 0.15 ns after the clock edge at 8 ns, the worst phase
 .param tpd    = 8.2n
+.csparam tpd = {tpd}
 
 vdd    vdd  0   {vdd}
 vpds   pds  0   pwl(0 {vdd} {tpd-50p} {vdd} {tpd+50p} 0)
@@ -25,10 +26,10 @@ set noaskquit
 .include benches/find_code.inc
 
 .include benches/sequencer_run.inc
-save outp outn ready
+save outp outn ready pre vcm xdut.xcore.xp xdut.xcore.xn
 tran 20p 100n
 let output = v(outp) - v(outn)
-let start = 8.2e-9
+let start = tpd
 let final_from = 90e-9
 let final_to = 100e-9
 .include benches/settle.inc
@@ -40,5 +41,17 @@ echo final_mv = $&final_mv
 echo settle_ns = $&settle_ns
 echo ready_ns = $&ready_ns
 echo ready_margin_ns = $&ready_margin_ns
+
+* X at the precharge release, printed for the record: at ss_cold X is still
+* short of VCM, and only its common mode may be left behind
+let x_diff = v(xdut.xcore.xp) - v(xdut.xcore.xn)
+let x_common = (v(xdut.xcore.xp) + v(xdut.xcore.xn)) / 2 - v(vcm)
+meas tran released when v(pre)=0.6 fall=1
+meas tran x_diff_at find x_diff at=released
+meas tran x_common_at find x_common at=released
+let x_diff_mv = x_diff_at * 1e3
+let x_common_mv = x_common_at * 1e3
+echo x_diff_mv = $&x_diff_mv
+echo x_common_mv = $&x_common_mv
 .endc
 .end
