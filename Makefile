@@ -25,6 +25,7 @@ include mk/rtl.mk
 include mk/measure.mk
 include mk/lub.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
