@@ -7,10 +7,11 @@ export PDK := ihp-sg13g2
 CELLS        := castor_dta castor_buf castor_midrail
 CELL_NETLIST := $(CELLS:%=build/cells/%.spice)
 CONFIG       := signoff/castor_gmc.toml
+INTEG_CONFIG := signoff/castor_integ.toml
 
-.PHONY: all cells check test integ response clean
+.PHONY: all cells check extracted-test test integ response clean
 
-all: cells rtl
+all: cells rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -31,14 +32,21 @@ include mk/crossings.mk
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
+# signoff labels a figure "schematic" while any block in its run is, so the
+# runs are checked here for the extracted integrator.
 check: all
+	signoff run $(INTEG_CONFIG)
 	signoff run $(CONFIG)
+	tools/check_extracted.sh build/signoff/castor_gmc/spec castor_integ
 
-test: all rtl-test rtl-cosim-smoke measure-test integ check
+extracted-test:
+	sh tests/extracted/run.sh
 
-# castor_integ's node capacitance and unity frequency at codes 0 and 15 at
-# every corner. No row of the specification holds these figures, so they
-# are printed for the record and judge nothing.
+test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test lub integ check
+
+# Node capacitance and unity frequency of the extracted castor_integ at codes
+# 0 and 15 at every corner, printed for the record. The drawn integrator's
+# own configuration judges its steps.
 integ: all
 	signoff sim $(CONFIG) integ
 

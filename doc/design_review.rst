@@ -33,7 +33,8 @@ that covers it. Rows named in the last column run in CI through
      - ``ac`` bench at all five corners (rows cutoff, step_max, step_rise),
        and the ``integ`` block bench, which prints the node capacitance and
        unity frequency of castor_integ at codes 0 and 15 at every corner
-       (``make integ``, part of ``make test``, note 3.6).
+       (``make integ``, part of ``make test``, note 4.6). With the
+       integrator drawn, ``integ`` prints the extracted node capacitance.
    * - 2
      - The mid-rail generator settles too slowly at the slow corners, so VCM
        still moves when the precharge ends.
@@ -79,7 +80,7 @@ that covers it. Rows named in the last column run in CI through
    * - 8
      - Transmission gates were not budgeted for noise and excess phase.
      - Moderate
-     - Gates widened to 0.6 um per finger (note 3.2).
+     - Gates widened to 0.6 um per finger (note 4.2).
      - Rows noise and peaking.
    * - 9
      - The longest bench exceeded its CPU budget.
@@ -109,19 +110,75 @@ yet, so the case stands on the pending list.
        the model's noise or offset disagrees with the transistor figures.
        Listed in signoff/pending as model-noise-offset.
 
-3 Design notes
+3 Review of the whole circuit at typical
+=======================================
+
+The first landing was read again as a design review, with a clean-clone run,
+the wake transient at ss_cold, crossing runs and a 30-sample mismatch run of
+the ac bench at ss_cold. The table holds each finding with its fix and the
+row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tuning steps under mismatch. At ss_cold, 11 of 30 samples had a
+       largest step above 12%, and 3 sigma reached 14.1%.
+     - Serious
+     - g_H raised from 9 to 12 unit fingers and the input gates widened from
+       0.6 um to 0.9 um per finger, after three recorded attempts (note
+       4.10). The unit area alone did not help.
+     - ``steps`` bench, project rows step_max_mismatch and step_min_mismatch
+       (30 samples at ss_cold, 3 sigma), and the drawn integrator's row
+       integ_step_max on its extracted netlist.
+   * - 2
+     - X reaches 1% of VCM at 25.9 ns at ss_cold while PRE falls at 20 ns,
+       and the enable edge kicks X by about 0.1 V.
+     - Moderate
+     - The precharge count is kept. Both sides of X move together, so only
+       the common mode is left behind (note 4.11).
+     - ``wake`` bench at all five corners prints X's differential and
+       common-mode error at the PRE fall, and row wake_settle holds the
+       differential output.
+   * - 3
+     - Carry steps are larger than their neighbours (7 to 8 at tt).
+     - Minor
+     - None needed for the rows. The carry error grows with the per-cell
+       parasitics of the input gates and with the drawn gate nets (note
+       4.12).
+     - Rows step_max and step_max_mismatch. The long record of each step
+       against its ideal value uses the model, which is not built yet.
+   * - 4
+     - The integ block bench judges nothing.
+     - Minor
+     - The drawn integrator's configuration takes its step row from a bench
+       of castor_integ alone over all 16 codes.
+     - Row integ_step_max of ``signoff run signoff/castor_integ.toml``.
+   * - 5
+     - The wake and filter benches stated the pd fall time twice.
+     - Minor
+     - Both read the one parameter tpd through ``.csparam``.
+     - Rows wake_ready and function at every corner.
+
+4 Design notes
 ==============
 
 Each design failure met while building is kept here with its cause and fix.
 
-3.1 Parameter named ln
+4.1 Parameter named ln
 ----------------------
 
 The first sizing deck stopped with "Undefined parameter [l]" in the kit's
 model cards. A deck parameter was called ``ln``, which ngspice reads as the
 natural logarithm. Parameters now use whole words.
 
-3.2 Noise at ss_cold
+4.2 Noise at ss_cold
 --------------------
 
 With 0.3 um input transmission gates the noise at ss_cold was 434 uVrms
@@ -131,7 +188,7 @@ were widened to 0.6 um per finger and the dummy gate loads to 0.82 um, which
 brought the noise to about 300 uVrms at ss_cold at the cost of 2.6 fF per
 finger of node capacitance.
 
-3.3 Mid-rail start-up at ss_cold
+4.3 Mid-rail start-up at ss_cold
 --------------------------------
 
 With 50 unit fingers (0.25 mA) VCM took 21.2 ns to settle from 0 V at
@@ -139,7 +196,7 @@ ss_cold against the 20 ns row. The settling tail is set by about 4 pF of
 precharge load over the generator's own gm. The generator now has 80 fingers
 (0.4 mA at tt).
 
-3.4 d_cosim with Icarus in a multi-analysis deck
+4.4 d_cosim with Icarus in a multi-analysis deck
 ------------------------------------------------
 
 The wake bench searches its code with .ac before the transient. With Icarus
@@ -149,13 +206,13 @@ sequencer is now built for d_cosim with Verilator through ngspice's vlnggen,
 which restarts cleanly. vlnggen names its library after a ``.v`` source, so
 the SystemVerilog build comes out as ``.so`` and the Makefile renames it.
 
-3.5 Differential vectors in control-mode measures
+4.5 Differential vectors in control-mode measures
 -------------------------------------------------
 
 ``meas ac ... vdb(outp,outn)`` inside a control block found no vector. The
 benches form ``db(v(outp) - v(outn))`` as a vector first and measure that.
 
-3.6 Unit length
+4.6 Unit length
 ---------------
 
 The unit finger was chosen from the ``integ`` bench run at all five corners
@@ -191,14 +248,14 @@ leaves margin at both ends of the window at about 1.1 pF. The dummy loads
 were sized for the 0.5 um unit, which is why the other two lengths show 7%
 more capacitance at code 15.
 
-3.7 xschem subcircuit parameters
+4.7 xschem subcircuit parameters
 --------------------------------
 
 xschem writes a cell's parameters on its ``.subckt`` line only when it
 netlists the cell below a parent. tools/netlist_cell.sh netlists each leaf
 cell under a one-instance parent and keeps the cell's own subcircuit.
 
-3.8 Settling on a drifting output
+4.8 Settling on a drifting output
 ---------------------------------
 
 The first settle measure took the last entry into the 1% band around the
@@ -208,9 +265,119 @@ for an output that had not settled. The measure now also requires the error
 to stay in the band from that entry to the end of the window, and prints an
 error otherwise.
 
-3.9 Saved vectors and .noise
+4.9 Saved vectors and .noise
 ----------------------------
 
 A ``save outp outn`` line in the ac bench, meant to cut memory, stopped the
 .noise analysis with "no data saved for Noise analysis". The ac bench keeps
 the default save list.
+
+4.10 Tuning steps under mismatch
+--------------------------------
+
+With g_H = 9 g0 the largest step at ss_cold was 11.83% mean and 0.76% sigma
+over 30 samples, 14.1% at 3 sigma, against 12%. Each attempt below was run
+with ``signoff sim signoff/castor_gmc.toml steps --corner ss_cold --samples
+30`` in a scratch copy of the project, on the schematic, with the MIM
+resized where needed to keep the cutoff window. The figures are the largest
+step over the 16 codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Mean
+     - Sigma
+     - 3 sigma
+   * - g_H = 9 g0, as landed
+     - 11.83%
+     - 0.76%
+     - 14.11%
+   * - 1: g_H = 11 g0
+     - 9.77%
+     - 0.67%
+     - 11.77%
+   * - 2: g_H = 11 g0, unit widths 1.5 times and length 1.15 times
+     - 10.06%
+     - 0.83%
+     - 12.54%
+   * - 3: g_H = 11 g0, input gates 1.2 um
+     - 8.96%
+     - 0.56%
+     - 10.62%
+   * - 4: g_H = 12 g0, input gates 0.9 um, dummies 0.95 um (kept)
+     - 8.73%
+     - 0.66%
+     - 10.70%
+
+Attempt 1 met the row with no margin, and attempt 2 made it worse although
+the unit area grew by 1.7 times. Runs with the mismatch of one device group
+switched off (``mm_ok=0`` on the netlisted cell, at ss_cold) explained it.
+The sigma of the largest step fell from 0.67% to 0.28% without the inverter
+NMOS mismatch, to 0.47% without the PMOS and to 0.46% without the input
+transmission gates. At 1.14 V and 0 C the gates barely conduct at mid-rail,
+so their on-resistance mismatch moves each cell's phase at the cutoff, and a
+larger unit gate load makes that worse. Wider gates (attempt 3) helped but
+added node capacitance that no longer fitted the window, because their
+channel capacitance is seen only when a cell is on. The design keeps g_H = 12
+g0 with 0.9 um gates and dummies resized to 0.95 um. The tuning range is then
+2.25:1, and the window of 139.5 MHz to 160.5 MHz tolerates a fixed-code
+spread of 2.59 against the measured 2.3.
+
+With the integrator drawn and extracted, the same row gave 8.49% mean,
+0.56% sigma and 10.17% at 3 sigma.
+
+4.11 X at the end of the precharge
+----------------------------------
+
+At ss_cold the common mode of X is still 79 mV from VCM when PRE falls at
+28.2 ns (pd falls at 8.2 ns), while its differential part is 0.01 mV. The
+precharge ties both sides to the same node, so the state that the filter
+starts from has no differential error, and the common-mode loop pulls X in
+afterwards. The differential output settles within 1% by 27.3 ns at ss_cold,
+so the precharge count of 3 cycles was kept. The wake bench prints
+x_diff_mv and x_common_mv at every corner.
+
+4.12 Carry steps and per-cell parasitics
+----------------------------------------
+
+The step into code 8 was 7.3% mean at ss_cold, against an ideal 5.3% at
+g_H = 12. The transconductance at 1 MHz is linear in the code to 0.1%, so
+the excess comes from capacitance and phase. Each cell that turns on adds a
+fixed part to its input node (the outer junctions of the input gates and the
+gate-side switches) besides its per-finger part, so three small cells add
+more than one large one. In the drawn integrator each gate net also carries
+18 fF to 25 fF of wiring, which the dummy loads do not replicate. The rows
+hold with this, so the dummies were not resized for it.
+
+4.13 Cutoff window after extraction
+-----------------------------------
+
+The extracted integrator has about 7% less unity frequency than its
+schematic at code 0 and about 9% less at code 15, from its wiring. With the
+schematic's MIM of 11.4 um the fastest code-15 cutoff at ss_hot fell to
+135.4 MHz, below the 139.5 MHz window. The MIM was reduced to 6.5 um, which
+centres the window: 148.8 MHz at code 0 at ff_cold and 150.5 MHz at code 15
+at ss_hot, about 8% inside each end.
+
+4.14 Drawing the integrator
+---------------------------
+
+The failures met while drawing castor_integ, each with its fix:
+
+- The MIM top plate was open in LVS, because its TopMetal1 strap missed the
+  via pad. The strap now covers the pad.
+- NW.e failed at the ends of the well-tie rail, which ended flush with the
+  NWell edge. The rail is inset by 0.4 um.
+- The integ_alone bench found no unity crossing, because an unbounded
+  input common-mode servo ran away. The servo is leaky and bounded to 0.25 V.
+- With g_H = 12 each half row holds an odd number of fingers and ends on a
+  drain, so the two halves cannot share a source at the axis. A diffusion
+  break at the axis is guarded by one dummy a side with all its terminals on
+  its output, which LVS drops.
+- The output tracks were first extended to the axis for every finger count,
+  which shorted OUTP to OUTN. They are extended only where the diffusion
+  breaks.
+- The first planted layout fault would have stopped Magic rather than fail
+  LVS, because Tcl's foreach pads a shorter list with empty values. The
+  fault now drops the last contact from both lists.

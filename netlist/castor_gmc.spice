@@ -40,16 +40,18 @@ xmid    mid_en pre VCM XP XN OUTP OUTN VDD VSS castor_midrail
 xctp    XP VSS cap_cmim w=8u l=8u
 xctn    XN VSS cap_cmim w=8u l=8u
 
-* estimated wire loads, removed net by net as the layout is extracted
+* Estimated wire loads of the nets between blocks. The two integrators are
+* drawn and extracted, so their own wiring is no longer estimated here, and
+* each code line keeps 20 fF for its run to the four schematic transconductors.
 cwxp    XP     VSS 20f
 cwxn    XN     VSS 20f
 cwyp    OUTP   VSS 20f
 cwyn    OUTN   VSS 20f
-cwe4    en4    VSS 30f
-cwe3    en3    VSS 30f
-cwe2    en2    VSS 30f
-cwe1    en1    VSS 30f
-cwe0    en0    VSS 30f
+cwe4    en4    VSS 20f
+cwe3    en3    VSS 20f
+cwe2    en2    VSS 20f
+cwe1    en1    VSS 20f
+cwe0    en0    VSS 20f
 cwpre   pre    VSS 30f
 cwmid   mid_en VSS 10f
 

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# ============================================================================
+# check_extracted.sh   Every sign-off run simulated the drawn cell
+# ============================================================================
+# Usage: tools/check_extracted.sh RUN_DIR CELL
+# RUN_DIR is a configuration's spec folder (build/signoff/NAME/spec). Each
+# run folder below it holds the cells.spice that signoff simulated.
+set -u
+
+run_dir=${1:?usage: check_extracted.sh RUN_DIR CELL}
+cell=${2:?usage: check_extracted.sh RUN_DIR CELL}
+
+[ -d "$run_dir" ] || { echo "check_extracted: no folder $run_dir" >&2; exit 2; }
+
+runs=0
+missing=0
+while IFS= read -r netlist; do
+    runs=$((runs + 1))
+
+    # signoff heads an extracted cell with its own comment line
+    if ! awk -v cell="$cell" '
+        previous == "* " cell ", extracted by Magic" && tolower($1) == ".subckt" && $2 == cell { found = 1 }
+        { previous = $0 }
+        END { exit found ? 0 : 1 }
+    ' "$netlist"; then
+        echo "check_extracted: $cell is not extracted in $netlist" >&2
+        missing=$((missing + 1))
+    fi
+done < <(find "$run_dir" -mindepth 3 -maxdepth 3 -name cells.spice | sort)
+
+[ "$runs" -gt 0 ] || { echo "check_extracted: no run folder under $run_dir" >&2; exit 2; }
+echo "extracted.runs = $((runs - missing)) of $runs"
+[ "$missing" -eq 0 ]
