@@ -67,19 +67,20 @@ listed in the table below.
 2 Runs
 ======
 
-Every figure below comes from one run of ``make crossings`` on a clean
-checkout of commit 552dcd7. The target runs each bench at each crossing with
-its own output folder, three runs at a time, one thread each, and took 396 s.
-Each figure was made by exactly this command, with the bench and the corner
-of its table row::
+Every figure below comes from one run of ``make crossings`` on the design
+as signed off here: both integrators drawn and extracted (castor_integ),
+every other block from its schematic. The target runs each bench at each
+crossing with its own output folder, three runs at a time, one thread each,
+and took 791 s. Each figure was made by exactly this command, with the bench
+and the corner of its table row::
 
    signoff sim crossings/castor_gmc_crossings.toml BENCH --corner CORNER --out build/crossings/CORNER/BENCH -j 1
 
-The figures come from the schematic netlists. The summary line of every run
-reads "Schematic of castor_buf, castor_midrail, castor_dta", and the levels
-above these cells (castor_gm, castor_integ, castor_cmfb and castor_gmc) are
-the hand-written netlists in netlist/ that the benches include. The drawn
-and extracted castor_integ was not simulated. The benches run at the
+Every run simulated the Magic-extracted castor_integ. signoff's summary line
+("Schematic of castor_buf, castor_midrail, castor_dta") and its row lines
+("met on the schematic") name only the blocks that stay schematic, so each
+run's netlist was checked with ``tools/check_extracted.sh`` (35 of 35 runs
+held the extracted castor_integ). The benches run at the
 crossings are listed below.
 
 .. list-table::
@@ -105,12 +106,14 @@ crossings are listed below.
      - wake
      - wake_settle, wake_ready, ready_after_settle
 
-The steps, power, offset, filter, hd3 and integ benches, the mismatch
-samples and the extracted integrator were not run at the crossings. Figures
-are rounded to three significant digits.
+The steps, power, offset, filter, hd3 and integ benches and the mismatch
+samples were not run at the crossings. Figures are rounded to three
+significant digits.
 
 3 Results
 =========
+
+Every row was met at every crossing.
 
 3.1 Transconductors and integrators
 -----------------------------------
@@ -131,52 +134,52 @@ between adjacent codes.
      - peaking (max 1 dB)
      - Status
    * - ss_cold
-     - 1.12
-     - 8.24
-     - 3.41
+     - 0.654
+     - 7.72
+     - 2.37
      - 242
-     - 0
+     - 0.0333
      - met
    * - ss_cold_1v26
-     - 1.42
-     - 7.93
-     - 3.28
-     - 212
+     - 2.91
+     - 7.63
+     - 2.6
+     - 214
      - 0
      - met
    * - ff_hot_1v14
-     - 2.67
-     - 7.66
-     - 3.03
-     - 218
+     - 0.32
+     - 7.76
+     - 2.45
+     - 215
      - 0
      - met
    * - ss_cold_bcs
-     - 0.0825
-     - 8.21
-     - 3.36
-     - 247
-     - 0
+     - 0.46
+     - 7.7
+     - 2.32
+     - 246
+     - 0.0464
      - met
    * - ss_hot_bcs
-     - 0.317
-     - 7.93
-     - 3.32
-     - 244
+     - 1.07
+     - 7.8
+     - 2.53
+     - 242
      - 0
      - met
    * - ff_cold_wcs
-     - 3.21
-     - 7.53
-     - 2.89
-     - 189
+     - 3.03
+     - 7.57
+     - 2.34
+     - 191
      - 0
      - met
    * - ff_hot_wcs
-     - 0.107
-     - 7.62
-     - 2.97
-     - 212
+     - 0.0711
+     - 7.67
+     - 2.39
+     - 213
      - 0
      - met
 
@@ -217,7 +220,7 @@ listed below.
      - 0.408
      - met
    * - ff_hot_wcs
-     - 0.400
+     - 0.4
      - met
 
 3.3 Mid-rail generator
@@ -240,27 +243,25 @@ starts from either rail, listed below.
      - 11.6
      - met
    * - ff_hot_1v14
-     - 7.90
+     - 8
      - met
    * - ss_cold_bcs
-     - 17.4
+     - 17.7
      - met
    * - ss_hot_bcs
-     - 14.4
+     - 14.7
      - met
    * - ff_cold_wcs
-     - 6.39
+     - 6.34
      - met
    * - ff_hot_wcs
-     - 6.82
+     - 6.77
      - met
 
 3.4 Power-down
 --------------
 
-The pd bench gave the supply current in power-down listed below. At the
-three cold slow crossings signoff did not judge the figure, and these runs
-are counted as missed (section 4).
+The pd bench gave the supply current in power-down listed below.
 
 .. list-table::
    :header-rows: 1
@@ -270,22 +271,22 @@ are counted as missed (section 4).
      - pd_current (max 3 uA)
      - Status
    * - ss_cold
-     - 0.000752
-     - missed, not measured by signoff
+     - 0.000727
+     - met
    * - ss_cold_1v26
-     - 0.00111
-     - missed, not measured by signoff
+     - 0.00107
+     - met
    * - ff_hot_1v14
      - 1.27
      - met
    * - ss_cold_bcs
-     - 0.000752
-     - missed, not measured by signoff
+     - 0.000727
+     - met
    * - ss_hot_bcs
      - 0.0258
      - met
    * - ff_cold_wcs
-     - 0.0534
+     - 0.0529
      - met
    * - ff_hot_wcs
      - 1.36
@@ -307,61 +308,47 @@ times after the release of pd listed below.
      - ready_after_settle (min 0 ns)
      - Status
    * - ss_cold
-     - 27.3
-     - 40.0
-     - 12.7
+     - 27.7
+     - 40
+     - 12.3
      - met
    * - ss_cold_1v26
      - 26.9
-     - 40.0
+     - 40
      - 13.1
      - met
    * - ff_hot_1v14
-     - 27.1
-     - 40.0
-     - 12.9
+     - 27
+     - 40
+     - 13
      - met
    * - ss_cold_bcs
-     - 27.3
-     - 40.0
-     - 12.7
+     - 27.6
+     - 40
+     - 12.4
      - met
    * - ss_hot_bcs
-     - 27.0
-     - 40.0
-     - 13.0
+     - 27.2
+     - 40
+     - 12.8
      - met
    * - ff_cold_wcs
-     - 26.7
-     - 40.0
-     - 13.3
+     - 27.1
+     - 40
+     - 12.9
      - met
    * - ff_hot_wcs
-     - 26.8
-     - 40.0
-     - 13.2
+     - 26.9
+     - 40
+     - 13.1
      - met
 
 4 Misses
 ========
 
-The only misses are the pd runs at ss_cold, ss_cold_1v26 and ss_cold_bcs.
-The bench printed idle_ua = 0.000752112, 0.00111111 and 0.000752116 (under
-1.2 nA). signoff reported the row pd_current as not measured, because a
-figure that small against a 3 uA limit seems to lack its unit prefix, and
-each run exited with status 1. The current itself is far below the limit,
-but no figure that signoff did not judge is counted as met. The logs of
-these runs are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - Corner
-     - Logs
-   * - ss_cold
-     - build/crossings/ss_cold/pd.log, build/crossings/ss_cold/pd/spec/pd/ss_cold/run.log
-   * - ss_cold_1v26
-     - build/crossings/ss_cold_1v26/pd.log, build/crossings/ss_cold_1v26/pd/spec/pd/ss_cold_1v26/run.log
-   * - ss_cold_bcs
-     - build/crossings/ss_cold_bcs/pd.log, build/crossings/ss_cold_bcs/pd/spec/pd/ss_cold_bcs/run.log
+No row was missed. The first run of the crossings, on the schematic
+integrator before it was drawn, left the power-down current unjudged at the
+three cold slow crossings, where the bench printed idle_ua under 1.2 nA and
+signoff took the figure for one that lacks its unit prefix. The pd bench now
+lists idle_ua in as_printed, and the same currents (0.000727 uA at ss_cold)
+are judged and met.
