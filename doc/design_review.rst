@@ -28,8 +28,9 @@ that covers it. Rows named in the last column run in CI through
      - Every DTA cell switches in a dummy gate load when disabled. The dummy
        is a MOS capacitor on the cell input whose channel is inverted when
        the cell is off and depleted when it is on, sized so that the input
-       capacitance is the same in both states. g_H stays at 9 g0. The unit
-       length was chosen from the corner runs of the ac bench.
+       capacitance is the same in both states. g_H stayed at 9 g0 here and
+       was later raised to 12 g0 for mismatch (section 3, finding 1). The
+       unit length was chosen from the corner runs of the ac bench.
      - ``ac`` bench at all five corners (rows cutoff, step_max, step_rise),
        and the ``integ`` block bench, which prints the node capacitance and
        unity frequency of castor_integ at codes 0 and 15 at every corner
@@ -47,7 +48,7 @@ that covers it. Rows named in the last column run in CI through
      - A model with one capacitance per corner misses the 4% cutoff
        agreement.
      - Serious
-     - The model takes C(A) = C0 + (9 + A) Cu from block benches at each
+     - The model takes C(A) = C0 + (12 + A) Cu from block benches at each
        corner.
      - Not built yet: row model_cutoff is pending.
    * - 4
@@ -334,9 +335,16 @@ At ss_cold the common mode of X is still 79 mV from VCM when PRE falls at
 28.2 ns (pd falls at 8.2 ns), while its differential part is 0.01 mV. The
 precharge ties both sides to the same node, so the state that the filter
 starts from has no differential error, and the common-mode loop pulls X in
-afterwards. The differential output settles within 1% by 27.3 ns at ss_cold,
+afterwards. The differential output settles within 1% by 27.7 ns at ss_cold,
 so the precharge count of 3 cycles was kept. The wake bench prints
 x_diff_mv and x_common_mv at every corner.
+
+When pd falls just before a clock edge the precharge lasts only 16 ns, while
+VCM needs 18.1 ns to reach 1% at ss_cold. The wake bench run with pd falling
+0.05 ns before the edge at 8 ns (``--at tpd=7.95n``) gave a common-mode error
+of 75.6 mV and a differential error of 0.06 mV at the PRE fall, an output
+settled in 23.9 ns and READY 12.3 ns after it. The project's row
+wake_settle_early keeps this case in CI.
 
 4.12 Carry steps and per-cell parasitics
 ----------------------------------------
@@ -381,3 +389,71 @@ The failures met while drawing castor_integ, each with its fix:
 - The first planted layout fault would have stopped Magic rather than fail
   LVS, because Tcl's foreach pads a shorter list with empty values. The
   fault now drops the last contact from both lists.
+
+5 Review of the re-sized unit
+=============================
+
+The change of g_H to 12 g0, the 0.9 um input gates and the MIM re-centred
+for the extracted integrator were reviewed by a reader who had no part in
+them, by hand calculation from the figures of the sign-off runs. Nothing was
+simulated in the review. The findings follow, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The model's C(A) = C0 + (12 + A) Cu, fitted at codes 0 and 15,
+       misses the per-cell capacitance (note 4.12) by up to 2.8% of the
+       cutoff (ff_hot, code 5) and cannot show the carry steps.
+     - Moderate
+     - The model, not built yet, takes its capacitance for every code from
+       the filter's own nodes, or fits a per-cell term as well.
+     - Row model_cutoff, pending.
+   * - 2
+     - Gin, GD and the common-mode pairs stay schematic with 20 fF of wire
+       estimate on X and Y. Scaled from the drawn integrator (116 fF on its
+       input net and 20 fF on its output per transconductor width), they
+       would add about 200 fF to each node and put the code-15 cutoff at
+       ss_hot near 131 MHz, under the 139.5 MHz window. With the unit widths
+       1.3 times as large the same case reached 139 MHz (a scratch run on
+       the extracted integrator, steps bench at ss_hot).
+     - Moderate
+     - Not mended here. The estimate follows the drawn integrator's long
+       common-centroid input net, which a layout of the other
+       transconductors need not repeat, and a re-size would change every
+       row. Listed in signoff/pending as wire-estimates.
+     - None yet.
+   * - 3
+     - The crossings were run before the integrator was extracted.
+     - Moderate
+     - Run again on the extracted integrator, every row met.
+     - doc/crossings.rst, ``make crossings``.
+   * - 4
+     - pd falling just before a clock edge gives 16 ns of precharge, while
+       VCM needs 18.1 ns at ss_cold.
+     - Minor
+     - Only the common mode of X is left behind (note 4.11).
+     - Project row wake_settle_early at ss_cold.
+   * - 5
+     - The largest nominal step is the carry into code 8 at tt (7.84%), not
+       the first step at ss_cold, so the step row under mismatch ran at the
+       wrong corner alone.
+     - Minor
+     - The rows step_max_mismatch and step_min_mismatch run at tt as well
+       (9.80% at 3 sigma at tt).
+     - Project rows step_max_mismatch and step_min_mismatch.
+   * - 6
+     - The nominal tuning range is now 2.25:1, against the 2.8:1 that the
+       specification gives for g_H = 8.5 g0, and the plan's budget table
+       still holds the g_H = 9 figures.
+     - Minor
+     - The range is no limit of the specification. The window holds with
+       7.9% at each end, so the narrower range was accepted for the
+       steps. The datasheet will state the range.
+     - Row cutoff at all five corners.
