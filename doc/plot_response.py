@@ -48,7 +48,7 @@ def main(source, target):
     axes.set_ylim(-40, 3)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Differential gain (dB)")
-    axes.set_title("Castor-GMC response at codes 0 to 15, tt, schematic")
+    axes.set_title("Castor-GMC response at codes 0 to 15, tt, extracted integrator")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

@@ -3,7 +3,7 @@
 Castor-GMC is a hard-macro, fully differential second-order gm-C low-pass
 filter for IHP SG13G2 at 1.2 V. It sits ahead of the sampling ADC of a
 burst-mode optical receiver. A 4-bit code sets every transconductor to
-g_H + A g0 (quantum-transconductance DTA cells, g_H = 9 g0), so the cutoff
+g_H + A g0 (quantum-transconductance DTA cells, g_H = 12 g0), so the cutoff
 scales with the code while Q and passband gain stay fixed. The code that
 puts the cutoff nearest 150 MHz is chosen at each corner. A wake-up
 sequencer brings the filter out of power-down within the preamble.
@@ -26,7 +26,7 @@ The filter is a two-integrator loop with Nauta common-mode control at X.
  castor_seq (SystemVerilog): pd, clk, code -> EN[4:0], PRE, MID_EN, READY
 ```
 
-Each transconductor is five castor_dta cells per side (9, 8, 4, 2 and 1 unit
+Each transconductor is five castor_dta cells per side (12, 8, 4, 2 and 1 unit
 fingers). A disabled cell opens its input transmission gates, pulls the NMOS
 gate to VSS and the PMOS gate to VDD, and leaves a MOS dummy load on its
 input in place of its gates, so the node capacitance barely moves with the
@@ -49,39 +49,77 @@ The macro's ports are listed below.
 ## 3 Results
 
 The figures below come from `signoff run signoff/castor_gmc.toml`, the CI
-run, on the schematic netlists (no layout is extracted yet). Each is the
-worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a
-corner is named.
+run, with both integrators drawn and extracted (castor_integ) and every
+other block simulated from its schematic, with estimated wire loads between
+the blocks. Each figure is the worst over the five corners (tt, ss_cold,
+ss_hot, ff_cold, ff_hot) unless its row names fewer. signoff's own table
+calls these figures "schematic", because it does so while any block of a
+run is schematic; `tools/check_extracted.sh` confirms after the run that
+every run simulated the extracted integrator (signoff/pending, row
+extracted-label).
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
-| Cutoff of the best code against 150 MHz | 7 % max | 3.11 % | tt |
-| Largest code step | 12 % max | 11.39 % | ss_cold |
-| Smallest code step (cutoff rises at every step) | 0.5 % min | 3.56 % | ff_cold |
-| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 302 uVrms | ss_cold |
-| Output noise at tt (stretch) | 300 uVrms max | 238 uVrms | tt |
-| Passband peaking | 1 dB max | 0.011 dB | ss_cold |
+| Cutoff of the best code against 150 MHz | 7 % max | 2.33 % | ff_hot |
+| Largest code step | 12 % max | 7.84 % | tt |
+| Smallest code step (cutoff rises at every step) | 0.5 % min | 2.30 % | ff_cold |
+| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 242 uVrms | ss_cold |
+| Output noise at tt (stretch) | 300 uVrms max | 207 uVrms | tt |
+| Passband peaking | 1 dB max | 0.033 dB | ss_cold |
 | Common-mode loop gain at 1 MHz | 0.7 max | 0.424 | ss_cold |
-| Mid-rail start-up to 1 % | 20 ns max | 15.9 ns | ss_cold |
-| Output offset, 3 sigma of 30 samples | 25 mV max | 14.0 mV | ff_hot |
-| Output settled after pd release | 60 ns max | 27.5 ns | ss_cold |
+| Mid-rail start-up to 1 % | 20 ns max | 18.1 ns | ss_cold |
+| Output offset, 3 sigma of 30 samples | 25 mV max | 14.7 mV | ff_hot |
+| Output settled after pd release | 60 ns max | 27.7 ns | ss_cold |
 | READY after pd release | 60 ns max | 40.0 ns | ss_cold |
-| READY less settling time | 0 ns min | 12.5 ns | ss_cold |
-| Power-down supply current | 3 uA max | 1.02 uA | ff_hot |
-| Supply power at code 15 | 3.5 mW max | 2.21 mW | tt |
+| READY less settling time | 0 ns min | 12.3 ns | ss_cold |
+| Power-down supply current | 3 uA max | 1.36 uA | ff_hot |
+| Supply power at code 15 | 3.5 mW max | 2.43 mW | tt |
 | Gain at 20 MHz after READY | -1 dB to 1 dB | -0.11 dB | tt |
-| 20 MHz gain less 600 MHz gain | 20 dB min | 22.8 dB | ff_hot |
-| HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 48.1 dB | tt |
+| 20 MHz gain less 600 MHz gain | 20 dB min | 22.1 dB | ff_hot |
+| HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 48.3 dB | tt |
+
+The project adds two rows of its own on the tuning steps under unit
+mismatch, run by the steps bench (16 codes, .ac only) over 30 fixed-seed
+samples at ss_cold, where the nominal step is largest.
+
+| Row | Limit | 3 sigma of 30 samples | Corner |
+|---|---|---|---|
+| Largest code step under mismatch | 12 % max | 10.17 % | ss_cold |
+| Smallest code step under mismatch | 0.5 % min | 1.81 % | ss_cold |
+
+The drawn integrator is signed off on its own by `signoff run
+signoff/castor_integ.toml` (SIGNOFF PASS). Its figures come from the
+extracted layout.
+
+| Item | Limit | Figure |
+|---|---|---|
+| DRC, kit KLayout deck | 0 errors | 0 errors |
+| LVS against the castor_integ levels | match | match |
+| Unity-gain frequency step of castor_integ alone, worst corner | 12 % max | 7.92 % (ss_cold) |
+| Area | | 4388 um2 |
+| Wiring capacitance | | 676 fF |
+| Largest N+ distance to a substrate tie (`make lub`) | 20 um max | 12.7 um |
+
+The kit's DRC deck flags an N+ area only where no part of it lies within
+20 um of a substrate tie, so `tools/lub_distance.py` measures the farthest
+point of every N+ area in PWell from its nearest tie, and `make test` fails
+above 20 um. The wide-line spacing rules are checked by the kit deck that
+signoff runs, so the project writes no second checker for them.
 
 The model's agreement, the sequencer's self-checking bench, its reset test
 and its OpenROAD flow are not built yet, and their rows stand in
-signoff/pending. The drawn and extracted integrator is not built yet either.
-The crossing runs outside CI (slow and cold, fast and hot at low supply) have
-not been run.
+signoff/pending with the model and logic faults. The crossing runs outside
+CI are recorded in doc/crossings.rst, and the design review and design notes
+in doc/design_review.rst.
+
+![castor_integ layout](doc/castor_integ.png)
+
+The layout picture is made by `make layout-plot` from the GDS that
+layout/castor_integ.tcl draws.
 
 ![Response at every code](doc/response.png)
 
-The plot is made by `make response` (ac bench at tt, schematic).
+The plot is made by `make response` (ac bench at tt, extracted integrator).
 
 ## 4 Use
 
@@ -94,10 +132,12 @@ make response
 make test
 ```
 
-`make test` builds the leaf-cell netlists and the sequencer library, runs
-the sequencer's Icarus and d_cosim smoke tests and the tests of the bench
-measurement code, prints the castor_integ block figures at every corner
-(`make integ`), and then runs `signoff run signoff/castor_gmc.toml` whole. `.ci/run` runs
+`make test` builds the leaf-cell netlists, the sequencer library and the
+integrator layout, runs the sequencer's Icarus and d_cosim smoke tests, the
+tests of the bench measurement code, of the LU.b script and of the
+extraction check, measures the layout's LU.b distance, prints the extracted
+integrator's node capacitance at every corner (`make integ`), and then runs
+`signoff run` whole on signoff/castor_integ.toml and signoff/castor_gmc.toml. `.ci/run` runs
 the same command after installing what it needs. The last run of .ci/run
 on a clean clone took 469 s on 8 cores, of which the specification rows took
 432 s. The longest bench is filter, 178 s on one thread at ss_cold.
@@ -114,6 +154,8 @@ PDK_ROOT.
 | xschem | Netlists the leaf cells |
 | Verilator | Builds the sequencer for ngspice d_cosim (through vlnggen) |
 | Icarus Verilog | Sequencer smoke test |
+| Magic | Draws castor_integ from layout/castor_integ.tcl with the kit's device generators |
+| KLayout, Netgen | Run by signoff for DRC and LVS; KLayout's Python module (in $PYTHON_EXE) for the LU.b script and the layout picture |
 | Python 3 | Cell schematic generator, response plot (matplotlib, installed by `make response`) |
 
 The sequencer runs in ngspice through d_cosim built with Verilator rather
@@ -127,8 +169,11 @@ transient.
 |---|---|
 | cells/ | xschem leaf cells, typed out by cells/schematics.py |
 | netlist/ | Hand-written SPICE levels: castor_gm, castor_integ, castor_cmfb, castor_gmc |
+| layout/ | Magic Tcl script that draws castor_integ |
 | rtl/ | Wake-up sequencer and its d_cosim wrapper |
 | benches/ | ngspice benches and their measurement includes |
-| signoff/ | Sign-off configuration, locked limits and the pending list |
-| tests/ | Measurement tests, sequencer smoke test, planted faults |
-| doc/ | Design review, design notes, response plot |
+| signoff/ | Sign-off configurations, locked limits and the pending list |
+| crossings/ | Configuration of the corner crossings, run by `make crossings` outside CI |
+| tools/ | Leaf-cell netlisting, LU.b distance and extraction checks |
+| tests/ | Measurement, LU.b and extraction-check tests, sequencer smoke test, planted faults |
+| doc/ | Design review and notes, crossing results, response and layout plots |
