@@ -35,12 +35,8 @@ while index < 16
 end
 
 * tuning steps
-let index = 1
-while index < 16
-  let step = 100 * (cutoff[index] / cutoff[index - 1] - 1)
-  echo step_pct = $&step
-  let index = index + 1
-end
+let frequency = cutoff
+.include benches/code_steps.inc
 
 * best code
 let best = 0

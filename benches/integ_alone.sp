@@ -66,6 +66,7 @@ while code_index < 16
   let code_index = code_index + 1
 end
 
-.include benches/unity_steps.inc
+let frequency = unity
+.include benches/code_steps.inc
 .endc
 .end

@@ -1,6 +1,6 @@
 * Castor-GMC steps bench: largest and smallest tuning step
 * ============================================================================
-* steps.sp   Cutoff at every code, then the step range once
+* steps.sp   Cutoff at every code, then the largest and smallest step
 * ============================================================================
 
 .include benches/static_filter.inc
@@ -27,6 +27,7 @@ while code_index < 16
   let code_index = code_index + 1
 end
 
-.include benches/step_range.inc
+let frequency = cutoff
+.include benches/code_steps.inc
 .endc
 .end

@@ -1,6 +1,6 @@
-* Castor-GMC measurement test: one frequency gives no step
+* Castor-GMC measurement test: a code whose unity measure failed
 * ============================================================================
-* reject_unity_steps_single.sp   unity_steps.inc must fail on one value
+* reject_code_steps_failed.sp   code_steps.inc must fail on a -1 entry
 * ============================================================================
 
 * a resistor for the operating point that the control lines need
@@ -10,10 +10,12 @@ i1     0    a    dc 1m
 .control
 set num_threads=1
 op
-let unity = vector(1)
-let unity[0] = 100e6
-echo READY reject_unity_steps_single
-.include benches/unity_steps.inc
+let frequency = vector(3)
+let frequency[0] = 100e6
+let frequency[1] = -1
+let frequency[2] = 120e6
+echo READY reject_code_steps_failed
+.include benches/code_steps.inc
 .endc
 
 .end

@@ -1,6 +1,6 @@
-* Castor-GMC measurement test: a code whose unity measure failed
+* Castor-GMC measurement test: one frequency gives no step
 * ============================================================================
-* reject_unity_steps_failed.sp   unity_steps.inc must fail on a -1 entry
+* reject_code_steps_single.sp   code_steps.inc must fail on one value
 * ============================================================================
 
 * a resistor for the operating point that the control lines need
@@ -10,12 +10,10 @@ i1     0    a    dc 1m
 .control
 set num_threads=1
 op
-let unity = vector(3)
-let unity[0] = 100e6
-let unity[1] = -1
-let unity[2] = 120e6
-echo READY reject_unity_steps_failed
-.include benches/unity_steps.inc
+let frequency = vector(1)
+let frequency[0] = 100e6
+echo READY reject_code_steps_single
+.include benches/code_steps.inc
 .endc
 
 .end
