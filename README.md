@@ -58,34 +58,36 @@ run is schematic; `tools/check_extracted.sh` confirms after the run that
 every run simulated the extracted integrator (signoff/pending, row
 extracted-label).
 
-| Row | Limit | Worst figure | Corner |
-|---|---|---|---|
-| Cutoff of the best code against 150 MHz | 7 % max | 2.33 % | ff_hot |
-| Largest code step | 12 % max | 7.84 % | tt |
-| Smallest code step (cutoff rises at every step) | 0.5 % min | 2.30 % | ff_cold |
-| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 242 uVrms | ss_cold |
-| Output noise at tt (stretch) | 300 uVrms max | 207 uVrms | tt |
-| Passband peaking | 1 dB max | 0.033 dB | ss_cold |
-| Common-mode loop gain at 1 MHz | 0.7 max | 0.424 | ss_cold |
-| Mid-rail start-up to 1 % | 20 ns max | 18.1 ns | ss_cold |
-| Output offset, 3 sigma of 30 samples | 25 mV max | 14.7 mV | ff_hot |
-| Output settled after pd release | 60 ns max | 27.7 ns | ss_cold |
-| READY after pd release | 60 ns max | 40.0 ns | ss_cold |
-| READY less settling time | 0 ns min | 12.3 ns | ss_cold |
-| Power-down supply current | 3 uA max | 1.36 uA | ff_hot |
-| Supply power at code 15 | 3.5 mW max | 2.43 mW | tt |
-| Gain at 20 MHz after READY | -1 dB to 1 dB | -0.11 dB | tt |
-| 20 MHz gain less 600 MHz gain | 20 dB min | 22.1 dB | ff_hot |
-| HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 48.3 dB | tt |
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| Cutoff of the best code against 150 MHz | 7 % max | 2.33 % | ff_hot | extracted integrator |
+| Largest code step | 12 % max | 7.84 % | tt | extracted integrator |
+| Smallest code step (cutoff rises at every step) | 0.5 % min | 2.30 % | ff_cold | extracted integrator |
+| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 242 uVrms | ss_cold | extracted integrator |
+| Output noise at tt (stretch) | 300 uVrms max | 207 uVrms | tt | extracted integrator |
+| Passband peaking | 1 dB max | 0.033 dB | ss_cold | extracted integrator |
+| Common-mode loop gain at 1 MHz | 0.7 max | 0.424 | ss_cold | extracted integrator |
+| Mid-rail start-up to 1 % | 20 ns max | 18.1 ns | ss_cold | extracted integrator |
+| Output offset, 3 sigma of 30 samples | 25 mV max | 14.7 mV | ff_hot | extracted integrator |
+| Output settled after pd release | 60 ns max | 27.7 ns | ss_cold | extracted integrator |
+| READY after pd release | 60 ns max | 40.0 ns | ss_cold | extracted integrator |
+| READY less settling time | 0 ns min | 12.3 ns | ss_cold | extracted integrator |
+| Power-down supply current | 3 uA max | 1.36 uA | ff_hot | extracted integrator |
+| Supply power at code 15 | 3.5 mW max | 2.43 mW | tt | extracted integrator |
+| Gain at 20 MHz after READY | -1 dB to 1 dB | -0.11 dB | tt | extracted integrator |
+| 20 MHz gain less 600 MHz gain | 20 dB min | 22.1 dB | ff_hot | extracted integrator |
+| HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 48.3 dB | tt | extracted integrator |
 
 The project adds two rows of its own on the tuning steps under unit
 mismatch, run by the steps bench (16 codes, .ac only) over 30 fixed-seed
-samples at ss_cold, where the nominal step is largest.
+samples at tt and ss_cold, and one on the wake-up with the shortest
+precharge (pd falling just before a clock edge) at ss_cold.
 
-| Row | Limit | 3 sigma of 30 samples | Corner |
-|---|---|---|---|
-| Largest code step under mismatch | 12 % max | 10.17 % | ss_cold |
-| Smallest code step under mismatch | 0.5 % min | 1.81 % | ss_cold |
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| Largest code step, 3 sigma of 30 samples | 12 % max | 10.17 % | ss_cold | extracted integrator |
+| Smallest code step, 3 sigma of 30 samples | 0.5 % min | 1.81 % | ss_cold | extracted integrator |
+| Output settled after pd release, shortest precharge | 60 ns max | 23.9 ns | ss_cold | extracted integrator |
 
 The drawn integrator is signed off on its own by `signoff run
 signoff/castor_integ.toml` (SIGNOFF PASS). Its figures come from the
@@ -139,8 +141,11 @@ extraction check, measures the layout's LU.b distance, prints the extracted
 integrator's node capacitance at every corner (`make integ`), and then runs
 `signoff run` whole on signoff/castor_integ.toml and signoff/castor_gmc.toml. `.ci/run` runs
 the same command after installing what it needs. The last run of .ci/run
-on a clean clone took 469 s on 8 cores, of which the specification rows took
-432 s. The longest bench is filter, 178 s on one thread at ss_cold.
+on a clean clone took 1191 s on 8 cores, of which the castor_gmc rows took
+1083 s and castor_integ's sign-off 37 s. The longest benches are hd3 at tt
+(554 s on one thread) and filter at ss_cold (418 s), both transients of the
+whole circuit with the extracted integrators, well over the 3 minutes a bench
+that the plan budgets.
 
 ## 5 Tools
 
