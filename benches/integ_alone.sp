@@ -8,14 +8,7 @@
 .include netlist/castor_gm.spice
 
 * supply and static controls
-vdd    vdd  0   {vdd}
-vmid   mid  0   {vdd}
-vpre   pre  0   0
-ve4    e4   0   {vdd}
-ve3    e3   0   0
-ve2    e2   0   0
-ve1    e1   0   0
-ve0    e0   0   0
+.include benches/static_controls.inc
 
 * mid-rail generator for the bias, its precharge switches open and idle
 xmid   mid pre vcm vcm vcm vcm vcm vdd 0 castor_midrail

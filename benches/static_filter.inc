@@ -7,11 +7,4 @@
 .include benches/macro_drive.inc
 
 * supply and static controls
-vdd    vdd  0   {vdd}
-vmid   mid  0   {vdd}
-vpre   pre  0   0
-ve4    e4   0   {vdd}
-ve3    e3   0   0
-ve2    e2   0   0
-ve1    e1   0   0
-ve0    e0   0   0
+.include benches/static_controls.inc
