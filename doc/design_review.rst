@@ -136,7 +136,7 @@ row or run that covers it.
        0.6 um to 0.9 um per finger, after three recorded attempts (note
        4.10). The unit area alone did not help.
      - ``steps`` bench, project rows step_max_mismatch and step_min_mismatch
-       (30 samples at ss_cold, 3 sigma), and the drawn integrator's row
+       (30 samples at tt and ss_cold, 3 sigma), and the drawn integrator's row
        integ_step_max on its extracted netlist.
    * - 2
      - X reaches 1% of VCM at 25.9 ns at ss_cold while PRE falls at 20 ns,
