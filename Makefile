@@ -27,6 +27,9 @@ include mk/measure.mk
 include mk/lub.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/seq.mk
+include mk/model.mk
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
@@ -42,7 +45,7 @@ check: all
 extracted-test:
 	sh tests/extracted/run.sh
 
-test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test lub integ check
+test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test flow-test model-test lub integ check
 
 # Node capacitance and unity frequency of the extracted castor_integ at codes
 # 0 and 15 at every corner, printed for the record. The drawn integrator's

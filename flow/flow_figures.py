@@ -10,7 +10,7 @@
 #             as flow/corner_slack.tcl writes it (6_corner_slack.rpt)
 # CORNER      the corners that must be in SLACK_RPT; default slow and fast
 #
-# Prints flow.route_violations, flow.setup_slack_ns and flow.hold_slack_ns
+# Prints route_violations, setup_slack_ns and hold_slack_ns
 # as "name = number" and exits 0. A missing file, a missing corner or check,
 # an empty section or a line that is not understood prints nothing on
 # stdout, says why on stderr and exits 2.
@@ -177,9 +177,9 @@ def main(argv):
     except ReportError as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 2
-    print(f"flow.route_violations = {violations}")
-    print(f"flow.setup_slack_ns = {setup:.4f}")
-    print(f"flow.hold_slack_ns = {hold:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
     return 0
 
 

@@ -25,11 +25,11 @@ seq-bench:
 	IVERILOG="$(IVERILOG)" VVP="$(VVP)" $(SEQ_TIMEOUT) sh tests/rtl/seq_model.sh \
 	    > $(SEQ_BUILD)/seq_model.log; \
 	    status=$$?; cat $(SEQ_BUILD)/seq_model.log; exit $$status
-	grep -qx 'sequencer.failures = 0' $(SEQ_BUILD)/seq_model.log
+	grep -qx 'failures = 0' $(SEQ_BUILD)/seq_model.log
 
 seq-reset:
 	@mkdir -p $(SEQ_BUILD)
 	IVERILOG="$(IVERILOG)" VVP="$(VVP)" $(SEQ_TIMEOUT) sh tests/rtl/seq_reset.sh \
 	    > $(SEQ_BUILD)/seq_reset.log; \
 	    status=$$?; cat $(SEQ_BUILD)/seq_reset.log; exit $$status
-	grep -qx 'reset.unknown_outputs = 0' $(SEQ_BUILD)/seq_reset.log
+	grep -qx 'unknown_outputs = 0' $(SEQ_BUILD)/seq_reset.log

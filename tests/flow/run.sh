@@ -27,7 +27,7 @@ while read -r name status violations setup hold; do
     if [ "$violations" = "-" ]; then
         expected=""
     else
-        expected=$(printf 'flow.route_violations = %s\nflow.setup_slack_ns = %s\nflow.hold_slack_ns = %s' \
+        expected=$(printf 'route_violations = %s\nsetup_slack_ns = %s\nhold_slack_ns = %s' \
             "$violations" "$setup" "$hold")
     fi
     if [ "$actual" -eq "$status" ] && [ "$output" = "$expected" ]; then

@@ -5,7 +5,7 @@
 
 IVERILOG=${IVERILOG:-iverilog}
 VVP=${VVP:-vvp}
-FIGURE='^sequencer\.failures = [0-9][0-9]*$'
+FIGURE='^failures = [0-9][0-9]*$'
 
 cd "$(dirname "$0")/../.." || exit 1
 work=$(mktemp -d) || exit 1
@@ -42,6 +42,6 @@ fi
 # The figure is printed only just before $finish, so it also shows that the
 # run reached the end.
 if [ "$(grep -c "$FIGURE" "$work/run.log")" -ne 1 ]; then
-    echo "seq_model: no single sequencer.failures line in the log" >&2
+    echo "seq_model: no single failures line in the log" >&2
     exit 1
 fi

@@ -418,7 +418,7 @@ module seq_model_tb;
         $display("INFO  worst settling to 1%% %0.3f ns after the pd fall (%s)",
                  worst_settle, worst_settle_label);
         $display("INFO  %0d checks, %0d failures", checks, failures);
-        $display("sequencer.failures = %0d", failures);
+        $display("failures = %0d", failures);
         $finish;
     end
 

@@ -5,7 +5,7 @@
 
 IVERILOG=${IVERILOG:-iverilog}
 VVP=${VVP:-vvp}
-FIGURE='^reset\.unknown_outputs = [0-9][0-9]*$'
+FIGURE='^unknown_outputs = [0-9][0-9]*$'
 
 cd "$(dirname "$0")/../.." || exit 1
 work=$(mktemp -d) || exit 1
@@ -41,6 +41,6 @@ fi
 # The figure is printed only just before $finish, so it also shows that the
 # run reached the end.
 if [ "$(grep -c "$FIGURE" "$work/run.log")" -ne 1 ]; then
-    echo "seq_reset: no single reset.unknown_outputs line in the log" >&2
+    echo "seq_reset: no single unknown_outputs line in the log" >&2
     exit 1
 fi

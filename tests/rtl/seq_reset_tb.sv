@@ -190,7 +190,7 @@ module seq_reset_tb;
             total += $countones(found[index]);
 
         $display("INFO  %0d cases, %0d output bits each", CASES, 8);
-        $display("reset.unknown_outputs = %0d", total);
+        $display("unknown_outputs = %0d", total);
         $finish;
     end
 

@@ -1,0 +1,65 @@
+// ============================================================================
+// model_offset_tb.sv   Model output offset of many seeded instances
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module model_offset_tb #(
+    parameter int CODE = 0
+);
+
+    localparam int  INSTANCES = 200;
+    localparam int  AVERAGED  = 100;
+    localparam real STEP_NS   = 0.01;
+
+    real        inp;
+    real        inn;
+    real        vcm [INSTANCES];
+    real        outp [INSTANCES];
+    real        outn [INSTANCES];
+    real        average [INSTANCES];
+    logic [4:0] en;
+    logic       pre;
+    logic       mid_en;
+
+    for (genvar index = 0; index < INSTANCES; index++) begin : instance_array
+        castor_gmc_model #(.SEED(1000 + index), .NOISE_ON(1'b0), .STEP_NS(STEP_NS)) dut (
+            .inp    (inp),
+            .inn    (inn),
+            .outp   (outp[index]),
+            .outn   (outn[index]),
+            .vcm    (vcm[index]),
+            .en     (en),
+            .pre    (pre),
+            .mid_en (mid_en)
+        );
+    end
+
+    // ------------------------------------------------------------------------
+    // Input at VCM, outputs averaged after settling
+    // ------------------------------------------------------------------------
+
+    initial begin
+        mid_en = 1'b1;
+        pre    = 1'b1;
+        en     = {1'b1, 4'(CODE)};
+        inp    = 0.6;
+        inn    = 0.6;
+        #(10.0);
+        pre = 1'b0;
+        #(100.0);
+
+        foreach (average[index])
+            average[index] = 0.0;
+        repeat (AVERAGED) begin
+            #(STEP_NS);
+            foreach (average[index])
+                average[index] = average[index] + (outp[index] - outn[index]) / AVERAGED;
+        end
+
+        foreach (average[index])
+            $display("model_offset_mv = %.6f", average[index] * 1.0e3);
+        $finish;
+    end
+
+endmodule
