@@ -42,6 +42,10 @@ echo settle_ns = $&settle_ns
 echo ready_ns = $&ready_ns
 echo ready_margin_ns = $&ready_margin_ns
 
+* waveforms for the datasheet
+set wr_singlescale
+wrdata wake.txt output v(ready) v(pre) v(vcm)
+
 * X at the precharge release, printed for the record: at ss_cold X is still
 * short of VCM, and only its common mode may be left behind
 let x_diff = v(xdut.xcore.xp) - v(xdut.xcore.xn)

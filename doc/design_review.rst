@@ -48,9 +48,12 @@ that covers it. Rows named in the last column run in CI through
      - A model with one capacitance per corner misses the 4% cutoff
        agreement.
      - Serious
-     - The model takes C(A) = C0 + (12 + A) Cu from block benches at each
-       corner.
-     - Not built yet: row model_cutoff is pending.
+     - The model takes gm(A) = g_H + A g0 from castor_gm and
+       C(A) = C0 + (g_H/g0 + A) Cu from node X of the filter in place, both
+       at codes 0 and 15 and at the same corner (note 4.16).
+     - Row model_cutoff at every corner: met at tt, ss_hot, ff_cold and
+       ff_hot, missed at ss_cold (6.97%) and pending with three recorded
+       attempts (note 4.16).
    * - 4
      - The noise budget left out flicker noise, the source and the MIM
        corner.
@@ -76,8 +79,11 @@ that covers it. Rows named in the last column run in CI through
      - A short pd pulse could leave READY high over a disturbed output.
      - Moderate
      - pd clears the state and presets the synchroniser asynchronously.
-     - Icarus smoke test ``make rtl-test`` (1 ns pd pulse between clock
-       edges). The self-checking bench around the model is pending.
+     - Row sequencer_bench: the self-checking bench around the model
+       (tests/rtl/seq_model_tb.sv) sends pd pulses shorter than a clock
+       cycle, in the precharge, in the settle count and while READY is
+       high, and checks that each restarts the whole sequence. The planted
+       fault seq_ready_early is caught by it. Row reset_test covers reset.
    * - 8
      - Transmission gates were not budgeted for noise and excess phase.
      - Moderate
@@ -93,8 +99,8 @@ that covers it. Rows named in the last column run in CI through
 2 Second review of the plan
 ===========================
 
-A second reading of the plan raised the case below. The model is not built
-yet, so the case stands on the pending list.
+A second reading of the plan raised the case below, with what now covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +112,11 @@ yet, so the case stands on the pending list.
    * - 1
      - The model is given no noise or offset, and no row would notice a
        model that prints 0 uVrms and 0 mV while its cutoff agrees.
-     - Not built yet. The model must take its output noise and offset from
-       the transistor benches at each corner, and its bench must fail when
-       the model's noise or offset disagrees with the transistor figures.
-       Listed in signoff/pending as model-noise-offset.
+     - The model takes its output noise from the transistors' .noise and
+       its offset sigma from 10 transistor mismatch samples at each corner.
+       The model bench measures both from the model's own simulated output
+       and fails above 20% (project rows model_noise and model_offset, at
+       every corner).
 
 3 Review of the whole circuit at typical
 =======================================
@@ -430,6 +437,46 @@ listed until the other transconductors are drawn. A layout that feeds the
 binary cells from a short input spine, rather than along the whole
 common-centroid row, is the first thing to try there.
 
+4.16 Model cutoff at ss_cold
+---------------------------
+
+The model is a two-integrator loop with the design's Q of 0.707 and gain of
+one, gm(A) = g_H + A g0 from castor_gm at 1 MHz, and C(A) = C0 + (g_H/g0 +
+A) Cu from codes 0 and 15. Its cutoff agrees with the transistors within
+4% at tt, ss_hot, ff_cold and ff_hot, and misses at ss_cold, where the
+transistors run faster than the model by 3.0% to 7.0% (worst 6.97% at code
+12). At ss_cold the input transmission gates have the least overdrive, so
+their lag into the inverter gates is largest (about 190 ps against 50 ps at
+tt, from the phase of G2 in place at 150 MHz). The lag raises the filter's
+Q there, and ss_cold is the only corner with passband peaking (0.033 dB).
+The model keeps the design Q on purpose, because a damping ratio taken from
+the transistors would hide the damping fault that the row must catch. Four
+ways of giving the model its capacitance were tried. Only the second was a
+run of the model bench at all five corners. The others were computed with
+the model's equations from the transistor benches' own figures.
+
+1. Capacitance from castor_integ alone (integ bench, node capacitance from
+   the unity frequency with the 500 ohm source) at tt: the model came out
+   5.3% fast at code 0 and 1.0% slow at code 15. Dropped.
+2. Capacitance of node X in place in the closed filter, from the ratio of
+   V(Y) to V(X) with a current driven into Y (kept, benches/model/blocks.sp):
+   worst 2.36% at tt, 3.80% at ss_hot, 3.16% at ff_cold, 2.74% at ff_hot and
+   6.97% at ss_cold.
+3. As 2, with a first-order lag on G1, G2 and GD set from the phase of G2 in
+   place: the model became 3% to 10% fast at tt and 6% to 19% fast at
+   ss_cold. Dropped.
+4. As 2, with the residual conductance of node X taken from the same run
+   (-0.022 gm at ss_cold, +0.052 gm at ff_hot): ss_cold moved to 4.8% to
+   8.0%. Dropped.
+
+Taking Q = 1/1.38 from the drawn damping width, without the output
+conductance that the design counts in, moves every corner up by 2.4%: ss_cold
+would then meet the row and ff_cold would miss it (5.3% at code 15). The row
+stays in signoff/pending with its best figure. A circuit fix would widen the
+input transmission gates to cut their lag at ss_cold, which reopens the
+noise, the node capacitance and the steps under mismatch, and was not done
+in this change.
+
 5 Review of the re-sized unit
 =============================
 
@@ -452,9 +499,12 @@ simulated in the review. The findings follow, with what was done.
        misses the per-cell capacitance (note 4.12) by up to 2.8% of the
        cutoff (ff_hot, code 5) and cannot show the carry steps.
      - Moderate
-     - The model, not built yet, takes its capacitance for every code from
-       the filter's own nodes, or fits a per-cell term as well.
-     - Row model_cutoff, pending.
+     - The model takes its capacitance at codes 0 and 15 from node X of
+       the filter in place, which carries the per-cell parts (note 4.16).
+       The fit between the two codes still misses the carry steps by up to
+       1.6% at tt.
+     - Row model_cutoff; the steps against their ideal values are in the
+       model record (``make model-records``).
    * - 2
      - Gin, GD and the common-mode pairs stay schematic with 20 fF of wire
        estimate on X and Y. Scaled from the drawn integrator (116 fF on its

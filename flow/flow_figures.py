@@ -3,17 +3,7 @@
 # flow_figures.py   Reads the flow's reports into three figures
 # ============================================================================
 # Usage: flow_figures.py ROUTE_JSON DRC_LYRDB SLACK_RPT [CORNER ...]
-#
-# ROUTE_JSON  the detailed route's metrics (5_2_route.json)
-# DRC_LYRDB   KLayout's markers on the final layout (6_drc.lyrdb)
-# SLACK_RPT   the worst slack of each path group at each corner and check,
-#             as flow/corner_slack.tcl writes it (6_corner_slack.rpt)
-# CORNER      the corners that must be in SLACK_RPT; default slow and fast
-#
-# Prints route_violations, setup_slack_ns and hold_slack_ns
-# as "name = number" and exits 0. A missing file, a missing corner or check,
-# an empty section or a line that is not understood prints nothing on
-# stdout, says why on stderr and exits 2.
+# Anything missing or not understood exits 2 with nothing on stdout.
 
 import json
 import math

@@ -2,11 +2,6 @@
 # ============================================================================
 # run.sh   Runs the stock flow on the sequencer, prints its figures
 # ============================================================================
-# Usage: sh flow/run.sh
-# The flow runs afresh in build/flow, from RTL to the final layout and
-# KLayout's check of it; its log is build/flow/flow.log. stdout carries only
-# the three figures of flow/flow_figures.py. Threads: NUM_CORES, or else the
-# machine's cores, at most FLOW_MAX_CORES (default 3).
 
 set -u
 

@@ -20,16 +20,16 @@ SEQ_BUILD   := build/rtl
 
 # The runners fail only when a run breaks, so each target also requires a
 # figure of 0.
-seq-bench:
+define run_testbench
 	@mkdir -p $(SEQ_BUILD)
-	IVERILOG="$(IVERILOG)" VVP="$(VVP)" $(SEQ_TIMEOUT) sh tests/rtl/seq_model.sh \
-	    > $(SEQ_BUILD)/seq_model.log; \
-	    status=$$?; cat $(SEQ_BUILD)/seq_model.log; exit $$status
-	grep -qx 'failures = 0' $(SEQ_BUILD)/seq_model.log
+	IVERILOG="$(IVERILOG)" VVP="$(VVP)" $(SEQ_TIMEOUT) sh tests/rtl/$(1).sh \
+	    > $(SEQ_BUILD)/$(1).log; \
+	    status=$$?; cat $(SEQ_BUILD)/$(1).log; exit $$status
+	grep -qx '$(2) = 0' $(SEQ_BUILD)/$(1).log
+endef
+
+seq-bench:
+	$(call run_testbench,seq_model,failures)
 
 seq-reset:
-	@mkdir -p $(SEQ_BUILD)
-	IVERILOG="$(IVERILOG)" VVP="$(VVP)" $(SEQ_TIMEOUT) sh tests/rtl/seq_reset.sh \
-	    > $(SEQ_BUILD)/seq_reset.log; \
-	    status=$$?; cat $(SEQ_BUILD)/seq_reset.log; exit $$status
-	grep -qx 'unknown_outputs = 0' $(SEQ_BUILD)/seq_reset.log
+	$(call run_testbench,seq_reset,unknown_outputs)

@@ -5,8 +5,9 @@
 `timescale 1ns/1ps
 
 module castor_gmc_model #(
-    parameter int  SEED    = 1,
-    parameter real STEP_NS = 0.005
+    parameter int  SEED     = 1,
+    parameter bit  NOISE_ON = 1'b1,
+    parameter real STEP_NS  = 0.01
 ) (
     input  real        inp,
     input  real        inn,
@@ -23,7 +24,8 @@ module castor_gmc_model #(
     // ------------------------------------------------------------------------
 
     // castor_gmc_params.svh is written by the model bench for one corner and
-    // found on the include path: VDD, G0, GH, C0, CU, NOISE_UV, OFFSET_SIGMA_MV
+    // found on the include path: VDD, G0, GH, C0, CU, K3, NOISE_UV and
+    // OFFSET_SIGMA_MV
     `include "castor_gmc_params.svh"
 
     // ------------------------------------------------------------------------
@@ -71,6 +73,20 @@ module castor_gmc_model #(
     end
 
     // ------------------------------------------------------------------------
+    // Transconductor, normalised to gm
+    // ------------------------------------------------------------------------
+
+    // A compressive cell limits as a tanh with the same cubic term, so the
+    // transfer never folds back at large swing
+    localparam real LIMIT = (K3 > 0.0) ? 1.0 / $sqrt(3.0 * K3) : 0.0;
+
+    function automatic real transfer(input real differential);
+        if (K3 > 0.0)
+            return LIMIT * $tanh(differential / LIMIT);
+        return differential * (1.0 - K3 * differential ** 2);
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Output offset of this instance
     // ------------------------------------------------------------------------
 
@@ -104,9 +120,11 @@ module castor_gmc_model #(
             x = 0.0;
             y = 0.0;
         end else begin
-            density = (NOISE_UV * 1.0e-6) ** 2 * omega / Q;
-            x = x + STEP * omega * (GAIN * vin - y) + $sqrt(density * STEP) * gauss();
-            y = y + STEP * omega * (x - y / Q)      + $sqrt(density * STEP) * gauss();
+            density = NOISE_ON ? (NOISE_UV * 1.0e-6) ** 2 * omega / Q : 0.0;
+            x = x + STEP * omega * (GAIN * transfer(vin) - transfer(y))
+                  + (NOISE_ON ? $sqrt(density * STEP) * gauss() : 0.0);
+            y = y + STEP * omega * (transfer(x) - transfer(y) / Q)
+                  + (NOISE_ON ? $sqrt(density * STEP) * gauss() : 0.0);
         end
 
         vcm  = mid_en ? VDD / 2.0 : 0.0;

@@ -55,9 +55,22 @@ alter vin ac = 1
 alter iyj ac = 0
 let code = noise_code
 .include benches/set_code.inc
+
+* large-signal transfer of the transconductor alone
+dc vgm -0.3 0.3 0.01
+let current = i(vop) - i(von)
+set wr_singlescale
+wrdata transfer.txt current
+destroy all
+
 noise v(outp,outn) vin dec 20 1e6 1e9
 setplot noise2
 let total = onoise_total * 1e6
 echo noise_uv = $&total
+
+* density for the datasheet
+setplot noise1
+set wr_singlescale
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

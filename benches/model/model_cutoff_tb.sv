@@ -7,31 +7,16 @@
 module model_cutoff_tb;
 
     localparam real STEP_NS   = 0.01;
-    localparam real AMPLITUDE = 0.05;
+    localparam real AMPLITUDE = 0.01;
     localparam real LOWEST    = 20.0;
     localparam real HIGHEST   = 800.0;
     localparam int  HALVINGS  = 13;
     localparam real TWO_PI    = 6.283185307179586;
 
-    real        inp;
-    real        inn;
-    real        outp;
-    real        outn;
-    real        vcm;
-    logic [4:0] en;
-    logic       pre;
-    logic       mid_en;
+    localparam int SEED     = 7;
+    localparam bit NOISE_ON = 1'b0;
 
-    castor_gmc_model #(.SEED(7), .NOISE_ON(1'b0), .STEP_NS(STEP_NS)) dut (
-        .inp    (inp),
-        .inn    (inn),
-        .outp   (outp),
-        .outn   (outn),
-        .vcm    (vcm),
-        .en     (en),
-        .pre    (pre),
-        .mid_en (mid_en)
-    );
+    `include "model_instance.svh"
 
     // ------------------------------------------------------------------------
     // Input drive
@@ -102,18 +87,8 @@ module model_cutoff_tb;
         real high;
         real middle;
 
-        mid_en = 1'b1;
-        pre    = 1'b1;
-        en     = 5'b0;
-        inp    = 0.0;
-        inn    = 0.0;
-        #(10.0);
-
         for (int code = 0; code < 16; code++) begin
-            pre = 1'b1;
-            en  = {1'b1, 4'(code)};
-            #(10.0);
-            pre = 1'b0;
+            wake(code);
             passband(dc_gain);
 
             low  = LOWEST;

@@ -12,25 +12,10 @@ module model_noise_tb #(
     localparam real STEP_NS = 0.01;
     localparam int  SAMPLES = 1000000;
 
-    real        inp;
-    real        inn;
-    real        outp;
-    real        outn;
-    real        vcm;
-    logic [4:0] en;
-    logic       pre;
-    logic       mid_en;
+    localparam int SEED     = 11;
+    localparam bit NOISE_ON = 1'b1;
 
-    castor_gmc_model #(.SEED(11), .STEP_NS(STEP_NS)) dut (
-        .inp    (inp),
-        .inn    (inn),
-        .outp   (outp),
-        .outn   (outn),
-        .vcm    (vcm),
-        .en     (en),
-        .pre    (pre),
-        .mid_en (mid_en)
-    );
+    `include "model_instance.svh"
 
     // ------------------------------------------------------------------------
     // Differential output, one sample a step, input held at VCM
@@ -39,13 +24,7 @@ module model_noise_tb #(
     initial begin
         int file;
 
-        mid_en = 1'b1;
-        pre    = 1'b1;
-        en     = {1'b1, 4'(CODE)};
-        inp    = 0.6;
-        inn    = 0.6;
-        #(10.0);
-        pre = 1'b0;
+        wake(CODE);
         #(200.0);
 
         file = $fopen(RECORD, "w");

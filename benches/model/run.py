@@ -57,7 +57,7 @@ def ngspice(deck, folder, log_name):
 def icarus(top, folder, parameters, log_name):
     image = os.path.join(folder, top + '.vvp')
     options = ['-P%s.%s=%s' % (top, name, value) for name, value in parameters.items()]
-    run(['iverilog', '-g2012', '-I', folder, '-s', top, '-o', image] + options
+    run(['iverilog', '-g2012', '-I', folder, '-I', bench, '-s', top, '-o', image] + options
         + [os.path.join(bench, top + '.sv'), model], log_name + '.build', folder)
     return run(['vvp', '-n', image], log_name, folder)
 
@@ -97,6 +97,7 @@ try:
     gm_us = figures.at_codes(blocks, 'gm_us', [0, 15])
     node_c_ff = figures.at_codes(blocks, 'node_c_ff', [0, 15])
     noise_uv = figures.single(blocks, 'noise_uv')
+    cubic = figures.cubic_coefficient(*figures.read_transfer(os.path.join(folder, 'transfer.txt')))
 
     with open(header) as source:
         corner_header = source.read()
@@ -115,6 +116,7 @@ try:
     values = figures.parameters(gm_us, node_c_ff)
     values['NOISE_UV'] = noise_uv
     values['OFFSET_SIGMA_MV'] = offset_sigma_mv
+    values['K3'] = cubic
     with open(os.path.join(folder, 'castor_gmc_params.svh'), 'w') as parameter_file:
         parameter_file.write(figures.parameter_file(corner, vdd, values))
 
@@ -147,6 +149,7 @@ print('g0_us = %.4f' % (values['G0'] * 1e6))
 print('gh_us = %.4f' % (values['GH'] * 1e6))
 print('c0_ff = %.3f' % (values['C0'] * 1e15))
 print('cu_ff = %.4f' % (values['CU'] * 1e15))
+print('k3_per_v2 = %.4f' % cubic)
 print('code_in_use = %d' % code)
 for index in range(figures.CODES):
     print('transistor_cutoff_mhz = %.3f code %d' % (transistor_mhz[index], index))

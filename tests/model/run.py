@@ -82,7 +82,7 @@ raises('parameters negative C', lambda: figures.parameters([800.0, 900.0], [-100
 check('sigma known', close(figures.sigma([1.0, 2.0, 3.0, 4.0]), math.sqrt(5.0 / 3.0)))
 raises('sigma one sample', lambda: figures.sigma([1.0]))
 
-text = figures.parameter_file('tt', 1.2, dict(parameters, NOISE_UV=200.0, OFFSET_SIGMA_MV=3.0))
+text = figures.parameter_file('tt', 1.2, dict(parameters, K3=1.5, NOISE_UV=200.0, OFFSET_SIGMA_MV=3.0))
 check('parameter file values', 'localparam real G0              = 7.000000e-05;' in text)
 raises('parameter file missing', lambda: figures.parameter_file('tt', 1.2, parameters))
 
@@ -123,6 +123,27 @@ with tempfile.TemporaryDirectory() as folder:
     with open(garbled, 'w') as record:
         record.write('# step_ns 0.02\n' + '1.0\n' * 1500 + 'x\n' + '1.0\n' * 600)
     raises('record garbled', lambda: figures.read_record(garbled))
+
+# ----------------------------------------------------------------------------
+# Large-signal transfer
+# ----------------------------------------------------------------------------
+
+sweep = numpy.arange(-0.3, 0.3001, 0.01)
+check('cubic compressive', close(figures.cubic_coefficient(sweep, 1e-3 * (sweep - 2.0 * sweep ** 3)), 2.0, 1e-6))
+check('cubic expansive', close(figures.cubic_coefficient(sweep, 1e-3 * (sweep + 1.0 * sweep ** 3)), -1.0, 1e-6))
+check('cubic inverted output', close(figures.cubic_coefficient(sweep, -1e-3 * (sweep - 2.0 * sweep ** 3)), 2.0, 1e-6))
+check('cubic fifth term apart', close(figures.cubic_coefficient(sweep, sweep - 2.0 * sweep ** 3 + 5.0 * sweep ** 5), 2.0, 1e-6))
+raises('cubic short sweep', lambda: figures.cubic_coefficient(sweep[:5], sweep[:5]))
+raises('cubic one-sided sweep', lambda: figures.cubic_coefficient(sweep[30:], sweep[30:]))
+with tempfile.TemporaryDirectory() as folder:
+    garbled = os.path.join(folder, 'transfer.txt')
+    with open(garbled, 'w') as transfer:
+        transfer.write('-0.3 1e-4\n-0.2 x\n')
+    raises('transfer garbled', lambda: figures.read_transfer(garbled))
+    single = os.path.join(folder, 'single.txt')
+    with open(single, 'w') as transfer:
+        transfer.write('-0.3\n-0.2\n')
+    raises('transfer one column', lambda: figures.read_transfer(single))
 
 # ----------------------------------------------------------------------------
 # Mismatch samples

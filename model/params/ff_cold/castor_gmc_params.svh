@@ -8,5 +8,6 @@ localparam real G0              = 1.020007e-04;
 localparam real GH              = 1.224000e-03;
 localparam real C0              = 1.292182e-12;
 localparam real CU              = 2.320667e-15;
+localparam real K3              = 1.576363e-01;
 localparam real NOISE_UV        = 1.926060e+02;
 localparam real OFFSET_SIGMA_MV = 4.408880e+00;

@@ -8,5 +8,6 @@ localparam real G0              = 8.466533e-05;
 localparam real GH              = 1.015980e-03;
 localparam real C0              = 1.286322e-12;
 localparam real CU              = 2.657333e-15;
+localparam real K3              = 1.358684e-01;
 localparam real NOISE_UV        = 2.143050e+02;
 localparam real OFFSET_SIGMA_MV = 4.065125e+00;

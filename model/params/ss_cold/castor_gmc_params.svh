@@ -8,5 +8,6 @@ localparam real G0              = 4.535187e-05;
 localparam real GH              = 5.442220e-04;
 localparam real C0              = 1.243410e-12;
 localparam real CU              = 1.490000e-15;
+localparam real K3              = -1.115748e-01;
 localparam real NOISE_UV        = 2.422710e+02;
 localparam real OFFSET_SIGMA_MV = 2.934287e+00;

@@ -8,5 +8,6 @@ localparam real G0              = 4.343367e-05;
 localparam real GH              = 5.212050e-04;
 localparam real C0              = 1.233870e-12;
 localparam real CU              = 2.036667e-15;
+localparam real K3              = -7.001877e-03;
 localparam real NOISE_UV        = 2.402240e+02;
 localparam real OFFSET_SIGMA_MV = 2.977776e+00;

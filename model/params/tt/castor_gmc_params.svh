@@ -8,5 +8,6 @@ localparam real G0              = 6.958073e-05;
 localparam real GH              = 8.349690e-04;
 localparam real C0              = 1.266050e-12;
 localparam real CU              = 2.073333e-15;
+localparam real K3              = 1.012625e-01;
 localparam real NOISE_UV        = 2.070180e+02;
 localparam real OFFSET_SIGMA_MV = 3.677951e+00;

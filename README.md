@@ -108,11 +108,46 @@ point of every N+ area in PWell from its nearest tie, and `make test` fails
 above 20 um. The wide-line spacing rules are checked by the kit deck that
 signoff runs, so the project writes no second checker for them.
 
-The model's agreement, the sequencer's self-checking bench, its reset test
-and its OpenROAD flow are not built yet, and their rows stand in
-signoff/pending with the model and logic faults. The crossing runs outside
-CI are recorded in doc/crossings.rst, and the design review and design notes
-in doc/design_review.rst.
+The real-number model is checked against the transistors by the model bench
+at every corner. Its parameters come from transistor runs at the same
+corner, and its cutoff, noise and offset are measured from the model's own
+simulated output. The figures below come from `signoff sim
+signoff/castor_gmc.toml model` at each corner (extracted integrator for the
+transistor side). The noise and offset rows are the project's own.
+
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| Model cutoff against the transistors, worst of 16 codes | 4 % max | 6.97 % (missed, pending) | ss_cold | model against extracted integrator |
+| Same, the other corners | 4 % max | 3.80 % | ss_hot | model against extracted integrator |
+| Model noise, 1 MHz to 1 GHz, against .noise | 20 % max | 2.85 % | tt | model against extracted integrator |
+| Model offset sigma against 10 mismatch samples | 20 % max | 2.11 % | every corner | model against extracted integrator |
+
+The model_cutoff row stays in signoff/pending with three recorded attempts
+(doc/design_review.rst, note 4.16). The transistors' Q rises at ss_cold,
+where the input transmission gates lag most, while the model keeps the
+design Q so that the damping fault is caught.
+
+The sequencer's rows run once, at tt. The figures come from the same
+sign-off run.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Failed checks of the self-checking bench around the model | 0 | 0 of 334 |
+| Unknown outputs after reset in Icarus | 0 | 0 (48 cases) |
+| Routing and DRC violations after the stock flow | 0 | 0 |
+| Setup slack, slow and fast corners, 5 % derate | 0 ns min | 1.391 ns |
+| Hold slack, slow and fast corners, 5 % derate | 0 ns min | 0.111 ns |
+
+Four planted faults are caught by the sign-off run: gm_bit_swap (two cells
+on each other's code bit, caught by step_rise), damping_ratio_swap (the
+damping transconductor 1.83 instead of 1.38 times the integrators, caught by
+model_cutoff), seq_ready_early (READY one settle cycle early, caught by
+sequencer_bench) and, in signoff/castor_integ.toml, integ_axis_contact
+(caught by LVS).
+
+The datasheet is doc/datasheet.rst. The crossing runs outside CI are
+recorded in doc/crossings.rst, and the design review and design notes in
+doc/design_review.rst.
 
 ![castor_integ layout](doc/castor_integ.png)
 
@@ -136,8 +171,8 @@ make test
 
 `make test` builds the leaf-cell netlists, the sequencer library and the
 integrator layout, runs the sequencer's Icarus and d_cosim smoke tests, the
-tests of the bench measurement code, of the LU.b script and of the
-extraction check, measures the layout's LU.b distance, prints the extracted
+tests of the bench measurement code, of the LU.b script, of the extraction
+check, of the flow's report reader and of the model bench, measures the layout's LU.b distance, prints the extracted
 integrator's node capacitance at every corner (`make integ`), and then runs
 `signoff run` whole on signoff/castor_integ.toml and signoff/castor_gmc.toml. `.ci/run` runs
 the same command after installing what it needs. The last run of .ci/run
@@ -146,6 +181,16 @@ on a clean clone took 1162 s on 8 cores, of which the castor_gmc rows took
 (554 s on one thread) and filter at ss_cold (418 s), both transients of the
 whole circuit with the extracted integrators, well over the 3 minutes a bench
 that the plan budgets.
+
+Longer runs are make targets outside CI. Their results are committed.
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make model-params` | Model bench at every corner | model/params/CORNER/castor_gmc_params.svh |
+| `make model-records` | Model bench at every corner | doc/records/cutoff_steps.rst and cutoff_corners.png |
+| `make datasheet-plots` | wake and model benches at tt | doc/wake.png and doc/noise.png |
+| `make crossings` | Shortest benches at the corner crossings | build/crossings, summarised in doc/crossings.rst |
+| `make flow`, `make seq-bench`, `make seq-reset` | The sequencer's flow and testbenches alone | build/flow, build/rtl |
 
 ## 5 Tools
 
@@ -158,10 +203,11 @@ PDK_ROOT.
 | ngspice 45 | Every bench, with the kit's PSP models |
 | xschem | Netlists the leaf cells |
 | Verilator | Builds the sequencer for ngspice d_cosim (through vlnggen) |
-| Icarus Verilog | Sequencer smoke test |
+| Icarus Verilog | Sequencer smoke, reset and self-checking tests, the model bench |
+| OpenROAD, Yosys | The kit's stock flow for the sequencer (OpenROAD flow scripts under FLOW_HOME) |
 | Magic | Draws castor_integ from layout/castor_integ.tcl with the kit's device generators |
 | KLayout, Netgen | Run by signoff for DRC and LVS; KLayout's Python module (in $PYTHON_EXE) for the LU.b script and the layout picture |
-| Python 3 | Cell schematic generator, response plot (matplotlib, installed by `make response`) |
+| Python 3 | Cell schematic generator, model bench (NumPy), plots (matplotlib, installed by `make response`) |
 
 The sequencer runs in ngspice through d_cosim built with Verilator rather
 than Icarus, because an Icarus (ivlng) instance cannot start again after the
@@ -176,9 +222,11 @@ transient.
 | netlist/ | Hand-written SPICE levels: castor_gm, castor_integ, castor_cmfb, castor_gmc |
 | layout/ | Magic Tcl script that draws castor_integ |
 | rtl/ | Wake-up sequencer and its d_cosim wrapper |
+| model/ | Real-number model and its parameter files for each corner |
+| flow/ | Stock OpenROAD flow run of the sequencer, its SDC and report reader |
 | benches/ | ngspice benches and their measurement includes |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | crossings/ | Configuration of the corner crossings, run by `make crossings` outside CI |
 | tools/ | Leaf-cell netlisting, LU.b distance and extraction checks |
-| tests/ | Measurement, LU.b and extraction-check tests, sequencer smoke test, planted faults |
-| doc/ | Design review and notes, crossing results, response and layout plots |
+| tests/ | Measurement, LU.b, extraction-check, flow-reader and model-bench tests, sequencer testbenches, planted faults |
+| doc/ | Datasheet, design review and notes, crossing results, model records, plots and their scripts |
