@@ -398,6 +398,10 @@ cubic term of castor_gm alone, so at 300 mVpp and 30 MHz at tt it gives
 60.1 dB against the transistors' 48.3 dB. The record therefore understates
 the filter's distortion, and no row compares the two.
 
+A row of the project's own holds the cutoff agreement to 4% at the four
+corners where it is met, and a planted fault (the damping transconductor
+sized 1.83 instead of 1.38 times the integrators) moves it to 27% or more.
+
 At ss_cold the transistors run up to 7% faster than the model. The input
 transmission gates have the least overdrive there, and their lag raises the
 filter's Q above the model's fixed 0.707. The offset error is the same at

@@ -123,7 +123,9 @@ transistor side). The noise and offset rows are the project's own.
 | Model offset sigma against 10 mismatch samples | 20 % max | 2.11 % | every corner | model against extracted integrator |
 
 The model_cutoff row stays in signoff/pending with three recorded attempts
-(doc/design_review.rst, note 4.16). The transistors' Q rises at ss_cold,
+(doc/design_review.rst, note 4.16). A row of the project's own,
+model_cutoff_met, holds the same figure to 4 % at the four corners where it
+is met, so that a change there fails CI. The transistors' Q rises at ss_cold,
 where the input transmission gates lag most, while the model keeps the
 design Q so that the damping fault is caught.
 
@@ -141,7 +143,7 @@ sign-off run.
 Four planted faults are caught by the sign-off run: gm_bit_swap (two cells
 on each other's code bit, caught by step_rise), damping_ratio_swap (the
 damping transconductor 1.83 instead of 1.38 times the integrators, caught by
-model_cutoff), seq_ready_early (READY one settle cycle early, caught by
+model_cutoff_met), seq_ready_early (READY one settle cycle early, caught by
 sequencer_bench) and, in signoff/castor_integ.toml, integ_axis_contact
 (caught by LVS).
 
