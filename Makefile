@@ -36,11 +36,12 @@ include mk/model.mk
 # ----------------------------------------------------------------------------
 
 # signoff labels a figure "schematic" while any block in its run is, so the
-# runs are checked here for the extracted integrator.
+# runs are checked here for the extracted integrator. The flow, reset and
+# sequencer benches simulate logic alone.
 check: all
 	signoff run $(INTEG_CONFIG)
 	signoff run $(CONFIG)
-	tools/check_extracted.sh build/signoff/castor_gmc/spec castor_integ
+	tools/check_extracted.sh build/signoff/castor_gmc/spec castor_integ flow reset sequencer
 
 extracted-test:
 	sh tests/extracted/run.sh

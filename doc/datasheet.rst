@@ -309,7 +309,8 @@ bench, extracted integrator, 100 mV held at the input, clean-clone CI run).
      - 23.9 ns
      - ss_cold
 
-The wake-up transient at tt is plotted below (``make datasheet-plots``).
+The wake-up transient at tt is plotted below with pd falling at 8.2 ns
+(``make datasheet-plots``).
 
 .. image:: wake.png
 

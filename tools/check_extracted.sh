@@ -2,19 +2,26 @@
 # ============================================================================
 # check_extracted.sh   Every sign-off run simulated the drawn cell
 # ============================================================================
-# Usage: tools/check_extracted.sh RUN_DIR CELL
+# Usage: tools/check_extracted.sh RUN_DIR CELL [LOGIC_BENCH ...]
 # RUN_DIR is a configuration's spec folder (build/signoff/NAME/spec). Each
-# run folder below it holds the cells.spice that signoff simulated.
+# run folder below it holds the cells.spice that signoff simulated. The
+# benches named after CELL simulate logic alone, so their runs are left out.
 set -u
 
-run_dir=${1:?usage: check_extracted.sh RUN_DIR CELL}
-cell=${2:?usage: check_extracted.sh RUN_DIR CELL}
+run_dir=${1:?usage: check_extracted.sh RUN_DIR CELL [LOGIC_BENCH ...]}
+cell=${2:?usage: check_extracted.sh RUN_DIR CELL [LOGIC_BENCH ...]}
+shift 2
+logic_benches=" $* "
 
 [ -d "$run_dir" ] || { echo "check_extracted: no folder $run_dir" >&2; exit 2; }
 
 runs=0
 missing=0
 while IFS= read -r netlist; do
+    bench=$(basename "$(dirname "$(dirname "$netlist")")")
+    case "$logic_benches" in
+    *" $bench "*) continue ;;
+    esac
     runs=$((runs + 1))
 
     # signoff heads an extracted cell with its own comment line

@@ -3,7 +3,8 @@
 # run.sh   Tests of tools/check_extracted.sh
 # ============================================================================
 # Each line of expected.txt names a case folder, the exit status and the
-# printed line, or - where nothing may be printed on stdout.
+# printed line, or - where nothing may be printed on stdout. A case's file
+# logic lists the benches it leaves out.
 
 cd "$(dirname "$0")/../.." || exit 1
 cases=tests/cases/extracted
@@ -12,7 +13,9 @@ failed=0
 
 while read -r name status line; do
     [ -n "$name" ] || continue
-    output=$(tools/check_extracted.sh "$cases/$name/spec" castor_integ 2> /dev/null)
+    logic=""
+    [ -f "$cases/$name/logic" ] && logic=$(cat "$cases/$name/logic")
+    output=$(tools/check_extracted.sh "$cases/$name/spec" castor_integ $logic 2> /dev/null)
     actual=$?
     [ "$line" = "-" ] && line=""
     if [ "$actual" -eq "$status" ] && [ "$output" = "$line" ]; then
