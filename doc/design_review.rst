@@ -477,6 +477,33 @@ input transmission gates to cut their lag at ss_cold, which reopens the
 noise, the node capacitance and the steps under mismatch, and was not done
 in this change.
 
+4.17 Model passband read with its own offset
+--------------------------------------------
+
+The first model cutoff run put code 0 at 120 MHz where gm/C gave 103 MHz.
+The testbench took the passband gain from one 50 mV step, and the model's
+seeded output offset of a few millivolts entered that gain by up to 10%, so
+the -3 dB level moved. The passband is now read from steps of both signs,
+which cancels the offset, and the cutoff testbench runs at 10 mV with the
+noise off.
+
+4.18 A fault aimed at a pending row
+-----------------------------------
+
+The damping fault was first aimed at model_cutoff, which fails at ss_cold
+without any fault and stays pending, so the fault could not turn a passing
+row into a failing one. The fault is now aimed at model_cutoff_met, the
+project's row of the same figure at the four corners where it is met, and
+moves it to 27% or more.
+
+4.19 Logic benches in the extraction check
+------------------------------------------
+
+The first clean-clone run with the sequencer, reset and flow benches failed
+in tools/check_extracted.sh, because those runs simulate no analog block
+and their netlists hold no castor_integ. The check now takes the names of
+such benches and leaves their runs out, and two test cases cover it.
+
 5 Review of the re-sized unit
 =============================
 
