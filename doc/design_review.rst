@@ -480,7 +480,7 @@ in this change.
 4.17 Model passband read with its own offset
 --------------------------------------------
 
-The first model cutoff run put code 0 at 120 MHz where gm/C gave 103 MHz.
+The first model cutoff run put code 0 at 120 MHz where gm/C gave 108 MHz.
 The testbench took the passband gain from one 50 mV step, and the model's
 seeded output offset of a few millivolts entered that gain by up to 10%, so
 the -3 dB level moved. The passband is now read from steps of both signs,
