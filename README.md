@@ -177,9 +177,10 @@ tests of the bench measurement code, of the LU.b script, of the extraction
 check, of the flow's report reader and of the model bench, measures the layout's LU.b distance, prints the extracted
 integrator's node capacitance at every corner (`make integ`), and then runs
 `signoff run` whole on signoff/castor_integ.toml and signoff/castor_gmc.toml. `.ci/run` runs
-the same command after installing what it needs. The last run of .ci/run
-on a clean clone took 1312 s on 8 cores. Of that, the castor_gmc rows took
-1023 s and its planted faults 228 s, and castor_integ about 40 s. In
+the same command after installing what it needs. A clean-clone run of
+.ci/run at commit 004a9df took 1312 s on 8 cores. Of that, the castor_gmc
+rows took 1023 s and its planted faults 228 s, and castor_integ about 40 s.
+The run at commit 8e989b7, which changed only documents, took 1398 s. In
 an earlier clean-clone run the longest benches were hd3 at tt (554 s on one
 thread) and filter at ss_cold (418 s), both transients of the whole circuit
 with the extracted integrators, well over the 3 minutes a bench that the
