@@ -8,16 +8,4 @@
 .include netlist/castor_integ.spice
 .include netlist/castor_cmfb.spice
 .include netlist/castor_gmc.spice
-
-* driver: balanced source on the macro's VCM, 500 ohm per side
-evcm   cm   0   vcm 0 1
-einp   sp   cm  vin 0 0.5
-einn   sn   cm  vin 0 -0.5
-rsp    sp   inp 500
-rsn    sn   inn 500
-
-xdut   inp inn outp outn vcm e4 e3 e2 e1 e0 pre mid vdd 0 castor_gmc
-
-* ADC sampling input
-cadcp  outp 0   0.1p
-cadcn  outn 0   0.1p
+.include benches/macro_load.inc

@@ -50,19 +50,18 @@ foreach setting 0 15
   destroy all
 end
 
-* output noise at the code in use, source resistors included
+* large-signal transfer of the transconductor alone, at the code in use
 alter vin ac = 1
 alter iyj ac = 0
 let code = noise_code
 .include benches/set_code.inc
-
-* large-signal transfer of the transconductor alone
 dc vgm -0.3 0.3 0.01
 let current = i(vop) - i(von)
 set wr_singlescale
 wrdata transfer.txt current
 destroy all
 
+* output noise at the same code, source resistors included
 noise v(outp,outn) vin dec 20 1e6 1e9
 setplot noise2
 let total = onoise_total * 1e6
