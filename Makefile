@@ -30,6 +30,7 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/seq.mk
 include mk/model.mk
+include mk/schematics.mk
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -1,4 +1,8 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2
+* ============================================================================
+* castor_buf.sym   Symbol of the macro digital input buffer
+* ============================================================================
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname "

@@ -1,4 +1,8 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2
+* ============================================================================
+* castor_dta.sym   Symbol of the quantum-transconductance DTA cell
+* ============================================================================
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname nf=@nf ws=@ws lu=@lu wn=@wn wp=@wp wt=@wt wdn=@wdn wdp=@wdp"

@@ -1,4 +1,8 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2
+* ============================================================================
+* castor_midrail.sym   Symbol of the mid-rail generator
+* ============================================================================
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname "
