@@ -1,13 +1,41 @@
 // ============================================================================
 // castor_gmc_model.sv   Castor-GMC real-number model
 // ============================================================================
+// Differential half-circuit, x and y the differential voltages of nodes X and
+// Y, every quantity taken at the code on en[3:0]:
+//
+//   C_X dx/dt = gm_I f(g_1) - gm_in f(g_in) - gm_S f(g_s) + gm_C f(g_c) - G_X x
+//               - Cb_I dh_2/dt - Cb_S dh_s/dt - Cb_C dh_c/dt + i_X
+//   C_Y dy/dt = -gm_I f(g_2) - gm_D f(g_d) - G_Y y - Cb_I dh_1/dt - Cb_D dh_d/dt + i_Y
+//   tau_k dg_k/dt = u_k - g_k, the delayed input that sets the current of
+//               transconductor k, with u_in = vin + e_src, u_1 = y, u_2 = x,
+//               u_d = y, u_s = x, u_c = x
+//   tau11_k dh_k/dt = u_k - h_k, the lossy part of its input load
+//   OUTP - OUTN = y + offset
+//
+// in = input transconductor with its 500 ohm source, I = castor_integ (G1
+// crossed from Y to X, G2 from X to Y), D = damping (1.38), S and C = the
+// self-loaded (0.72) and cross-coupled (0.83) common-mode pairs at X. From
+// each width's own two-port, y21 = gm / (1 + s tau) - s Cm, y11 = s (C11 - Cb)
+// + s Cb / (1 + s tau11), y12 = -s Cm and y22 = G22 + s C22, so that
+//
+//   C_X = C22_in + C22_I + C11_I - Cb_I + C11_S - Cb_S + C22_S - 2 Cm_S
+//         + C11_C - Cb_C + C22_C + 2 Cm_C + C_rest_X
+//   C_Y = C22_I + C11_I - Cb_I + C11_D - Cb_D + C22_D - 2 Cm_D + C_rest_Y
+//   G_X = G22_in + G22_I + G22_S + G22_C,  G_Y = G22_I + G22_D
+//
+// The Miller terms of G1 and G2 cancel between X and Y because one
+// integrator is crossed and the other is not. i_X and i_Y are the summed
+// output current noise of the transconductors at each node, white with a
+// flicker corner, and e_src is the source resistors' noise.
 
 `timescale 1ns/1ps
 
 module castor_gmc_model #(
-    parameter int  SEED     = 1,
-    parameter bit  NOISE_ON = 1'b1,
-    parameter real STEP_NS  = 0.01
+    parameter int  SEED      = 1,
+    parameter bit  NOISE_ON  = 1'b1,
+    parameter bit  OFFSET_ON = 1'b1,
+    parameter real STEP_NS   = 0.01
 ) (
     input  real        inp,
     input  real        inn,
@@ -24,18 +52,13 @@ module castor_gmc_model #(
     // ------------------------------------------------------------------------
 
     // castor_gmc_params.svh is written by the model bench for one corner and
-    // found on the include path: VDD, G0, GH, C0, CU, K3, NOISE_UV and
-    // OFFSET_SIGMA_MV
+    // found on the include path. It holds a table of 16 codes for each
+    // two-port quantity and the scalars VDD, C_REST_X, C_REST_Y, the noise
+    // densities and corners, K3 and OFFSET_SIGMA_MV.
     `include "castor_gmc_params.svh"
 
-    // ------------------------------------------------------------------------
-    // Design ratios
-    // ------------------------------------------------------------------------
-
-    localparam real Q         = 0.7071;     // damping transconductor sqrt(2) gm
-    localparam real GAIN      = 1.0;        // input transconductor equal to gm
-    localparam real STEP      = STEP_NS * 1.0e-9;
-    localparam real UNITS_H   = GH / G0;
+    localparam real STEP   = STEP_NS * 1.0e-9;
+    localparam real TWO_PI = 6.283185307179586;
 
     // ------------------------------------------------------------------------
     // Seeded Gaussian source
@@ -53,27 +76,58 @@ module castor_gmc_model #(
         real u1, u2;
         u1 = uniform();
         u2 = uniform();
-        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+        return $sqrt(-2.0 * $ln(u1)) * $cos(TWO_PI * u2);
     endfunction
 
     // ------------------------------------------------------------------------
-    // Transconductance and capacitance of the code
+    // Quantities of the code
     // ------------------------------------------------------------------------
 
-    real code;
-    real gm;
-    real cap;
-    real omega;
+    real gm_in, gm_integ, gm_damp, gm_self, gm_cross;
+    real tau_in, tau_integ, tau_damp, tau_self, tau_cross;
+    real load_integ, load_damp, load_self, load_cross;
+    real cb_integ, cb_damp, cb_self, cb_cross;
+    real cap_x, cap_y, cond_x, cond_y;
 
     always @* begin
-        code  = real'(en[3:0]);
-        gm    = GH + code * G0;
-        cap   = C0 + (UNITS_H + code) * CU;
-        omega = gm / cap;
+        int code;
+        code = en[3:0];
+
+        gm_in     = INPUT_GM[code];
+        gm_integ  = INTEG_GM[code];
+        gm_damp   = DAMP_GM[code];
+        gm_self   = SELF_GM[code];
+        gm_cross  = CROSS_GM[code];
+
+        tau_in    = INPUT_TAU[code];
+        tau_integ = INTEG_TAU[code];
+        tau_damp  = DAMP_TAU[code];
+        tau_self  = SELF_TAU[code];
+        tau_cross = CROSS_TAU[code];
+
+        load_integ = INTEG_TAU11[code];
+        load_damp  = DAMP_TAU11[code];
+        load_self  = SELF_TAU11[code];
+        load_cross = CROSS_TAU11[code];
+
+        cb_integ  = INTEG_CB[code];
+        cb_damp   = DAMP_CB[code];
+        cb_self   = SELF_CB[code];
+        cb_cross  = CROSS_CB[code];
+
+        cap_x = UNIT_C22[code] + INTEG_C22[code] + INTEG_C11[code] - cb_integ
+              + SELF_C11[code] - cb_self + SELF_C22[code] - 2.0 * SELF_CM[code]
+              + CROSS_C11[code] - cb_cross + CROSS_C22[code] + 2.0 * CROSS_CM[code]
+              + C_REST_X;
+        cap_y = INTEG_C22[code] + INTEG_C11[code] - cb_integ
+              + DAMP_C11[code] - cb_damp + DAMP_C22[code] - 2.0 * DAMP_CM[code]
+              + C_REST_Y;
+        cond_x = UNIT_G22[code] + INTEG_G22[code] + SELF_G22[code] + CROSS_G22[code];
+        cond_y = INTEG_G22[code] + DAMP_G22[code];
     end
 
     // ------------------------------------------------------------------------
-    // Transconductor, normalised to gm
+    // Transconductor transfer, normalised to gm
     // ------------------------------------------------------------------------
 
     // A compressive cell limits as a tanh with the same cubic term, so the
@@ -87,44 +141,154 @@ module castor_gmc_model #(
     endfunction
 
     // ------------------------------------------------------------------------
+    // Node equations
+    // ------------------------------------------------------------------------
+
+    real vin;
+    real noise_x;
+    real noise_y;
+
+    task automatic slopes(
+        input  real x, y, g_in, g_1, g_2, g_d, g_s, g_c, h_1, h_2, h_d, h_s, h_c,
+        output real dx, dy, dg_in, dg_1, dg_2, dg_d, dg_s, dg_c, dh_1, dh_2, dh_d, dh_s, dh_c
+    );
+        dg_in = (vin - g_in) / tau_in;
+        dg_1  = (y - g_1) / tau_integ;
+        dg_2  = (x - g_2) / tau_integ;
+        dg_d  = (y - g_d) / tau_damp;
+        dg_s  = (x - g_s) / tau_self;
+        dg_c  = (x - g_c) / tau_cross;
+
+        dh_1  = (y - h_1) / load_integ;
+        dh_2  = (x - h_2) / load_integ;
+        dh_d  = (y - h_d) / load_damp;
+        dh_s  = (x - h_s) / load_self;
+        dh_c  = (x - h_c) / load_cross;
+
+        dx = (gm_integ * transfer(g_1) - gm_in * transfer(g_in)
+              - gm_self * transfer(g_s) + gm_cross * transfer(g_c) - cond_x * x
+              - cb_integ * dh_2 - cb_self * dh_s - cb_cross * dh_c + noise_x) / cap_x;
+        dy = (-gm_integ * transfer(g_2) - gm_damp * transfer(g_d) - cond_y * y
+              - cb_integ * dh_1 - cb_damp * dh_d + noise_y) / cap_y;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Noise sources
+    // ------------------------------------------------------------------------
+
+    // Flicker noise is a sum of first-order lowpass processes with poles a
+    // half decade apart, each weighted by 1/f_k, which follows 1/f within
+    // 0.2 dB between the first and last pole.
+    localparam int  POLES         = 10;
+    localparam real LOWEST_POLE   = 1.0e5;
+    localparam real POLE_RATIO    = 3.1622776601683795;
+    localparam real FLICKER_SCALE = 2.0 * 1.1512925464970228 / 3.141592653589793;
+
+    real flicker_x [POLES];
+    real flicker_y [POLES];
+    real decay     [POLES];
+    real spread_x  [POLES];
+    real spread_y  [POLES];
+
+    initial begin
+        real pole;
+        real variance;
+        for (int k = 0; k < POLES; k++) begin
+            pole     = LOWEST_POLE * POLE_RATIO ** k;
+            decay[k] = $exp(-TWO_PI * pole * STEP);
+            // density N_k of branch k gives a variance N_k pole pi / 2
+            variance    = FLICKER_SCALE / pole * pole * 3.141592653589793 / 2.0;
+            spread_x[k] = $sqrt(NOISE_X_WHITE * NOISE_X_CORNER * variance * (1.0 - decay[k] ** 2));
+            spread_y[k] = $sqrt(NOISE_Y_WHITE * NOISE_Y_CORNER * variance * (1.0 - decay[k] ** 2));
+            flicker_x[k] = 0.0;
+            flicker_y[k] = 0.0;
+        end
+    end
+
+    // A value held for one step with variance S / (2 STEP) has the one-sided
+    // density S below the step rate.
+    function automatic real white(input real density);
+        return $sqrt(density / (2.0 * STEP)) * gauss();
+    endfunction
+
+    task automatic draw_noise();
+        noise_x = white(NOISE_X_WHITE);
+        noise_y = white(NOISE_Y_WHITE);
+        for (int k = 0; k < POLES; k++) begin
+            flicker_x[k] = decay[k] * flicker_x[k] + spread_x[k] * gauss();
+            flicker_y[k] = decay[k] * flicker_y[k] + spread_y[k] * gauss();
+            noise_x = noise_x + flicker_x[k];
+            noise_y = noise_y + flicker_y[k];
+        end
+        vin = vin + white(NOISE_SOURCE);
+    endtask
+
+    // ------------------------------------------------------------------------
     // Output offset of this instance
     // ------------------------------------------------------------------------
 
     real offset;
 
-    initial offset = OFFSET_SIGMA_MV * 1.0e-3 * gauss();
+    initial offset = OFFSET_ON ? OFFSET_SIGMA_MV * 1.0e-3 * gauss() : 0.0;
 
     // ------------------------------------------------------------------------
-    // Two-integrator loop
+    // Two-integrator loop, second-order Runge-Kutta
     // ------------------------------------------------------------------------
 
-    // Differential states of nodes X and Y. Each node takes a white noise
-    // increment of density N, which gives an output variance N Q / omega,
-    // so N is set from the transistors' integrated output noise.
-    real x;
-    real y;
-    real vin;
-    real density;
+    real x, y, g_in, g_1, g_2, g_d, g_s, g_c, h_1, h_2, h_d, h_s, h_c;
+    real k_x, k_y, k_in, k_1, k_2, k_d, k_s, k_c, l_1, l_2, l_d, l_s, l_c;
+    real m_x, m_y, m_in, m_1, m_2, m_d, m_s, m_c, n_1, n_2, n_d, n_s, n_c;
     bit  running;
 
-    initial begin
-        x = 0.0;
-        y = 0.0;
-    end
+    task automatic rest();
+        x    = 0.0;
+        y    = 0.0;
+        g_in = 0.0;
+        g_1  = 0.0;
+        g_2  = 0.0;
+        g_d  = 0.0;
+        g_s  = 0.0;
+        g_c  = 0.0;
+        h_1  = 0.0;
+        h_2  = 0.0;
+        h_d  = 0.0;
+        h_s  = 0.0;
+        h_c  = 0.0;
+    endtask
+
+    initial rest();
 
     always #(STEP_NS) begin
         running = mid_en && en[4] && !pre;
         vin     = inp - inn;
+        noise_x = 0.0;
+        noise_y = 0.0;
 
         if (!running) begin
-            x = 0.0;
-            y = 0.0;
+            rest();
         end else begin
-            density = NOISE_ON ? (NOISE_UV * 1.0e-6) ** 2 * omega / Q : 0.0;
-            x = x + STEP * omega * (GAIN * transfer(vin) - transfer(y))
-                  + (NOISE_ON ? $sqrt(density * STEP) * gauss() : 0.0);
-            y = y + STEP * omega * (transfer(x) - transfer(y) / Q)
-                  + (NOISE_ON ? $sqrt(density * STEP) * gauss() : 0.0);
+            if (NOISE_ON)
+                draw_noise();
+            slopes(x, y, g_in, g_1, g_2, g_d, g_s, g_c, h_1, h_2, h_d, h_s, h_c,
+                   k_x, k_y, k_in, k_1, k_2, k_d, k_s, k_c, l_1, l_2, l_d, l_s, l_c);
+            slopes(x + STEP * k_x, y + STEP * k_y, g_in + STEP * k_in, g_1 + STEP * k_1,
+                   g_2 + STEP * k_2, g_d + STEP * k_d, g_s + STEP * k_s, g_c + STEP * k_c,
+                   h_1 + STEP * l_1, h_2 + STEP * l_2, h_d + STEP * l_d, h_s + STEP * l_s,
+                   h_c + STEP * l_c,
+                   m_x, m_y, m_in, m_1, m_2, m_d, m_s, m_c, n_1, n_2, n_d, n_s, n_c);
+            x    = x    + STEP / 2.0 * (k_x  + m_x);
+            y    = y    + STEP / 2.0 * (k_y  + m_y);
+            g_in = g_in + STEP / 2.0 * (k_in + m_in);
+            g_1  = g_1  + STEP / 2.0 * (k_1  + m_1);
+            g_2  = g_2  + STEP / 2.0 * (k_2  + m_2);
+            g_d  = g_d  + STEP / 2.0 * (k_d  + m_d);
+            g_s  = g_s  + STEP / 2.0 * (k_s  + m_s);
+            g_c  = g_c  + STEP / 2.0 * (k_c  + m_c);
+            h_1  = h_1  + STEP / 2.0 * (l_1  + n_1);
+            h_2  = h_2  + STEP / 2.0 * (l_2  + n_2);
+            h_d  = h_d  + STEP / 2.0 * (l_d  + n_d);
+            h_s  = h_s  + STEP / 2.0 * (l_s  + n_s);
+            h_c  = h_c  + STEP / 2.0 * (l_c  + n_c);
         end
 
         vcm  = mid_en ? VDD / 2.0 : 0.0;

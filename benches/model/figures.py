@@ -84,22 +84,122 @@ def code_in_use(cutoffs_mhz):
     return misses.index(min(misses))
 
 
-def parameters(gm_us, node_c_ff):
-    """g0, g_H, C0 and Cu from transconductance and node capacitance at codes 0 and 15.
+BLOCKS = ('unit', 'integ', 'damp', 'self', 'cross')
+QUANTITIES = ('GM', 'TAU', 'TAU11', 'CB', 'C11', 'CM', 'G22', 'C22')
+FIT_HZ = 150.0e6
+LOW_HZ = 1.0e6
 
-    gm(A) = g_H + A g0 and C(A) = C0 + (g_H / g0 + A) Cu.
+
+def read_sweep(path, columns, rows):
+    """A wrdata file of complex vectors: frequency, then a real and an imaginary column each."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError('%s: %s' % (path, error))
+    if table.shape != (rows, 1 + 2 * columns):
+        raise BenchError('%s: %s values, %d rows of %d expected' % (path, table.shape, rows, 1 + 2 * columns))
+    return table[:, 0], table[:, 1::2] + 1j * table[:, 2::2]
+
+
+def lumped(y21, y11, y12, y22, omega_low, omega_fit):
+    """One transconductor from its two-port at a low frequency and at the fit frequency.
+
+    y21 = gm / (1 + s tau) - s Cm, y11 = s (C11 - Cb) + s Cb / (1 + s tau11),
+    y12 = -s Cm, y22 = G22 + s C22. gm, C11, Cm, G22 and C22 come from the low
+    frequency. tau comes from the phase of y21 + s Cm at the fit frequency,
+    and tau11 and Cb from y11 there: the capacitance that y11 has lost since
+    the low frequency, over its real part, is tau11.
     """
-    gm_low, gm_high = gm_us
-    c_low, c_high = node_c_ff
-    if gm_low <= 0 or gm_high <= gm_low:
-        raise BenchError('transconductance must rise from code 0 to 15: %s' % (gm_us,))
-    if c_low <= 0 or c_high <= 0:
-        raise BenchError('node capacitance must be positive: %s' % (node_c_ff,))
-    g0 = (gm_high - gm_low) / 15.0
-    g_h = gm_low
-    cu = (c_high - c_low) / 15.0
-    c0 = c_low - g_h / g0 * cu
-    return {'G0': g0 * 1e-6, 'GH': g_h * 1e-6, 'C0': c0 * 1e-15, 'CU': cu * 1e-15}
+    low, fit = 0, 1
+    gm = y21[low].real
+    cm = -y12[low].imag / omega_low
+    c11 = y11[low].imag / omega_low
+    if gm <= 0:
+        raise BenchError('transconductance is not positive: %g' % gm)
+    lag = -numpy.angle(y21[fit] + 1j * omega_fit * cm)
+    if not 0 < lag < math.pi / 2:
+        raise BenchError('y21 phase %g rad is not a lag' % lag)
+    lost = c11 - y11[fit].imag / omega_fit
+    if lost <= 0 or y11[fit].real <= 0:
+        raise BenchError('y11 has no lossy part behind the gates: %s' % (y11,))
+    tau11 = lost / y11[fit].real
+    cb = y11[fit].real * (1 + (omega_fit * tau11) ** 2) / (omega_fit ** 2 * tau11)
+    if cb >= c11:
+        raise BenchError('y11 lossy part %g F exceeds its capacitance %g F' % (cb, c11))
+    return {'GM': gm, 'TAU': math.tan(lag) / omega_fit, 'TAU11': tau11, 'CB': cb, 'C11': c11,
+            'CM': cm, 'G22': y22[low].real, 'C22': y22[low].imag / omega_low}
+
+
+def two_port_tables(path_in, path_out):
+    """Per-code tables of every block's lumped quantities, the input's gm and lag, and the rest of X and Y."""
+    rows = CODES * 3
+    frequency, driven_in = read_sweep(path_in, 2 * len(BLOCKS) + 1, rows)
+    frequency_out, driven_out = read_sweep(path_out, 2 * len(BLOCKS) + 2, rows)
+    expected = numpy.tile([LOW_HZ, (LOW_HZ + FIT_HZ) / 2, FIT_HZ], CODES)
+    if not (numpy.allclose(frequency, expected) and numpy.allclose(frequency_out, expected)):
+        raise BenchError('two-port sweeps are not 1 MHz, 75.5 MHz and 150 MHz at 16 codes')
+    omega_low, omega_fit = 2 * math.pi * LOW_HZ, 2 * math.pi * FIT_HZ
+    tables = {'%s_%s' % (block.upper(), name): [] for block in BLOCKS for name in QUANTITIES}
+    tables.update({'INPUT_GM': [], 'INPUT_TAU': []})
+    rest_x, rest_y = [], []
+    for code in range(CODES):
+        pick = [3 * code, 3 * code + 2]
+        for index, block in enumerate(BLOCKS):
+            values = lumped(driven_in[pick, 2 * index], driven_in[pick, 2 * index + 1],
+                            driven_out[pick, 2 * index + 1], driven_out[pick, 2 * index],
+                            omega_low, omega_fit)
+            for name in QUANTITIES:
+                tables['%s_%s' % (block.upper(), name)].append(values[name])
+        source = driven_in[pick, 2 * len(BLOCKS)]
+        feedthrough = 1j * omega_fit * tables['UNIT_CM'][-1]
+        lag = -numpy.angle(source[1] + feedthrough)
+        if source[0].real <= 0 or not 0 < lag < math.pi / 2:
+            raise BenchError('input transconductor at code %d: %s' % (code, source))
+        tables['INPUT_GM'].append(source[0].real)
+        tables['INPUT_TAU'].append(math.tan(lag) / omega_fit)
+        rest_x.append(driven_out[3 * code, -2].imag / omega_low)
+        rest_y.append(driven_out[3 * code, -1].imag / omega_low)
+    if min(rest_x + rest_y) <= 0:
+        raise BenchError('rest of a node has no capacitance')
+    return tables, sum(rest_x) / CODES, sum(rest_y) / CODES
+
+
+def node_capacitance(tables, rest_x, rest_y, code):
+    """C_X and C_Y of the model's node equations at one code."""
+    def q(name):
+        return tables[name][code]
+    cap_x = (q('UNIT_C22') + q('INTEG_C22') + q('INTEG_C11') - q('INTEG_CB')
+             + q('SELF_C11') - q('SELF_CB') + q('SELF_C22') - 2 * q('SELF_CM')
+             + q('CROSS_C11') - q('CROSS_CB') + q('CROSS_C22') + 2 * q('CROSS_CM') + rest_x)
+    cap_y = (q('INTEG_C22') + q('INTEG_C11') - q('INTEG_CB')
+             + q('DAMP_C11') - q('DAMP_CB') + q('DAMP_C22') - 2 * q('DAMP_CM') + rest_y)
+    return cap_x, cap_y
+
+
+def flicker_fit(path, low=LOW_HZ, high=100.0e6):
+    """White density and flicker corner of a noise spectrum, S = S_w (1 + f_c / f).
+
+    The file holds frequency and the density in units per root hertz, as
+    ngspice's onoise_spectrum. Fitted between low and high with relative
+    weights.
+    """
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError('%s: %s' % (path, error))
+    if table.shape[1] != 2 or table.shape[0] < 5:
+        raise BenchError('%s: two columns of at least five rows expected' % path)
+    frequency, density = table[:, 0], table[:, 1] ** 2
+    inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    if numpy.count_nonzero(inside) < 4:
+        raise BenchError('%s: too few points between %g and %g Hz' % (path, low, high))
+    weight = 1.0 / density[inside]
+    terms = numpy.stack([numpy.ones(numpy.count_nonzero(inside)), 1.0 / frequency[inside]], axis=1)
+    solution = numpy.linalg.lstsq(terms * weight[:, None], density[inside] * weight, rcond=None)[0]
+    white, flicker = solution
+    if white <= 0 or flicker < 0:
+        raise BenchError('%s: no white floor with a flicker rise' % path)
+    return white, flicker / white
 
 
 def sigma(samples):
@@ -110,7 +210,12 @@ def sigma(samples):
     return math.sqrt(sum((value - mean) ** 2 for value in samples) / (len(samples) - 1))
 
 
-def parameter_file(corner, vdd, values_by_name):
+SCALARS = ('VDD', 'C_REST_X', 'C_REST_Y', 'NOISE_X_WHITE', 'NOISE_X_CORNER', 'NOISE_Y_WHITE',
+           'NOISE_Y_CORNER', 'NOISE_SOURCE', 'K3', 'OFFSET_SIGMA_MV')
+
+
+def parameter_file(corner, scalars, tables):
+    """The model's include for one corner: scalars, then a 16-code table per quantity."""
     lines = [
         '// ' + '=' * 76,
         '// castor_gmc_params.svh   Model parameters, %s' % corner,
@@ -118,12 +223,17 @@ def parameter_file(corner, vdd, values_by_name):
         '// Generated by benches/model/run.py from transistor runs at this corner.',
         '',
     ]
-    names = ['VDD', 'G0', 'GH', 'C0', 'CU', 'K3', 'NOISE_UV', 'OFFSET_SIGMA_MV']
-    merged = dict(values_by_name, VDD=vdd)
-    for name in names:
-        if name not in merged:
+    for name in SCALARS:
+        if name not in scalars:
             raise BenchError('parameter %s missing' % name)
-        lines.append('localparam real %-15s = %.6e;' % (name, merged[name]))
+        lines.append('localparam real %-15s = %.6e;' % (name, scalars[name]))
+    lines.append('')
+    names = ['%s_%s' % (block.upper(), name) for block in BLOCKS for name in QUANTITIES]
+    for name in names + ['INPUT_GM', 'INPUT_TAU']:
+        table = tables.get(name)
+        if table is None or len(table) != CODES:
+            raise BenchError('table %s missing or not of 16 codes' % name)
+        lines.append('real %-10s [16] = \'{%s};' % (name, ', '.join('%.6e' % value for value in table)))
     return '\n'.join(lines) + '\n'
 
 
@@ -172,6 +282,75 @@ def band_rms(step, samples, band=BAND_HZ):
     inside = (frequency >= low) & (frequency <= high)
     power = 2.0 * numpy.sum(numpy.abs(spectrum[inside]) ** 2) / count ** 2
     return math.sqrt(power)
+
+
+NOISE_BANDS = ((1.0e6, 10.0e6), (10.0e6, 100.0e6), (100.0e6, 1.0e9))
+STEP_V = 0.1
+
+
+def node_noise(fits, blocks):
+    """Summed white density and the corner of the summed flicker part at one node."""
+    white = sum(fits[block][0] for block in blocks)
+    flicker = sum(fits[block][0] * fits[block][1] for block in blocks)
+    if white <= 0:
+        raise BenchError('no noise at the node')
+    return white, flicker / white
+
+
+def read_columns(path):
+    """Two columns of numbers: time or frequency, then a value."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError('%s: %s' % (path, error))
+    if table.shape[1] != 2 or table.shape[0] < 10:
+        raise BenchError('%s: two columns of at least ten rows expected' % path)
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise BenchError('%s: first column does not rise' % path)
+    return table[:, 0], table[:, 1]
+
+
+def step_error_pct(transistor, model, step_v, start=0.0):
+    """RMS difference of two step records over the transistor record, in percent of the step.
+
+    Each record is (time, value). The model is read at the transistor's time
+    points, with no shift, and the difference is weighted by the time each
+    point stands for.
+    """
+    time, reference = transistor
+    model_time, model_value = model
+    if step_v == 0:
+        raise BenchError('step of zero')
+    if model_time[0] > time[0] + 1e-12 or model_time[-1] < time[-1] - 1e-12:
+        raise BenchError('model record does not cover the transistor record')
+    difference = numpy.interp(time, model_time, model_value) - reference
+    weight = numpy.gradient(time)
+    inside = time >= start
+    mean_square = numpy.sum(difference[inside] ** 2 * weight[inside]) / numpy.sum(weight[inside])
+    return 100.0 * math.sqrt(mean_square) / abs(step_v)
+
+
+def density_rms(density, band):
+    """RMS within a band of a density given in units per root hertz, by the trapezoid rule on log f."""
+    frequency, value = density
+    low, high = band
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise BenchError('density does not cover %g to %g Hz' % band)
+    grid = numpy.logspace(math.log10(low), math.log10(high), 400)
+    power = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(value ** 2)))
+    return math.sqrt(numpy.sum((power[1:] + power[:-1]) / 2 * numpy.diff(grid)))
+
+
+def nodeset(solution):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes."""
+    lines = []
+    for line in solution.splitlines():
+        words = line.split()
+        if words and words[0] == '.ic':
+            lines.append('.nodeset ' + line.split(None, 1)[1])
+    if len(lines) < 10:
+        raise BenchError('operating point has %d nodes' % len(lines))
+    return '\n'.join(lines) + '\n'
 
 
 # ----------------------------------------------------------------------------

@@ -6,11 +6,11 @@
 
 module model_cutoff_tb;
 
-    localparam real STEP_NS   = 0.01;
+    localparam real STEP_NS   = 0.02;
     localparam real AMPLITUDE = 0.01;
-    localparam real LOWEST    = 20.0;
-    localparam real HIGHEST   = 800.0;
-    localparam int  HALVINGS  = 13;
+    localparam real LOWEST    = 40.0;
+    localparam real HIGHEST   = 600.0;
+    localparam int  HALVINGS  = 11;
     localparam real TWO_PI    = 6.283185307179586;
 
     localparam int SEED     = 7;
@@ -56,8 +56,8 @@ module model_cutoff_tb;
         int  settle_steps;
         int  steps;
         period       = 1.0e3 / megahertz;
-        settle_steps = $rtoi((40.0 + 2.0 * period) / STEP_NS);
-        steps        = $rtoi(4.0 * period / STEP_NS);
+        settle_steps = $rtoi((20.0 + 2.0 * period) / STEP_NS);
+        steps        = $rtoi(2.0 * period / STEP_NS);
         phase        = 0.0;
         in_phase     = 0.0;
         quadrature   = 0.0;

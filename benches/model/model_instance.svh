@@ -12,7 +12,7 @@ logic [4:0] en;
 logic       pre;
 logic       mid_en;
 
-castor_gmc_model #(.SEED(SEED), .NOISE_ON(NOISE_ON), .STEP_NS(STEP_NS)) dut (
+castor_gmc_model #(.SEED(SEED), .NOISE_ON(NOISE_ON), .OFFSET_ON(NOISE_ON), .STEP_NS(STEP_NS)) dut (
     .inp    (inp),
     .inn    (inn),
     .outp   (outp),

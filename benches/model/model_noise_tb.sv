@@ -9,8 +9,8 @@ module model_noise_tb #(
     parameter string RECORD = "noise.txt"
 );
 
-    localparam real STEP_NS = 0.01;
-    localparam int  SAMPLES = 1000000;
+    localparam real STEP_NS = 0.02;
+    localparam int  SAMPLES = 500000;
 
     localparam int SEED     = 11;
     localparam bit NOISE_ON = 1'b1;

@@ -9,8 +9,8 @@ module model_offset_tb #(
 );
 
     localparam int  INSTANCES = 200;
-    localparam int  AVERAGED  = 100;
-    localparam real STEP_NS   = 0.01;
+    localparam int  AVERAGED  = 50;
+    localparam real STEP_NS   = 0.02;
 
     real        inp;
     real        inn;
@@ -47,7 +47,7 @@ module model_offset_tb #(
         inn    = 0.6;
         #(10.0);
         pre = 1'b0;
-        #(100.0);
+        #(40.0);
 
         foreach (average[index])
             average[index] = 0.0;

@@ -8,6 +8,10 @@
 .include benches/model/filter.inc
 .include noise_code.inc
 
+* The nominal run leaves its solution here for the samples, whose operating
+* point then needs no gmin stepping.
+.include offset_nodeset.inc
+
 .csparam noise_code = {noise_code}
 
 .control
@@ -18,5 +22,6 @@ let code = noise_code
 op
 let offset_mv = (v(outp) - v(outn)) * 1e3
 echo offset_mv = $&offset_mv
+wrnodev offset.op
 .endc
 .end

@@ -11,8 +11,12 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import figures  # noqa: E402
 
-OFFSET_SAMPLES = 10
+OFFSET_SAMPLES = 30
+OFFSET_CORNERS = ('tt', 'ss_cold', 'ff_hot')
+HD3_CORNERS = ('tt',)
 SIMULATION_TIMEOUT = 900
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 500.0
 
 root = os.getcwd()
 bench = os.path.join(root, 'benches', 'model')
@@ -63,12 +67,77 @@ def icarus(top, folder, parameters, log_name):
 
 
 # ----------------------------------------------------------------------------
+# Transistor runs shared by both parts
+# ----------------------------------------------------------------------------
+
+def code_in_use(folder):
+    reference = ngspice('reference.sp', folder, 'reference.log')
+    cutoffs = figures.per_code(reference, 'transistor_cutoff_mhz')
+    code = figures.code_in_use(cutoffs)
+    with open(os.path.join(folder, 'noise_code.inc'), 'w') as include:
+        include.write('.param noise_code = %d\n' % code)
+    return cutoffs, code
+
+
+def write_parameters(folder, corner, vdd, temperature, offset_sigma_mv=0.0):
+    """Two-port tables and noise of every transconductor width, then the include."""
+    ngspice('twoport.sp', folder, 'twoport.log')
+    tables, rest_x, rest_y = figures.two_port_tables(
+        os.path.join(folder, 'twoport_in.txt'), os.path.join(folder, 'twoport_out.txt'))
+    fits = {block: figures.flicker_fit(os.path.join(folder, 'noise_%s.txt' % block))
+            for block in figures.BLOCKS}
+    white_x, corner_x = figures.node_noise(fits, ('unit', 'integ', 'self', 'cross'))
+    white_y, corner_y = figures.node_noise(fits, ('integ', 'damp'))
+    cubic = figures.cubic_coefficient(*figures.read_transfer(os.path.join(folder, 'transfer.txt')))
+    scalars = {
+        'VDD': vdd,
+        'C_REST_X': rest_x,
+        'C_REST_Y': rest_y,
+        'NOISE_X_WHITE': white_x,
+        'NOISE_X_CORNER': corner_x,
+        'NOISE_Y_WHITE': white_y,
+        'NOISE_Y_CORNER': corner_y,
+        'NOISE_SOURCE': 2 * 4 * BOLTZMANN * (temperature + 273.15) * SOURCE_OHM,
+        'K3': cubic,
+        'OFFSET_SIGMA_MV': offset_sigma_mv,
+    }
+    with open(os.path.join(folder, 'castor_gmc_params.svh'), 'w') as parameter_file:
+        parameter_file.write(figures.parameter_file(corner, scalars, tables))
+    return tables, scalars
+
+
+def offset_samples(folder, corner_header, seeds):
+    """Output offset of one transistor mismatch sample a seed, at the code in use."""
+    nodeset_path = os.path.join(folder, 'offset_nodeset.inc')
+    with open(nodeset_path, 'w') as nodeset:
+        nodeset.write('* none for the nominal run\n')
+    with open(os.path.join(folder, 'header_mismatch.spice'), 'w') as sample:
+        sample.write(corner_header)
+    nominal = ngspice('offset.sp', folder, 'offset_nominal.log')
+    figures.single(nominal, 'offset_mv')
+    with open(os.path.join(folder, 'offset.op')) as state, open(nodeset_path, 'w') as nodeset:
+        nodeset.write(figures.nodeset(state.read()))
+    offsets = []
+    for seed in seeds:
+        with open(os.path.join(folder, 'header_mismatch.spice'), 'w') as sample:
+            sample.write(figures.mismatch_header(corner_header, seed))
+        text = ngspice('offset.sp', folder, 'offset_%d.log' % seed)
+        offsets.append(figures.single(text, 'offset_mv'))
+    return offsets
+
+
+# ----------------------------------------------------------------------------
 # Run folder
 # ----------------------------------------------------------------------------
+
+part = sys.argv[1] if len(sys.argv) == 2 else ''
+if part not in ('agreement', 'statistics'):
+    fail('usage: run.py agreement|statistics')
 
 folder = environment('SIGNOFF_DIR')
 corner = environment('SIGNOFF_CORNER')
 vdd = float(environment('SIGNOFF_VDD'))
+temperature = float(environment('SIGNOFF_TEMP'))
 header = environment('SIGNOFF_HEADER')
 netlist = environment('SIGNOFF_NETLIST')
 kit = os.path.join(environment('PDK_ROOT'), 'ihp-sg13g2', 'libs.tech', 'ngspice', 'osdi')
@@ -81,83 +150,89 @@ with open(os.path.join(folder, '.spiceinit'), 'w') as spiceinit:
     for model_file in ('psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi', 'mosvar.osdi'):
         spiceinit.write("osdi '%s'\n" % os.path.join(kit, model_file))
     spiceinit.write("setcs sourcepath = ( $sourcepath '%s' )\n" % root)
+with open(header) as source:
+    corner_header = source.read()
+
+printed = []
 
 try:
-    # ------------------------------------------------------------------------
-    # Transistors
-    # ------------------------------------------------------------------------
-
-    reference = ngspice('reference.sp', folder, 'reference.log')
-    transistor_mhz = figures.per_code(reference, 'transistor_cutoff_mhz')
-    code = figures.code_in_use(transistor_mhz)
-    with open(os.path.join(folder, 'noise_code.inc'), 'w') as include:
-        include.write('.param noise_code = %d\n' % code)
-
+    transistor_mhz, code = code_in_use(folder)
     blocks = ngspice('blocks.sp', folder, 'blocks.log')
-    gm_us = figures.at_codes(blocks, 'gm_us', [0, 15])
-    node_c_ff = figures.at_codes(blocks, 'node_c_ff', [0, 15])
-    noise_uv = figures.single(blocks, 'noise_uv')
-    cubic = figures.cubic_coefficient(*figures.read_transfer(os.path.join(folder, 'transfer.txt')))
 
-    with open(header) as source:
-        corner_header = source.read()
-    offsets_mv = []
-    for seed in range(1, OFFSET_SAMPLES + 1):
-        with open(os.path.join(folder, 'header_mismatch.spice'), 'w') as sample:
-            sample.write(figures.mismatch_header(corner_header, seed))
-        text = ngspice('offset.sp', folder, 'offset_%d.log' % seed)
-        offsets_mv.append(figures.single(text, 'offset_mv'))
-    offset_sigma_mv = figures.sigma(offsets_mv)
+    if part == 'agreement':
+        # --------------------------------------------------------------------
+        # Cutoff at every code and the step at the code in use
+        # --------------------------------------------------------------------
 
-    # ------------------------------------------------------------------------
-    # Parameter file
-    # ------------------------------------------------------------------------
+        tables, scalars = write_parameters(folder, corner, vdd, temperature)
+        ngspice('step.sp', folder, 'step.log')
+        cutoff_text = icarus('model_cutoff_tb', folder, {}, 'model_cutoff.log')
+        model_mhz = figures.per_code(cutoff_text, 'model_cutoff_mhz')
+        errors = figures.cutoff_errors(model_mhz, transistor_mhz)
+        icarus('model_step_tb', folder, {'CODE': code, 'RECORD': '"model_step.txt"'}, 'model_step.log')
+        step_error = figures.step_error_pct(
+            figures.read_columns(os.path.join(folder, 'step.txt')),
+            figures.read_columns(os.path.join(folder, 'model_step.txt')), figures.STEP_V)
 
-    values = figures.parameters(gm_us, node_c_ff)
-    values['NOISE_UV'] = noise_uv
-    values['OFFSET_SIGMA_MV'] = offset_sigma_mv
-    values['K3'] = cubic
-    with open(os.path.join(folder, 'castor_gmc_params.svh'), 'w') as parameter_file:
-        parameter_file.write(figures.parameter_file(corner, vdd, values))
+        gm = tables['UNIT_GM']
+        printed.append('g0_us = %.4f' % ((gm[15] - gm[0]) / 15 * 1e6))
+        printed.append('gh_us = %.4f' % (gm[0] * 1e6))
+        for index in (0, 15):
+            cap_x, cap_y = figures.node_capacitance(tables, scalars['C_REST_X'], scalars['C_REST_Y'], index)
+            printed.append('node_x_ff = %.2f code %d' % (cap_x * 1e15, index))
+            printed.append('node_y_ff = %.2f code %d' % (cap_y * 1e15, index))
+            printed.append('integ_tau_ps = %.2f code %d' % (tables['INTEG_TAU'][index] * 1e12, index))
+        printed.append('code_in_use = %d' % code)
+        for index in range(figures.CODES):
+            printed.append('transistor_cutoff_mhz = %.3f code %d' % (transistor_mhz[index], index))
+            printed.append('model_cutoff_mhz = %.3f code %d' % (model_mhz[index], index))
+            printed.append('cutoff_error_pct = %.3f code %d' % (errors[index], index))
+        printed.append('step_error_pct = %.3f' % step_error)
 
-    # ------------------------------------------------------------------------
-    # Model
-    # ------------------------------------------------------------------------
+    else:
+        # --------------------------------------------------------------------
+        # Offset: parameter from one set of seeds, judged on another
+        # --------------------------------------------------------------------
 
-    cutoff_text = icarus('model_cutoff_tb', folder, {}, 'model_cutoff.log')
-    model_mhz = figures.per_code(cutoff_text, 'model_cutoff_mhz')
+        offset_sigma_mv = 0.0
+        if corner in OFFSET_CORNERS:
+            made = offset_samples(folder, corner_header, range(1, OFFSET_SAMPLES + 1))
+            judged = offset_samples(folder, corner_header,
+                                    range(OFFSET_SAMPLES + 1, 2 * OFFSET_SAMPLES + 1))
+            offset_sigma_mv = figures.sigma(made)
+        write_parameters(folder, corner, vdd, temperature, offset_sigma_mv)
 
-    icarus('model_noise_tb', folder, {'CODE': code, 'RECORD': '"noise.txt"'}, 'model_noise.log')
-    step, record = figures.read_record(os.path.join(folder, 'noise.txt'))
-    model_noise_uv = figures.band_rms(step, record) * 1e6
+        # --------------------------------------------------------------------
+        # Noise in three bands against the transistors' .noise
+        # --------------------------------------------------------------------
 
-    offset_text = icarus('model_offset_tb', folder, {'CODE': code}, 'model_offset.log')
-    model_offsets_mv = figures.values(offset_text, 'model_offset_mv')
-    if len(model_offsets_mv) < 100:
-        fail('model_offset_tb printed %d offsets' % len(model_offsets_mv))
-    model_sigma_mv = figures.sigma(model_offsets_mv)
+        icarus('model_noise_tb', folder, {'CODE': code, 'RECORD': '"noise.txt"'}, 'model_noise.log')
+        step, record = figures.read_record(os.path.join(folder, 'noise.txt'))
+        density = figures.read_columns(os.path.join(folder, 'noise_density.txt'))
+        printed.append('code_in_use = %d' % code)
+        worst = 0.0
+        for low, high in figures.NOISE_BANDS:
+            model_uv = figures.band_rms(step, record, (low, high)) * 1e6
+            transistor_uv = figures.density_rms(density, (low, high)) * 1e6
+            error = figures.error_pct(model_uv, transistor_uv)
+            worst = max(worst, error)
+            band = '%g_%g_mhz' % (low / 1e6, high / 1e6)
+            printed.append('transistor_noise_uv_%s = %.2f' % (band, transistor_uv))
+            printed.append('model_noise_uv_%s = %.2f' % (band, model_uv))
+        printed.append('noise_error_pct = %.3f' % worst)
 
-    errors = figures.cutoff_errors(model_mhz, transistor_mhz)
+        if corner in OFFSET_CORNERS:
+            offset_text = icarus('model_offset_tb', folder, {'CODE': code}, 'model_offset.log')
+            model_offsets_mv = figures.values(offset_text, 'model_offset_mv')
+            if len(model_offsets_mv) < 100:
+                fail('model_offset_tb printed %d offsets' % len(model_offsets_mv))
+            model_sigma_mv = figures.sigma(model_offsets_mv)
+            judged_sigma_mv = figures.sigma(judged)
+            printed.append('transistor_offset_3sigma_mv = %.3f' % (3 * judged_sigma_mv))
+            printed.append('parameter_offset_3sigma_mv = %.3f' % (3 * offset_sigma_mv))
+            printed.append('model_offset_3sigma_mv = %.3f' % (3 * model_sigma_mv))
+            printed.append('offset_error_pct = %.3f' % figures.error_pct(model_sigma_mv, judged_sigma_mv))
 except figures.BenchError as error:
     fail(str(error))
 
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
-
-print('g0_us = %.4f' % (values['G0'] * 1e6))
-print('gh_us = %.4f' % (values['GH'] * 1e6))
-print('c0_ff = %.3f' % (values['C0'] * 1e15))
-print('cu_ff = %.4f' % (values['CU'] * 1e15))
-print('k3_per_v2 = %.4f' % cubic)
-print('code_in_use = %d' % code)
-for index in range(figures.CODES):
-    print('transistor_cutoff_mhz = %.3f code %d' % (transistor_mhz[index], index))
-    print('model_cutoff_mhz = %.3f code %d' % (model_mhz[index], index))
-    print('cutoff_error_pct = %.3f code %d' % (errors[index], index))
-print('transistor_noise_uv = %.2f' % noise_uv)
-print('model_noise_uv = %.2f' % model_noise_uv)
-print('noise_error_pct = %.3f' % figures.error_pct(model_noise_uv, noise_uv))
-print('transistor_offset_3sigma_mv = %.3f' % (3 * offset_sigma_mv))
-print('model_offset_3sigma_mv = %.3f' % (3 * model_sigma_mv))
-print('offset_error_pct = %.3f' % figures.error_pct(model_sigma_mv, offset_sigma_mv))
+print('\n'.join(printed))
