@@ -30,6 +30,7 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/seq.mk
 include mk/model.mk
+include mk/records.mk
 include mk/schematics.mk
 
 # ----------------------------------------------------------------------------
@@ -47,7 +48,7 @@ check: all
 extracted-test:
 	sh tests/extracted/run.sh
 
-test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test flow-test model-test lub integ check
+test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test flow-test model-test records-test lub integ check
 
 # Node capacitance and unity frequency of the extracted castor_integ at codes
 # 0 and 15 at every corner, printed for the record. The drawn integrator's

@@ -3,12 +3,14 @@
 # ============================================================================
 
 MODEL_RUNS    := build/signoff/castor_gmc.sim.model/spec/model
+STATS_RUNS    := build/signoff/castor_gmc.sim.model_stats/spec/model_stats
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: model-test model-runs model-params model-records datasheet-plots
+.PHONY: model-test model-runs stats-runs model-params model-records datasheet-plots
 
 model-test:
 	python3 tests/model/run.py
+	python3 tests/model/distortion_test.py
 
 # ----------------------------------------------------------------------------
 # Model bench at every corner
@@ -19,12 +21,16 @@ model-test:
 model-runs: all
 	-signoff sim $(CONFIG) model
 
-# The committed parameter files are copies of the bench's own, so a link
-# simulation needs no transistor run.
-model-params: model-runs
+stats-runs: all
+	-signoff sim $(CONFIG) model_stats
+
+# The committed parameter files are copies of the statistics bench's own,
+# which carry the noise and cubic terms, so a link simulation needs no
+# transistor run.
+model-params: stats-runs
 	for corner in $(MODEL_CORNERS); do \
 	    mkdir -p model/params/$$corner && \
-	    cp $(MODEL_RUNS)/$$corner/castor_gmc_params.svh model/params/$$corner/ || exit 1; \
+	    cp $(STATS_RUNS)/$$corner/castor_gmc_params.svh model/params/$$corner/ || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------
@@ -43,6 +49,6 @@ DATASHEET_RUNS := build/datasheet
 datasheet-plots: all
 	rm -rf $(DATASHEET_RUNS)
 	signoff sim $(CONFIG) wake --corner tt --out $(DATASHEET_RUNS)/wake
-	signoff sim $(CONFIG) model --corner tt --out $(DATASHEET_RUNS)/model
+	signoff sim $(CONFIG) model_stats --corner tt --out $(DATASHEET_RUNS)/model_stats
 	python3 doc/plot_datasheet.py wake $(DATASHEET_RUNS)/wake/spec/wake/tt doc/wake.png
-	python3 doc/plot_datasheet.py noise $(DATASHEET_RUNS)/model/spec/model/tt doc/noise.png
+	python3 doc/plot_datasheet.py noise $(DATASHEET_RUNS)/model_stats/spec/model_stats/tt doc/noise.png

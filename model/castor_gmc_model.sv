@@ -4,9 +4,12 @@
 // Differential half-circuit, x and y the differential voltages of nodes X and
 // Y, every quantity taken at the code on en[3:0]:
 //
-//   C_X dx/dt = gm_I f(g_1) - gm_in f(g_in) - gm_S f(g_s) + gm_C f(g_c) - G_X x
-//               - Cb_I dh_2/dt - Cb_S dh_s/dt - Cb_C dh_c/dt + i_X
-//   C_Y dy/dt = -gm_I f(g_2) - gm_D f(g_d) - G_Y y - Cb_I dh_1/dt - Cb_D dh_d/dt + i_Y
+//   C_X dx/dt = gm_I f(g_1, -x) - gm_in f(g_in, x) - gm_S f(g_s, x) + gm_C f(g_c, -x)
+//               - G_X x - Cb_I dh_2/dt - Cb_S dh_s/dt - Cb_C dh_c/dt + i_X
+//   C_Y dy/dt = -gm_I f(g_2, y) - gm_D f(g_d, y) - G_Y y - Cb_I dh_1/dt - Cb_D dh_d/dt + i_Y
+//   f(v, d) = v - K3 v^3 + B21 v^2 d + B12 v d^2 + B3 d^3, with v a
+//               transconductor's differential gate and d its differential
+//               output, the cubic part held within the fitted 0.2 V and 0.3 V
 //   tau_k dg_k/dt = u_k - g_k, the delayed input that sets the current of
 //               transconductor k, with u_in = vin + e_src, u_1 = y, u_2 = x,
 //               u_d = y, u_s = x, u_c = x
@@ -54,7 +57,7 @@ module castor_gmc_model #(
     // castor_gmc_params.svh is written by the model bench for one corner and
     // found on the include path. It holds a table of 16 codes for each
     // two-port quantity and the scalars VDD, C_REST_X, C_REST_Y, the noise
-    // densities and corners, K3 and OFFSET_SIGMA_MV.
+    // densities and corners, the cubic terms and OFFSET_SIGMA_MV.
     `include "castor_gmc_params.svh"
 
     localparam real STEP   = STEP_NS * 1.0e-9;
@@ -72,11 +75,22 @@ module castor_gmc_model #(
         return (real'(state >> 1) + 1.0) / 2147483649.0;
     endfunction
 
+    // Box-Muller gives two values a draw; the second is kept for the next call
+    real spare;
+    bit  spare_ready = 1'b0;
+
     function automatic real gauss();
-        real u1, u2;
+        real u1, u2, radius;
+        if (spare_ready) begin
+            spare_ready = 1'b0;
+            return spare;
+        end
         u1 = uniform();
         u2 = uniform();
-        return $sqrt(-2.0 * $ln(u1)) * $cos(TWO_PI * u2);
+        radius      = $sqrt(-2.0 * $ln(u1));
+        spare       = radius * $sin(TWO_PI * u2);
+        spare_ready = 1'b1;
+        return radius * $cos(TWO_PI * u2);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -130,14 +144,20 @@ module castor_gmc_model #(
     // Transconductor transfer, normalised to gm
     // ------------------------------------------------------------------------
 
-    // A compressive cell limits as a tanh with the same cubic term, so the
-    // transfer never folds back at large swing
-    localparam real LIMIT = (K3 > 0.0) ? 1.0 / $sqrt(3.0 * K3) : 0.0;
+    // The cubic terms come from the input transconductor's sweep against its
+    // gate and output voltages. Beyond the swept range they are held at its
+    // edge, so a wake-up transient cannot run away on an extrapolated cubic.
+    localparam real GATE_REACH  = 0.2;
+    localparam real DRAIN_REACH = 0.3;
+    localparam bit  CUBIC       = K3 != 0.0 || B21 != 0.0 || B12 != 0.0 || B3 != 0.0;
 
-    function automatic real transfer(input real differential);
-        if (K3 > 0.0)
-            return LIMIT * $tanh(differential / LIMIT);
-        return differential * (1.0 - K3 * differential ** 2);
+    function automatic real transfer(input real gate, input real drain);
+        real v, d;
+        if (!CUBIC)
+            return gate;
+        v = (gate > GATE_REACH) ? GATE_REACH : ((gate < -GATE_REACH) ? -GATE_REACH : gate);
+        d = (drain > DRAIN_REACH) ? DRAIN_REACH : ((drain < -DRAIN_REACH) ? -DRAIN_REACH : drain);
+        return gate + v * (-K3 * v * v + B21 * v * d + B12 * d * d) + B3 * d * d * d;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -165,10 +185,10 @@ module castor_gmc_model #(
         dh_s  = (x - h_s) / load_self;
         dh_c  = (x - h_c) / load_cross;
 
-        dx = (gm_integ * transfer(g_1) - gm_in * transfer(g_in)
-              - gm_self * transfer(g_s) + gm_cross * transfer(g_c) - cond_x * x
+        dx = (gm_integ * transfer(g_1, -x) - gm_in * transfer(g_in, x)
+              - gm_self * transfer(g_s, x) + gm_cross * transfer(g_c, -x) - cond_x * x
               - cb_integ * dh_2 - cb_self * dh_s - cb_cross * dh_c + noise_x) / cap_x;
-        dy = (-gm_integ * transfer(g_2) - gm_damp * transfer(g_d) - cond_y * y
+        dy = (-gm_integ * transfer(g_2, y) - gm_damp * transfer(g_d, y) - cond_y * y
               - cb_integ * dh_1 - cb_damp * dh_d + noise_y) / cap_y;
     endtask
 
@@ -177,9 +197,12 @@ module castor_gmc_model #(
     // ------------------------------------------------------------------------
 
     // Flicker noise is a sum of first-order lowpass processes with poles a
-    // half decade apart, each weighted by 1/f_k, which follows 1/f within
-    // 0.2 dB between the first and last pole.
-    localparam int  POLES         = 10;
+    // half decade apart from 100 kHz to 100 MHz, each weighted by 1/f_k. The
+    // sum lies 0.1 dB to 0.2 dB under 1/f over 1 MHz to 10 MHz and carries
+    // 87% of the 1/f power over 10 MHz to 100 MHz, where flicker is about a
+    // tenth of the white floor.
+    localparam int  POLES         = 7;
+    localparam int  FLICKER_EVERY = 5;
     localparam real LOWEST_POLE   = 1.0e5;
     localparam real POLE_RATIO    = 3.1622776601683795;
     localparam real FLICKER_SCALE = 2.0 * 1.1512925464970228 / 3.141592653589793;
@@ -195,7 +218,7 @@ module castor_gmc_model #(
         real variance;
         for (int k = 0; k < POLES; k++) begin
             pole     = LOWEST_POLE * POLE_RATIO ** k;
-            decay[k] = $exp(-TWO_PI * pole * STEP);
+            decay[k] = $exp(-TWO_PI * pole * STEP * FLICKER_EVERY);
             // density N_k of branch k gives a variance N_k pole pi / 2
             variance    = FLICKER_SCALE / pole * pole * 3.141592653589793 / 2.0;
             spread_x[k] = $sqrt(NOISE_X_WHITE * NOISE_X_CORNER * variance * (1.0 - decay[k] ** 2));
@@ -211,15 +234,26 @@ module castor_gmc_model #(
         return $sqrt(density / (2.0 * STEP)) * gauss();
     endfunction
 
+    // The flicker processes change slowly against the step, so they are
+    // drawn every FLICKER_EVERY steps and held between.
+    int  flicker_count = 0;
+    real flicker_sum_x = 0.0;
+    real flicker_sum_y = 0.0;
+
     task automatic draw_noise();
-        noise_x = white(NOISE_X_WHITE);
-        noise_y = white(NOISE_Y_WHITE);
-        for (int k = 0; k < POLES; k++) begin
-            flicker_x[k] = decay[k] * flicker_x[k] + spread_x[k] * gauss();
-            flicker_y[k] = decay[k] * flicker_y[k] + spread_y[k] * gauss();
-            noise_x = noise_x + flicker_x[k];
-            noise_y = noise_y + flicker_y[k];
+        if (flicker_count == 0) begin
+            flicker_sum_x = 0.0;
+            flicker_sum_y = 0.0;
+            for (int k = 0; k < POLES; k++) begin
+                flicker_x[k] = decay[k] * flicker_x[k] + spread_x[k] * gauss();
+                flicker_y[k] = decay[k] * flicker_y[k] + spread_y[k] * gauss();
+                flicker_sum_x = flicker_sum_x + flicker_x[k];
+                flicker_sum_y = flicker_sum_y + flicker_y[k];
+            end
         end
+        flicker_count = (flicker_count + 1) % FLICKER_EVERY;
+        noise_x = white(NOISE_X_WHITE) + flicker_sum_x;
+        noise_y = white(NOISE_Y_WHITE) + flicker_sum_y;
         vin = vin + white(NOISE_SOURCE);
     endtask
 

@@ -211,7 +211,7 @@ def sigma(samples):
 
 
 SCALARS = ('VDD', 'C_REST_X', 'C_REST_Y', 'NOISE_X_WHITE', 'NOISE_X_CORNER', 'NOISE_Y_WHITE',
-           'NOISE_Y_CORNER', 'NOISE_SOURCE', 'K3', 'OFFSET_SIGMA_MV')
+           'NOISE_Y_CORNER', 'NOISE_SOURCE', 'K3', 'B21', 'B12', 'B3', 'OFFSET_SIGMA_MV')
 
 
 def parameter_file(corner, scalars, tables):
@@ -380,41 +380,3 @@ def mismatch_header(header, seed):
     if switched != len(MISMATCH_LIBRARIES) or seeded != 1:
         raise BenchError('header not understood: %d libraries, %d seeds' % (switched, seeded))
     return '\n'.join(lines) + '\n'
-
-
-# ----------------------------------------------------------------------------
-# Large-signal transfer
-# ----------------------------------------------------------------------------
-
-FIT_RANGE_V = 0.2
-
-
-def cubic_coefficient(voltage, current):
-    """K3 of i = g (v - K3 v^3 + ...), fitted with odd terms up to the fifth.
-
-    The fit covers |v| <= 0.2 V, a little beyond the 300 mVpp of the
-    distortion row.
-    """
-    voltage = numpy.asarray(voltage, dtype=float)
-    current = numpy.asarray(current, dtype=float)
-    inside = numpy.abs(voltage) <= FIT_RANGE_V + 1e-9
-    if voltage.shape != current.shape or numpy.count_nonzero(inside) < 7:
-        raise BenchError('transfer too short or malformed')
-    if not (voltage[inside].min() < -FIT_RANGE_V / 2 and voltage[inside].max() > FIT_RANGE_V / 2):
-        raise BenchError('transfer does not span the fit range')
-    terms = numpy.stack([voltage[inside], voltage[inside] ** 3, voltage[inside] ** 5], axis=1)
-    solution = numpy.linalg.lstsq(terms, current[inside], rcond=None)[0]
-    linear, third = solution[0], solution[1]
-    if linear == 0:
-        raise BenchError('transfer has no linear term')
-    return -third / linear
-
-
-def read_transfer(path):
-    try:
-        rows = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError('%s: %s' % (path, error))
-    if rows.shape[1] != 2:
-        raise BenchError('%s: two columns expected' % path)
-    return rows[:, 0], rows[:, 1]

@@ -12,5 +12,3 @@
 * supply and static controls
 .include benches/static_controls.inc
 
-* 100 mV step at 1 ns with 50 ps edges, for the step record only
-vin    vin  0   dc 0 ac 1 pulse(0 0.1 1n 50p 50p 1u 2u)

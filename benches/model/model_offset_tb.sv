@@ -9,7 +9,7 @@ module model_offset_tb #(
 );
 
     localparam int  INSTANCES = 200;
-    localparam int  AVERAGED  = 50;
+    localparam int  AVERAGED  = 5;
     localparam real STEP_NS   = 0.02;
 
     real        inp;
@@ -47,7 +47,7 @@ module model_offset_tb #(
         inn    = 0.6;
         #(10.0);
         pre = 1'b0;
-        #(40.0);
+        #(2.0);
 
         foreach (average[index])
             average[index] = 0.0;

@@ -8,6 +8,8 @@
 .include benches/model/filter.inc
 .include noise_code.inc
 
+vin    vin  0   dc 0
+
 * The nominal run leaves its solution here for the samples, whose operating
 * point then needs no gmin stepping.
 .include offset_nodeset.inc

@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import distortion  # noqa: E402
 import figures  # noqa: E402
 
 OFFSET_SAMPLES = 30
@@ -79,16 +80,28 @@ def code_in_use(folder):
     return cutoffs, code
 
 
-def write_parameters(folder, corner, vdd, temperature, offset_sigma_mv=0.0):
-    """Two-port tables and noise of every transconductor width, then the include."""
+def write_parameters(folder, corner, vdd, temperature, full, offset_sigma_mv=0.0):
+    """Two-port tables of every transconductor width, then the include.
+
+    Only a full set adds each width's noise and the cubic terms. The cutoff
+    and step runs leave them at zero: their model runs have noise off, and
+    at 10 mV and 100 mV the cubic terms move the output by under 0.1%.
+    """
+    with open(os.path.join(folder, 'twoport_noise.inc'), 'w') as include:
+        include.write('.param block_noise = %d\n' % int(full))
     ngspice('twoport.sp', folder, 'twoport.log')
     tables, rest_x, rest_y = figures.two_port_tables(
         os.path.join(folder, 'twoport_in.txt'), os.path.join(folder, 'twoport_out.txt'))
-    fits = {block: figures.flicker_fit(os.path.join(folder, 'noise_%s.txt' % block))
-            for block in figures.BLOCKS}
-    white_x, corner_x = figures.node_noise(fits, ('unit', 'integ', 'self', 'cross'))
-    white_y, corner_y = figures.node_noise(fits, ('integ', 'damp'))
-    cubic = figures.cubic_coefficient(*figures.read_transfer(os.path.join(folder, 'transfer.txt')))
+    white_x = corner_x = white_y = corner_y = 0.0
+    cubic = {'K3': 0.0, 'B21': 0.0, 'B12': 0.0, 'B3': 0.0}
+    if full:
+        ngspice('distortion.sp', folder, 'distortion.log')
+        terms = distortion.coefficients(folder)
+        cubic = dict((name, terms[name]) for name in cubic)
+        fits = {block: figures.flicker_fit(os.path.join(folder, 'noise_%s.txt' % block))
+                for block in figures.BLOCKS}
+        white_x, corner_x = figures.node_noise(fits, ('unit', 'integ', 'self', 'cross'))
+        white_y, corner_y = figures.node_noise(fits, ('integ', 'damp'))
     scalars = {
         'VDD': vdd,
         'C_REST_X': rest_x,
@@ -98,9 +111,9 @@ def write_parameters(folder, corner, vdd, temperature, offset_sigma_mv=0.0):
         'NOISE_Y_WHITE': white_y,
         'NOISE_Y_CORNER': corner_y,
         'NOISE_SOURCE': 2 * 4 * BOLTZMANN * (temperature + 273.15) * SOURCE_OHM,
-        'K3': cubic,
         'OFFSET_SIGMA_MV': offset_sigma_mv,
     }
+    scalars.update(cubic)
     with open(os.path.join(folder, 'castor_gmc_params.svh'), 'w') as parameter_file:
         parameter_file.write(figures.parameter_file(corner, scalars, tables))
     return tables, scalars
@@ -157,14 +170,13 @@ printed = []
 
 try:
     transistor_mhz, code = code_in_use(folder)
-    blocks = ngspice('blocks.sp', folder, 'blocks.log')
 
     if part == 'agreement':
         # --------------------------------------------------------------------
         # Cutoff at every code and the step at the code in use
         # --------------------------------------------------------------------
 
-        tables, scalars = write_parameters(folder, corner, vdd, temperature)
+        tables, scalars = write_parameters(folder, corner, vdd, temperature, False)
         ngspice('step.sp', folder, 'step.log')
         cutoff_text = icarus('model_cutoff_tb', folder, {}, 'model_cutoff.log')
         model_mhz = figures.per_code(cutoff_text, 'model_cutoff_mhz')
@@ -200,12 +212,13 @@ try:
             judged = offset_samples(folder, corner_header,
                                     range(OFFSET_SAMPLES + 1, 2 * OFFSET_SAMPLES + 1))
             offset_sigma_mv = figures.sigma(made)
-        write_parameters(folder, corner, vdd, temperature, offset_sigma_mv)
+        write_parameters(folder, corner, vdd, temperature, True, offset_sigma_mv)
 
         # --------------------------------------------------------------------
         # Noise in three bands against the transistors' .noise
         # --------------------------------------------------------------------
 
+        ngspice('noise.sp', folder, 'noise.log')
         icarus('model_noise_tb', folder, {'CODE': code, 'RECORD': '"noise.txt"'}, 'model_noise.log')
         step, record = figures.read_record(os.path.join(folder, 'noise.txt'))
         density = figures.read_columns(os.path.join(folder, 'noise_density.txt'))
@@ -221,6 +234,18 @@ try:
             printed.append('model_noise_uv_%s = %.2f' % (band, model_uv))
         printed.append('noise_error_pct = %.3f' % worst)
 
+        # --------------------------------------------------------------------
+        # Distortion at 300 mVpp and 30 MHz
+        # --------------------------------------------------------------------
+
+        if corner in HD3_CORNERS:
+            transistor_hd3 = figures.single(ngspice('hd3.sp', folder, 'hd3.log'), 'transistor_hd3_db')
+            tone = icarus('model_tone_tb', folder, {'CODE': code}, 'model_tone.log')
+            model_hd3 = figures.single(tone, 'model_hd3_db')
+            printed.append('transistor_hd3_db = %.2f' % transistor_hd3)
+            printed.append('model_hd3_db = %.2f' % model_hd3)
+            printed.append('hd3_error_db = %.2f' % (model_hd3 - transistor_hd3))
+
         if corner in OFFSET_CORNERS:
             offset_text = icarus('model_offset_tb', folder, {'CODE': code}, 'model_offset.log')
             model_offsets_mv = figures.values(offset_text, 'model_offset_mv')
@@ -232,7 +257,7 @@ try:
             printed.append('parameter_offset_3sigma_mv = %.3f' % (3 * offset_sigma_mv))
             printed.append('model_offset_3sigma_mv = %.3f' % (3 * model_sigma_mv))
             printed.append('offset_error_pct = %.3f' % figures.error_pct(model_sigma_mv, judged_sigma_mv))
-except figures.BenchError as error:
+except (figures.BenchError, distortion.BenchError) as error:
     fail(str(error))
 
 print('\n'.join(printed))

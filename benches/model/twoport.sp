@@ -8,6 +8,7 @@
 .include netlist/castor_gm.spice
 .include benches/static_controls.inc
 .include noise_code.inc
+.include twoport_noise.inc
 
 * bias: the mid-rail generator alone, precharge off
 xmid   mid 0 cm mx mx my my vdd 0 castor_midrail
@@ -71,12 +72,17 @@ cwyp   yp   0   120f
 cwyn   yn   0   120f
 
 .csparam noise_code = {noise_code}
+.csparam block_noise = {block_noise}
 
 .control
 set noaskquit
+
+* Newton from zero never converges here, so gmin stepping starts at once
+option noopiter
 let supply = @vdd[dc]
-let index = 0
 set wr_singlescale
+
+let index = 0
 set appendwrite
 
 * every code at 1 MHz and 150 MHz, input driven, then output driven
@@ -119,7 +125,11 @@ while index < 16
   let index = index + 1
 end
 
-* output current noise of each width at the code in use, one file each
+* output current noise of each width at the code in use, one file each,
+* only where the model's noise is judged
+if block_noise = 0
+  quit
+end
 let code = noise_code
 .include benches/set_code.inc
 noise v(un1,un2) vdi dec 10 1e6 1e9

@@ -225,27 +225,6 @@ check('nodeset lines', figures.nodeset('* header\n' + solution).count('.nodeset 
 raises('nodeset empty', lambda: figures.nodeset('* nothing\n'))
 
 # ----------------------------------------------------------------------------
-# Large-signal transfer
-# ----------------------------------------------------------------------------
-
-sweep = numpy.arange(-0.3, 0.3001, 0.01)
-check('cubic compressive', close(figures.cubic_coefficient(sweep, 1e-3 * (sweep - 2.0 * sweep ** 3)), 2.0, 1e-6))
-check('cubic expansive', close(figures.cubic_coefficient(sweep, 1e-3 * (sweep + 1.0 * sweep ** 3)), -1.0, 1e-6))
-check('cubic inverted output', close(figures.cubic_coefficient(sweep, -1e-3 * (sweep - 2.0 * sweep ** 3)), 2.0, 1e-6))
-check('cubic fifth term apart', close(figures.cubic_coefficient(sweep, sweep - 2.0 * sweep ** 3 + 5.0 * sweep ** 5), 2.0, 1e-6))
-raises('cubic short sweep', lambda: figures.cubic_coefficient(sweep[:5], sweep[:5]))
-raises('cubic one-sided sweep', lambda: figures.cubic_coefficient(sweep[30:], sweep[30:]))
-with tempfile.TemporaryDirectory() as folder:
-    garbled = os.path.join(folder, 'transfer.txt')
-    with open(garbled, 'w') as transfer:
-        transfer.write('-0.3 1e-4\n-0.2 x\n')
-    raises('transfer garbled', lambda: figures.read_transfer(garbled))
-    single = os.path.join(folder, 'single.txt')
-    with open(single, 'w') as transfer:
-        transfer.write('-0.3\n-0.2\n')
-    raises('transfer one column', lambda: figures.read_transfer(single))
-
-# ----------------------------------------------------------------------------
 # Mismatch samples
 # ----------------------------------------------------------------------------
 
