@@ -504,6 +504,209 @@ in tools/check_extracted.sh, because those runs simulate no analog block
 and their netlists hold no castor_integ. The check now takes the names of
 such benches and leaves their runs out, and two test cases cover it.
 
+4.20 Model from the transconductors' two-ports
+----------------------------------------------
+
+The model now builds nodes X and Y from the two-port of each transconductor,
+taken at each corner by benches/model/twoport.sp with the input and output
+held at VCM: y21 gives gm and a lag tau, y11 its capacitance and a lossy
+part Cb behind a second lag tau11, y12 the Miller capacitance Cm and y22 the
+output conductance and capacitance. The input transconductor's y21 is taken
+through the 500 ohm source, so its lag carries the input network. The rest
+of each node (trim MIM, wire estimates, ADC load and the precharge switches)
+is measured in the same deck. Nothing is taken from the filter's own
+response. The attempts below were made in scratch folders: attempts 1 to 5
+compose the measured admittances or the lumped model in Python against the
+transistors' cutoff at every code, and the last is the model bench itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst cutoff error
+     - Finding
+   * - 1. Admittances of castor_gm at ws 1, scaled by the design's width
+       ratios (GD 1.38, pairs 0.72 and 0.83)
+     - 4.3% slow at tt
+     - The passband gain came out 1.016 against the transistors' 0.989.
+       The unit finger is 0.21 um wide, so gm does not scale with width:
+       GD draws 34 uS less than 1.38 units and the pairs' residual at X
+       changes sign.
+   * - 2. As 1, with each block biased at its node's voltage in the filter
+     - 4.2% slow at tt
+     - The bias is not the cause.
+   * - 3. Admittances of each width measured on its own (1, 1.38, 0.72,
+       0.83 and the extracted castor_integ), exact at every frequency
+     - 0.83% at tt
+     - The composition holds. This is the form the model keeps.
+   * - 4. Lumped as the model (gm, tau, Cb from the real part of y11 behind
+       tau), tables at codes 0 and 15 interpolated
+     - 2.96% tt, 2.45% ss_cold, 3.41% ff_cold
+     - The cells' parasitics do not scale with the code. Superposing the
+       single-bit codes was worse (3.71% at tt), because the extracted
+       integrator's input capacitance is not additive over its cells. The
+       model takes a table of all 16 codes instead, 0.47% at tt.
+   * - 5. As 4 with 16-code tables, Cb taken behind the lag of y21
+     - not usable
+     - At ff_cold Cb of the damping cell exceeds its whole input
+       capacitance, so C_Y came out at -152 fF and the model is unstable.
+       The lossy part of y11 gets its own lag tau11 (86 ps against 46 ps for
+       y21 at tt), fitted from y11 alone: 0.57% tt, 1.40% ss_cold, 1.37%
+       ff_cold.
+   * - 6. Model bench, the model in Icarus
+     - 0.67% tt, 1.25% ss_cold
+     - Kept. All five corners are in the sign-off run (README section 3).
+
+The damping fault still moves the figure because the widths are the bench
+deck's own (ws=1.38 for GD), not read from the netlist that the fault
+patches.
+
+4.21 Offset by prediction
+-------------------------
+
+The offset parameter is the sigma of 30 transistor mismatch samples (seeds
+1 to 30), and the row compares the model's sigma with 30 samples of seeds
+31 to 60. Each sample is its own ngspice run of the filter at the code in
+use. An operating point from zero needs gmin stepping, so the nominal run
+writes its solution and the samples start from it as .nodeset (4 s a sample,
+3.5 s of which is the expansion of the kit's mismatch subcircuits; ten
+filters in one deck took no less per sample).
+
+Two 30-sample estimates of one sigma differ by about 19% at one standard
+deviation (each scatters by 1/sqrt(2 x 29), 13%), so a 20% row on their
+ratio fails in roughly a quarter of the draws with an exact model. One seed
+draws the same mismatch at every corner, so the three corners are one draw,
+not three. Scratch runs of the statistics bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma, seeds 1 to 30
+     - Sigma, seeds 31 to 60
+     - Model against seeds 31 to 60
+   * - tt
+     - 4.67 mV
+     - 3.45 mV
+     - 32.5%
+   * - ss_cold
+     - 3.80 mV
+     - 3.36 mV
+     - 10.7%
+   * - ff_hot
+     - 4.57 mV
+     - 3.31 mV
+     - 35.1%
+
+The row is kept at 20% and stands in signoff/pending while it misses. No
+other seeds were tried, because choosing seeds until the row passes would
+show nothing. More samples on both sides would tighten it (120 each give
+about 9%), at 4 s a sample.
+
+4.22 Noise by prediction
+------------------------
+
+The model's noise comes from each width's own output current noise
+(.noise of castor_gm and castor_integ with the output held, fitted to a
+white floor with a flicker corner of about 3.3 MHz at tt) summed at X and
+Y, and from the source resistors. It is judged against the filter's .noise
+in three bands from the model's own 10 us record. The flicker term is a sum
+of first-order processes. With poles a decade apart the lowest band came
+out 5.5% low at tt, with poles a half decade apart 0.4%, so the half-decade
+spacing is kept. A 10 us record gives about 90 frequency bins in the lowest
+band, so that band's figure itself scatters by about 10%.
+
+4.23 Operating points of the model bench
+----------------------------------------
+
+Every operating point of the filter, and of the two-port deck, fails Newton
+from zero and finishes in gmin stepping. The model bench's decks set
+``option noopiter`` so that gmin stepping starts at once. The reference
+deck's 16-code sweep went from 26.9 s to 15.8 s with identical cutoffs. The
+reference sweep also runs at 25 points a decade to 1 GHz, which places a
+Butterworth's -3 dB crossing within 0.11%.
+
+4.24 Input buffers tied to their outputs
+----------------------------------------
+
+ngspice does not distinguish case, so in castor_core the internal nets
+en4 to en0, pre and mid_en are the same nodes as the pins EN4 to EN0, PRE
+and MID_EN, and every castor_buf has its input tied to its output. The
+benches therefore drive the code lines and the precharge directly. Both
+ends of each buffer sit at the same logic level, so no current flows
+through it at rest, but the buffers do not isolate the pins as intended.
+The circuit was not changed in this work. The fix is to rename the internal
+nets, which moves the wake timing and the code lines' load and reruns every
+row.
+
+4.25 HD3 by block
+-----------------
+
+The filter's HD3 at 300 mVpp and 30 MHz is set by no single block. A
+diagnostic copy of the filter with blocks replaced by linear equivalents
+(ideal VCCS, VCVS, CCCS and capacitors with each block's admittance matrix at
+30 MHz, measured in place, for this diagnosis only) gave the figures below at
+tt, code 6, extracted integrators, 50 ps maximum step (``make hd3-blocks``,
+doc/records/hd3_blocks.rst). With every block on transistors the copy gives
+48.68 dB, the hd3 bench's own figure at that step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - HD3, block linear (dB)
+     - HD3, block alone on transistors (dB)
+   * - Gin
+     - 53.51
+     - 56.79
+   * - Input transmission gates of Gin
+     - 48.67
+     - 77.06
+   * - G1
+     - 48.46
+     - 68.39
+   * - G2
+     - 49.55
+     - 57.87
+   * - GD
+     - 48.46
+     - 71.68
+   * - Common-mode pairs
+     - 53.50
+     - 53.91
+   * - castor_midrail
+     - 48.68
+     - 76.04
+
+The common-mode pairs carry the largest share, Gin the next and G2 follows.
+With Gin and the pairs both linear the filter gives 58.10 dB, and with every
+block linear 76.04 dB. The input transmission gates and the 500 ohm source
+play no part.
+
+The cause common to these blocks is the inverter's dependence on its own
+output voltage. The distortion bench (benches/model/distortion.sp) sweeps
+the input transconductor against its differential gate voltage v and output
+voltage d, and at tt, code 6, its current is
+
+  i = gm (v + 0.028 d - 0.100 v^3 + 0.069 v^2 d - 0.033 v d^2 + 0.004 d^3)
+
+over |v| <= 0.2 V and |d| <= 0.3 V. The earlier model's K3 was the v^3 term
+alone, taken with the output held at VCM. X swings 1.4 times the input and
+in antiphase with Gin's gate, so Gin's v^2 d and v d^2 terms raise its third
+harmonic by about 10 dB. The pairs' linear currents cancel by design, but
+their cubic terms do not: the self-loaded pair has d = v and the
+cross-coupled pair d = -v, which leaves about 0.13 gm per V^2 at X.
+
+The model now applies the cubic part of that sweep to every transconductor,
+each with its own gate and output (note 4.20 and the model's header), so the
+pairs' term follows from their widths. Scratch trials of the earlier model
+gave 60.15 dB with K3 alone, 50.53 dB with Gin's and the pairs' terms only,
+and 49.06 dB with the sweep on every term. The model bench at tt gives
+49.73 dB against the transistors' 48.29 dB (hd3 transient at a 200 ps
+maximum step), so the project row model_hd3 holds the difference to 3 dB.
+The coefficients are taken at the code in use at each corner and applied at
+every code, and the transistors' HD3 runs at tt only.
+
 5 Review of the re-sized unit
 =============================
 
@@ -573,3 +776,83 @@ simulated in the review. The findings follow, with what was done.
        7.9% at each end, so the narrower range was accepted for the
        steps. The datasheet will state the range.
      - Row cutoff at all five corners.
+
+6 Review after the specification was built
+==========================================
+
+The second and third landings were read again as a design review, with a
+clean-clone run, a PRBS burst through the transistors and through the model,
+and crossing runs. The findings below are those that this work closes, each
+with its fix and the row or test that covers it. The plan findings on the
+calibration mode and the drawn core are left to that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The model misses the transistors at ss_cold, 6.97% at code 12
+       against 4%, the only corner with passband peaking.
+     - Serious
+     - The model builds X and Y from each transconductor width's own
+       two-port, with a lag on each transconductor's input and a lossy part
+       of its input load, taken at all 16 codes (notes 4.20 and 4.23).
+     - Row model_cutoff at all five corners, with the damping fault aimed
+       at it. The project's copy model_cutoff_met is removed.
+   * - 2
+     - The model is 0.16 ns to 0.23 ns early and under-damped in a PRBS
+       burst, 7.2% to 10.9% of the peak away from the transistors.
+     - Serious
+     - As 1. The input transconductor's lag is taken through its 500 ohm
+       source.
+     - Project row model_step: a 100 mV step at the code in use through
+       both, RMS difference with no time shift, 3% at every corner.
+   * - 3
+     - The model's noise and offset were compared with the very runs that
+       sized them, and its white noise missed the flicker rise.
+     - Moderate
+     - Noise from each width's own output noise with its flicker corner,
+       judged in three bands against the filter's .noise. Offset from 30
+       samples, judged against 30 samples of other seeds (notes 4.21 and
+       4.22).
+     - Project rows model_noise (every corner) and model_offset (tt,
+       ss_cold, ff_hot), both at 20%, in the statistics bench.
+   * - 4
+     - The model's HD3 is 60.1 dB against the transistors' 48.3 dB.
+     - Moderate
+     - The block that sets HD3 was found by linearising one block at a
+       time; the input transconductor's sweep against gate and output
+       voltage enters every transconductor term (note 4.25).
+     - ``make hd3-blocks`` (doc/records/hd3_blocks.rst) and project row
+       model_hd3 at tt, 3 dB.
+   * - 5
+     - CI used 14,060 CPU seconds, at least 117 minutes on two cores.
+     - Serious
+     - Each transient's step and each sweep's points follow what its figure
+       needs, operating points start in gmin stepping, and the mismatch
+       samples of the model run apart from the damping fault (notes 4.23
+       and 4.26).
+     - .ci/run prints the CPU seconds of the whole run beside its wall
+       time; the budget is 7,200 s.
+   * - 6
+     - The leaf schematics were typed out by a script as floating devices
+       with net labels.
+     - Moderate
+     - castor_dta, castor_buf and castor_midrail drawn in xschem with wires,
+       pins at the edges and each size's reason beside its device. The
+       script is removed, and the netlists that xschem writes are the same
+       as before, device for device.
+     - Every castor_gmc row and the LVS of castor_integ in CI;
+       ``make schematic-plots`` draws doc/castor_*_sch.png.
+   * - 10
+     - An excess phase taken from one block alone overshoots: a lag on G1,
+       G2 and GD from G2 in place made the model 6% to 19% fast at ss_cold.
+     - Serious
+     - As 1: every transconductor's own lag and lossy input load, and the
+       conductances that cancel at X, enter the nodes together.
+     - Row model_cutoff at all five corners.
