@@ -236,9 +236,9 @@ integrator, ``make response``).
 
 The output noise density at tt and code 6 is plotted below, from the
 transistors' .noise and from a 10 us transient record of the model
-(``make datasheet-plots``). The model injects white noise into both
-integrators, so it follows the transistors' integrated noise but not the
-flicker noise below a few MHz.
+(``make datasheet-plots``). The model injects the transconductors' own
+output current noise, white with a flicker corner near 3 MHz, at X and Y,
+and the source resistors' noise at its input.
 
 .. image:: noise.png
 
@@ -318,11 +318,16 @@ The wake-up transient at tt is plotted below with pd falling at 8.2 ns
 ===================
 
 model/castor_gmc_model.sv has real ports INP, INN, OUTP, OUTN and VCM and
-logic ports EN[4:0], PRE and MID_EN. It solves the two-integrator loop with
-a fixed step of 10 ps, and holds both outputs at VCM until MID_EN and EN[4]
-are high and PRE is low. Its parameters come from a file for one corner,
-castor_gmc_params.svh, found on the include path. The files in
-model/params/ are copies of the model bench's own (``make model-params``).
+logic ports EN[4:0], PRE and MID_EN, and holds both outputs at VCM until
+MID_EN and EN[4] are high and PRE is low. It solves the differential
+half-circuit of nodes X and Y with a second-order Runge-Kutta step of 10 ps.
+Each transconductor enters with its own two-port at its own width: gm acting
+on its input through a lag, a lossy part of its input capacitance behind a
+second lag, its Miller and output capacitance and its output conductance.
+The model's header gives the equation of each node. Its parameters come
+from a file for one corner, castor_gmc_params.svh, found on the include
+path. The files in model/params/ are copies of the statistics bench's own
+(``make model-params``).
 
 .. list-table::
    :header-rows: 1
@@ -332,82 +337,108 @@ model/params/ are copies of the model bench's own (``make model-params``).
      - Meaning
    * - SEED
      - Seed of the instance's noise and offset
-   * - NOISE_ON
-     - Noise source on (default) or off
+   * - NOISE_ON, OFFSET_ON
+     - Noise sources and output offset on (default) or off
    * - STEP_NS
      - Integration step, 0.01 ns
-   * - G0, GH
-     - g0 and g_H, from castor_gm at codes 0 and 15
-   * - C0, CU
-     - C(A) = C0 + (GH/G0 + A) CU, from node X of the filter at codes 0
-       and 15
-   * - K3
-     - Cubic term of every transconductor, i = gm (v - K3 v^3), fitted to
-       castor_gm's transfer within 0.2 V at the code in use. A compressive
-       cell is modelled as a tanh with that cubic term
-   * - NOISE_UV
-     - Differential output noise, 1 MHz to 1 GHz, from .noise
+   * - UNIT_*, INTEG_*, DAMP_*, SELF_*, CROSS_*
+     - Tables of 16 codes for castor_gm at widths 1, 1.38, 0.72 and 0.83 and
+       for the extracted castor_integ: GM, TAU, TAU11, CB, C11, CM, G22,
+       C22, from their two-ports at 1 MHz and 150 MHz with input and output
+       held at VCM
+   * - INPUT_GM, INPUT_TAU
+     - The input transconductor's gm and lag through its 500 ohm source
+   * - C_REST_X, C_REST_Y
+     - The rest of each node: trim MIM, wire estimates, ADC load and the
+       precharge switches
+   * - NOISE_X_WHITE, NOISE_X_CORNER, NOISE_Y_WHITE, NOISE_Y_CORNER
+     - Output current noise of the transconductors at each node, white
+       density and flicker corner, from each width's .noise
+   * - NOISE_SOURCE
+     - Noise of the 500 ohm source resistors
+   * - K3, B21, B12, B3
+     - Cubic terms of i = gm (v - K3 v^3 + B21 v^2 d + B12 v d^2 + B3 d^3),
+       from the input transconductor's sweep against its gate v and output
+       d at the code in use, on every transconductor
    * - OFFSET_SIGMA_MV
-     - Sigma of the output offset, from 10 transistor mismatch samples
+     - Sigma of the output offset from 30 transistor mismatch samples (tt,
+       ss_cold and ff_hot; zero at ss_hot and ff_cold, where no mismatch
+       run is made)
 
-A link simulation compiles the model with ``-I model/params/CORNER``. The
-model bench (``benches/model/run.py``, a command bench of the sign-off) runs
-the transistors at each corner, writes the parameter file, simulates the
-model at all 16 codes in Icarus and measures its -3 dB frequency, noise and
-offset from its own output. Its agreement with the transistors is given
-below (model bench runs of ``signoff sim signoff/castor_gmc.toml model``
-at each corner, extracted integrator).
+A link simulation compiles the model with ``-I model/params/CORNER``. Two
+command benches of the sign-off compare it with the transistors at each
+corner. The model bench (``benches/model/run.py agreement``) measures the
+transistors' cutoff at every code and a 100 mV step at the code in use, and
+the model's own in Icarus. The statistics bench (``benches/model/run.py
+statistics``) adds noise, offset and, at tt, HD3, each judged against
+transistor runs that did not make the parameter. The figures below come
+from both benches at each corner (the sign-off run named in the README,
+extracted integrator on the transistor side).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 12 16 14 16 16 14 12
 
    * - Corner
      - Cutoff, worst of 16 codes (limit 4%)
-     - Noise error (limit 20%)
-     - Offset error (limit 20%)
+     - Step, RMS (limit 3%)
+     - Noise, worst band (limit 20%)
+     - Offset sigma (limit 20%)
+     - HD3 difference (limit 3 dB)
      - Code in use
    * - tt
-     - 2.36%
-     - 2.85%
-     - 2.11%
+     - 0.67%
+     - 0.43%
+     - 1.66%
+     - 32.5% (missed)
+     - 1.44 dB
      - 6
    * - ss_cold
-     - 6.97% (missed)
-     - 2.47%
-     - 2.11%
+     - 1.25%
+     - 0.85%
+     - 6.13%
+     - 10.7%
+     - not run
      - 13
    * - ss_hot
-     - 3.80%
-     - 2.60%
-     - 2.11%
+     - 0.48%
+     - 0.62%
+     - 3.78%
+     - not run
+     - not run
      - 15
    * - ff_cold
-     - 3.16%
-     - 2.68%
-     - 2.11%
+     - 1.25%
+     - 0.51%
+     - 3.20%
+     - not run
+     - not run
      - 0
    * - ff_hot
-     - 2.74%
-     - 2.84%
-     - 2.11%
+     - 0.91%
+     - 0.47%
+     - 3.95%
+     - 35.1% (missed)
+     - not run
      - 3
 
+The noise figure is the worst of three bands (1 MHz to 10 MHz, 10 MHz to
+100 MHz and 100 MHz to 1 GHz) of a 10 us record of the model against the
+filter's .noise. It shows that the summed block noise and its flicker corner
+predict the filter's noise shape. It does not show the noise of a clocked
+or large-signal operation, which ngspice cannot simulate. The offset figure
+compares the model's sigma, which comes from samples of seeds 1 to 30, with
+samples of seeds 31 to 60. It shows whether a 30-sample sigma predicts
+another 30 samples, and its own scatter is about 19% (design review, note
+4.21), so the misses at tt and ff_hot are listed as open items. The HD3
+figure is the model's HD3 less the transistors' at 300 mVpp and 30 MHz. A
+planted fault (the damping transconductor sized 1.83 instead of 1.38 times
+the integrators) is caught by the cutoff row.
+
 The model's HD3 against amplitude, frequency and code is recorded in
-doc/records/hd3.rst (``make model-records``). Its only nonlinearity is the
-cubic term of castor_gm alone, so at 300 mVpp and 30 MHz at tt it gives
-60.1 dB against the transistors' 48.3 dB. The record therefore understates
-the filter's distortion, and no row compares the two.
-
-A row of the project's own holds the cutoff agreement to 4% at the four
-corners where it is met, and a planted fault (the damping transconductor
-sized 1.83 instead of 1.38 times the integrators) moves it to 27% or more.
-
-At ss_cold the transistors run up to 7% faster than the model. The input
-transmission gates have the least overdrive there, and their lag raises the
-filter's Q above the model's fixed 0.707. The offset error is the same at
-every corner because the model's 200 instances draw the same seeded
-sequence, scaled by each corner's sigma.
+doc/records/hd3.rst (``make model-records``), and the diagnosis of which
+block sets the filter's HD3 in doc/records/hd3_blocks.rst
+(``make hd3-blocks``).
 
 9 Sequencer
 ===========
@@ -479,7 +510,8 @@ signed off on its own by ``signoff run signoff/castor_integ.toml``
 11 Unmet and open items
 =======================
 
-The items below are open in this release. Each stands in signoff/pending.
+The items below are open in this release. Each stands in signoff/pending,
+but for the input buffers, which no row measures.
 
 .. list-table::
    :header-rows: 1
@@ -487,10 +519,16 @@ The items below are open in this release. Each stands in signoff/pending.
 
    * - Item
      - Reason
-   * - Model cutoff at ss_cold
-     - 6.97% against 4%. The transistors' Q rises at ss_cold and the model
-       keeps the design Q. Three attempts are recorded in the design review
-       (note 4.16).
+   * - Model offset
+     - 32.5% at tt and 35.1% at ff_hot against 20%, 10.7% at ss_cold. The
+       model's sigma from seeds 1 to 30 is 1.35 times that of seeds 31 to 60
+       at every corner, within the scatter of two 30-sample estimates
+       (design review, note 4.21).
+   * - Input buffers
+     - castor_core's internal enable and precharge nets share their names
+       with its pins, so each castor_buf has its input tied to its output
+       (design review, note 4.24). The circuit was not changed in this
+       release.
    * - Wire estimates
      - Gin, GD and the common-mode pairs stay schematic with 20 fF of wire
        estimate on X and Y, which a layout scaled from the drawn integrator
