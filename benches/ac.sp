@@ -3,6 +3,7 @@
 * ac.sp   Cutoff, tuning steps, peaking and noise of the whole filter
 * ============================================================================
 
+* Sparse 1.3, not KLU, which breaks .noise
 .include benches/static_filter.inc
 
 * differential source
@@ -22,8 +23,8 @@ let index = 0
 while index < 16
   let code = index
 .include benches/set_code.inc
-  ac dec 50 1e6 2e9
-.include benches/cutoff.inc
+  ac dec 20 1e6 2e9
+.include benches/cutoff_sparse.inc
   let cutoff[index] = cutoff_hz
   let megahertz = cutoff_hz / 1e6
   echo cutoff_mhz = $&megahertz code $&index

@@ -3,6 +3,9 @@
 * cm.sp   Common-mode loop gain at 1 MHz, every code
 * ============================================================================
 
+* KLU, since Sparse 1.3 reorders the matrix at every analysis
+.options klu
+
 .include netlist/castor_gm.spice
 .include netlist/castor_integ.spice
 .include netlist/castor_cmfb.spice
@@ -33,6 +36,11 @@ xdut   inp inn outp outn fbp fbn vcm e4 e3 e2 e1 e0 pre mid vdd 0 castor_core
 
 cadcp  outp 0   0.1p
 cadcn  outn 0   0.1p
+
+* operating point start near VCM, which spares the gmin stepping
+.nodeset v(inp)={0.47*vdd} v(inn)={0.47*vdd} v(vcm)={0.47*vdd}
++        v(outp)={0.47*vdd} v(outn)={0.47*vdd} v(fbp)={0.47*vdd} v(fbn)={0.47*vdd}
++        v(xdut.xp)={0.47*vdd} v(xdut.xn)={0.47*vdd}
 
 .control
 set noaskquit

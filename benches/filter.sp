@@ -3,6 +3,9 @@
 * filter.sp   Whole circuit, 20 MHz and 600 MHz in one transient
 * ============================================================================
 
+* KLU, since Sparse 1.3 reorders the matrix at every analysis
+.options klu
+
 .include benches/macro_drive.inc
 
 * pd falls 0.15 ns after the clock edge at 8 ns, the worst phase
@@ -24,8 +27,11 @@ set noaskquit
 .include benches/find_code.inc
 
 .include benches/sequencer_run.inc
+* The 30 ps maximum step gives 55 steps a period of the stop tone. A longer
+* step lets gear damp that tone and flatters the rejection. The 10 ps print
+* step only sets the grid that linearize fills.
 save outp outn inp inn ready
-tran 10p 110n
+tran 10p 110n 0 30p
 meas tran readied when v(ready)=0.6 rise=1
 let ready_ns = (readied - tpd) * 1e9
 echo ready_ns = $&ready_ns

@@ -3,6 +3,9 @@
 * hd3.sp   Fundamental over third harmonic, 300 mVpp differential
 * ============================================================================
 
+* KLU, since Sparse 1.3 reorders the matrix at every analysis
+.options klu
+
 .include benches/static_filter.inc
 
 * 300 mVpp differential at 30 MHz
@@ -12,10 +15,12 @@ vin    vin  0   dc 0 ac 1 sin(0 150m 30meg)
 set noaskquit
 .include benches/find_code.inc
 
+* The 200 ps maximum step gives over 50 steps a period of the third
+* harmonic. The 10 ps print step only sets the grid that linearize fills.
 save outp outn
-tran 10p 166.67n
+tran 10p 100n 0 200p
 
-* the last two periods, after the start-up transient
+* the last two periods, after one period of start-up
 linearize outp outn
 let dt = time[1] - time[0]
 let last = length(time) - 2

@@ -3,6 +3,9 @@
 * integ.sp   Transconductance, node capacitance and unity frequency
 * ============================================================================
 
+* KLU, since Sparse 1.3 reorders the matrix at every analysis
+.options klu
+
 .include netlist/castor_gm.spice
 .include netlist/castor_integ.spice
 .include netlist/castor_cmfb.spice
@@ -44,6 +47,10 @@ vsp    xp   hp  0
 vsn    xn   hn  0
 rhp    hp   cm  1e-3
 rhn    hn   cm  1e-3
+
+* operating point start near VCM, which spares the gmin stepping
+.nodeset v(inp)={0.47*vdd} v(inn)={0.47*vdd} v(vcm)={0.47*vdd}
++        v(xp)={0.47*vdd} v(xn)={0.47*vdd}
 
 .control
 set noaskquit

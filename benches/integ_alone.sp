@@ -3,6 +3,9 @@
 * integ_alone.sp   Unity-gain frequency steps of castor_integ
 * ============================================================================
 
+* KLU, since Sparse 1.3 reorders the matrix at every analysis
+.options klu
+
 .include build/cells/castor_dta.spice
 .include build/cells/castor_midrail.spice
 .include netlist/castor_gm.spice
@@ -37,6 +40,10 @@ vln    ln   cm  0
 bservo 0    servo i = '1e-3 * ((v(outp) + v(outn)) / 2 - v(vcm))'
 cservo servo 0  1
 rservo servo 0  1meg
+
+* operating point start near VCM, which spares the gmin stepping
+.nodeset v(inp)={0.47*vdd} v(inn)={0.47*vdd} v(vcm)={0.47*vdd}
++        v(outp)={0.47*vdd} v(outn)={0.47*vdd} v(servo)=0
 
 .control
 set noaskquit

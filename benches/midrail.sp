@@ -3,6 +3,9 @@
 * midrail.sp   Mid-rail generator start-up with X, Y and VCM at a rail
 * ============================================================================
 
+* KLU, since Sparse 1.3 reorders the matrix at every analysis
+.options klu
+
 .include netlist/castor_gm.spice
 .include netlist/castor_integ.spice
 .include netlist/castor_cmfb.spice
@@ -39,7 +42,8 @@ save vcm xdut.xcore.xp outp
 foreach level 0 1
   alterparam level = $level
   reset
-  tran 50p 60n
+  * 200 ps maximum step against a start-up of 10 ns to 20 ns
+  tran 50p 60n 0 200p
   let start = 2e-9
   let final_from = 50e-9
   let final_to = 60e-9

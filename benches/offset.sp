@@ -3,6 +3,9 @@
 * offset.sp   Differential output offset at the best code
 * ============================================================================
 
+* KLU, since Sparse 1.3 reorders the matrix at every analysis
+.options klu
+
 .include benches/static_filter.inc
 
 * differential source

@@ -3,6 +3,9 @@
 * steps.sp   Cutoff at every code, then the largest and smallest step
 * ============================================================================
 
+* KLU, since Sparse 1.3 reorders the matrix at every analysis
+.options klu
+
 .include benches/static_filter.inc
 
 * differential source
@@ -20,8 +23,8 @@ let code_index = 0
 while code_index < 16
   let code = code_index
 .include benches/set_code.inc
-  ac dec 50 1e6 2e9
-.include benches/cutoff.inc
+  ac dec 20 1e6 2e9
+.include benches/cutoff_sparse.inc
   let cutoff[code_index] = cutoff_hz
   destroy all
   let code_index = code_index + 1

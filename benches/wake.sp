@@ -3,6 +3,9 @@
 * wake.sp   Output settling and READY after the pd fall
 * ============================================================================
 
+* KLU, since Sparse 1.3 reorders the matrix at every analysis
+.options klu
+
 .include benches/macro_drive.inc
 
 * pd falls 0.15 ns after the clock edge at 8 ns, the worst phase
@@ -26,8 +29,9 @@ set noaskquit
 .include benches/find_code.inc
 
 .include benches/sequencer_run.inc
+* 200 ps maximum step, over 30 steps a period at the 150 MHz cutoff
 save outp outn ready pre vcm xdut.xcore.xp xdut.xcore.xn
-tran 20p 100n
+tran 20p 100n 0 200p
 let output = v(outp) - v(outn)
 let start = tpd
 let final_from = 90e-9

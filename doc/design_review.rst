@@ -707,6 +707,329 @@ maximum step), so the project row model_hd3 holds the difference to 3 dB.
 The coefficients are taken at the code in use at each corner and applied at
 every code, and the transistors' HD3 runs at tt only.
 
+4.26 CI within its CPU budget
+-----------------------------
+
+The CI run is held to 7,200 CPU seconds, the user plus system time of every
+process it starts, so that it still fits the 120 minutes of a 2-core machine
+once the core is drawn whole and every filter bench holds about twice the
+devices. ``.ci/run`` prints the total beside the wall time on its last line,
+for example ``CI time: 1234 s wall, 5678 s CPU``.
+
+Most of the benches' time went into work that no figure needs. Nearly every
+operating point of the whole filter failed its first Newton pass and fell
+back to gmin stepping, about 190 iterations where a start near VCM converges
+in about 20, and the steps and offset benches solve 16 and 7 operating points
+in each of their 60 and 90 mismatch samples. Sparse 1.3 reordered the
+4,700-equation matrix at every analysis (0.12 s each). The transients were
+held to a 10 ps or 20 ps maximum step, while their highest frequencies need
+only 30 ps to 200 ps.
+
+The benches with static controls (ac, steps, offset, hd3, cm and both integ
+benches) now start every operating point from a ``.nodeset`` of the nodes at
+VCM (inputs, X, Y and VCM, all at 0.47 VDD), which is released once the first
+pass converges. The changed benches solve with KLU in place of Sparse 1.3,
+except the ac bench, whose .noise KLU breaks. Each transient keeps its print
+step, which sets the grid that ``linearize`` fills, and takes a maximum step
+from the highest frequency its figure needs. The code search reads the gain at
+150 MHz alone during its bisection and sweeps only the two codes either side
+of the crossing. The cutoff of the ac and steps benches and of the search is
+read from 20 points a decade by cutoff_sparse.inc, which interpolates the
+excess loss as a power of frequency. Against a sweep of 200 points a decade it
+errs by up to 0.03% at tt and ss_cold and 0.05% at ff_cold, where the straight
+line of cutoff.inc at 50 points a decade errs by up to 0.03%. cutoff.inc is
+unchanged, and the model bench still reads it.
+
+The CPU time of each bench is given below. Each figure comes from one
+``signoff sim signoff/castor_gmc.toml BENCH --corner tt`` under
+``/usr/bin/time -v``, with the extracted castor_integ and every other block
+from its schematic, and includes about 3 s that signoff spends extracting
+castor_integ before each call. The steps and offset benches are given for one
+mismatch sample, before from two samples and after from 30, less those 3 s.
+The runs in CI count every corner and sample of every row, the planted fault
+gm_bit_swap (the ac bench again at five corners) and the five runs of
+``make integ``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 32 10 10 8 10 10
+
+   * - Bench
+     - Change
+     - CPU s a run, before
+     - CPU s a run, after
+     - Runs in CI
+     - CPU s in CI, before
+     - CPU s in CI, after
+   * - ac
+     - Start near VCM, 20 points a decade
+     - 31.4
+     - 14.9
+     - 10
+     - 314
+     - 149
+   * - steps
+     - Start near VCM, KLU, 20 points a decade
+     - 26.3
+     - 9.5
+     - 60
+     - 1,578
+     - 570
+   * - offset
+     - Start near VCM, KLU, search
+     - 16.3
+     - 6.0
+     - 90
+     - 1,467
+     - 540
+   * - filter
+     - KLU, maximum step 30 ps (was 10 ps), search
+     - 354.7
+     - 146.6
+     - 5
+     - 1,774
+     - 733
+   * - wake
+     - KLU, maximum step 200 ps (was 20 ps), search
+     - 147.3
+     - 44.6
+     - 6
+     - 884
+     - 268
+   * - hd3
+     - Start near VCM, KLU, maximum step 200 ps (was 10 ps), 100 ns (was
+       166.67 ns), search
+     - 474.6
+     - 22.6
+     - 1
+     - 475
+     - 23
+   * - midrail
+     - KLU, maximum step 200 ps (was 50 ps)
+     - 74.8
+     - 33.8
+     - 5
+     - 374
+     - 169
+   * - cm
+     - Start near VCM, KLU
+     - 32.7
+     - 12.0
+     - 5
+     - 164
+     - 60
+   * - integ, castor_gmc
+     - Start near VCM, KLU
+     - 8.2
+     - 6.1
+     - 5
+     - 41
+     - 30
+   * - integ, castor_integ
+     - Start near VCM, KLU
+     - 32.0
+     - 6.3
+     - 5
+     - 160
+     - 32
+   * - pd
+     - None (power-down current comes from a transient)
+     - 18.6
+     - 18.6
+     - 5
+     - 93
+     - 93
+   * - power
+     - None
+     - 11.9
+     - 11.9
+     - 1
+     - 12
+     - 12
+   * - Total
+     -
+     -
+     -
+     -
+     - 7,334
+     - 2,678
+
+The slow corners cost more than tt, before the change more so. One steps
+sample at ss_cold took 34.3 s before and 12.7 s after (without KLU), one
+midrail run at ss_cold 90.0 s and 38.5 s, and one filter run at ff_hot
+382.7 s and 167.8 s. With these, the benches and faults of the two
+configurations take about 2,900 CPU seconds after the change, against 8,000
+to 8,800 before. The whole sign-off of castor_integ (its bench at five
+corners, DRC, LVS, extraction and its fault) took 47 CPU seconds.
+
+Every figure that a changed bench prints is compared below, from the same
+``signoff sim`` runs at tt unless the row names another corner. Runs at
+another corner were made after the change with ``signoff sim``, and before it
+with ngspice on the same deck with the old maximum step or the old control
+block put back. They were made before KLU was added, which changed no figure
+at tt. No figure moved by more than a tenth of its margin to its
+limit at that corner. KLU and the start near VCM left every figure the same
+to the printed digit, and the cm bench, both integ benches and the offset
+bench gave the same figures as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 14 14 12
+
+   * - Bench
+     - Figure
+     - Before
+     - After
+     - Tenth of margin
+   * - ac
+     - Cutoff error of the best code (%)
+     - 1.683
+     - 1.679
+     - 0.53
+   * - ac
+     - Largest step (%)
+     - 7.839
+     - 7.812
+     - 0.42
+   * - ac
+     - Smallest step (%)
+     - 2.523
+     - 2.514
+     - 0.20
+   * - ac
+     - Smallest step at ff_cold (%)
+     - 2.305
+     - 2.267
+     - 0.18
+   * - ac
+     - Largest step at ff_cold (%)
+     - 7.656
+     - 7.609
+     - 0.43
+   * - ac
+     - Smallest step at ss_cold (%)
+     - 2.374
+     - 2.407
+     - 0.19
+   * - ac
+     - Noise at the best code (uVrms)
+     - 207.02
+     - 207.02
+     - 9.3
+   * - ac
+     - Peaking at ss_cold (dB)
+     - 0.0333
+     - 0.0332
+     - 0.097
+   * - ac
+     - Best code at tt, ss_cold, ss_hot, ff_cold and ff_hot
+     - 6, 13, 15, 0, 3
+     - 6, 13, 15, 0, 3
+     -
+   * - steps
+     - Largest step, 3 sigma of 30 samples (%)
+     - 9.799
+     - 9.785
+     - 0.22
+   * - steps
+     - Smallest step, 3 sigma of 30 samples (%)
+     - 2.184
+     - 2.181
+     - 0.17
+   * - steps
+     - Smallest step of sample 1 at ss_cold (%)
+     - 2.016
+     - 2.036
+     - 0.13
+   * - offset
+     - Output offset of samples 1, 2, 22 and 29 (mV)
+     - -3.536, -3.135, 5.905, -1.464
+     - -3.536, -3.135, 5.905, -1.464
+     - 1.1
+   * - filter
+     - Gain at 20 MHz (dB)
+     - -0.1114
+     - -0.1114
+     - 0.089
+   * - filter
+     - 20 MHz gain less 600 MHz gain (dB)
+     - 22.530
+     - 22.590
+     - 0.25
+   * - filter
+     - 20 MHz gain less 600 MHz gain at ff_hot (dB)
+     - 22.134
+     - 22.192
+     - 0.21
+   * - wake
+     - Settling after pd release (ns)
+     - 26.929
+     - 26.958
+     - 3.3
+   * - wake
+     - READY after pd release (ns)
+     - 40.00
+     - 40.02
+     - 2.0
+   * - wake
+     - READY less settling time (ns)
+     - 13.071
+     - 13.062
+     - 1.3
+   * - wake
+     - Settling with the shortest precharge, run at tt (ns)
+     - 23.199
+     - 23.208
+     - 3.7
+   * - hd3
+     - Fundamental over third harmonic (dB)
+     - 48.276
+     - 48.289
+     - 0.83
+   * - midrail
+     - VCM start-up to 1% (ns)
+     - 9.365
+     - 9.339
+     - 1.06
+   * - midrail
+     - VCM start-up to 1% at ss_cold (ns)
+     - 18.068
+     - 18.043
+     - 0.19
+
+The figures printed for the record and judged by no row moved as little.
+The ready time of the filter bench went from 40.005 ns to 40.025 ns, the X
+precharge time of the midrail bench from 11.07 ns to 11.04 ns, and the common
+mode of X at the precharge release in the wake bench from 71.19 mV to
+71.16 mV.
+
+A longer step lets gear integration damp the 600 MHz tone of the filter
+bench, which flatters the rejection by 0.04 dB at 25 ps, 0.06 dB at 30 ps,
+0.08 dB at 35 ps and 0.17 dB at 50 ps, all at tt. At 30 ps the error stays
+under a third of a tenth of the margin at ff_hot, the corner where the
+rejection is lowest.
+
+The steps samples use the same 30 seeds before and after. The offset bench
+picked the same code and gave the same offset in every sample that was run
+both ways, and its 3 sigma over 30 samples at tt is 14.04 mV. The search can
+pick another code than before only where its two candidates lie within about
+0.05% of the same distance from 150 MHz, and either code is then as near as
+the other. In the 30 samples at tt the nearest such pairs differed by
+0.2 and 0.4 percentage points (samples 29 and 22, both run both ways) and the
+next by 1.3 points, and at the five corners without mismatch by 1.9 points or
+more.
+
+The [spice] options of the castor_gmc configuration stay
+``method=gear reltol=1e-4``. KLU cannot go there because of the .noise of the
+ac bench. The option noopiter, which skips the first Newton pass, halves the
+operating point where gmin stepping cannot be avoided, but it also skips the
+pass that the start near VCM lets converge: the ac bench then took 846
+iterations in place of 340.
+
+Not run: the steps and offset benches with all 30 samples at ss_cold, the
+offset bench at ff_hot, the wake and hd3 benches at any corner but tt, and
+the whole CI. The model bench was left out, since it is being rebuilt.
+
 5 Review of the re-sized unit
 =============================
 

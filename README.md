@@ -108,26 +108,28 @@ point of every N+ area in PWell from its nearest tie, and `make test` fails
 above 20 um. The wide-line spacing rules are checked by the kit deck that
 signoff runs, so the project writes no second checker for them.
 
-The real-number model is checked against the transistors by the model bench
-at every corner. Its parameters come from transistor runs at the same
-corner, and its cutoff, noise and offset are measured from the model's own
-simulated output. The figures below come from `signoff sim
-signoff/castor_gmc.toml model` at each corner (extracted integrator for the
-transistor side). The noise and offset rows are the project's own.
+The real-number model is checked against the transistors at every corner by
+two command benches. The model bench measures the cutoff at all 16 codes and
+a 100 mV step at the code in use, and the statistics bench the noise in three
+bands, the offset sigma and, at tt, HD3. The model's parameters come from the
+two-ports, noise and transfer of the transconductors, each at its own width,
+so every figure is a prediction: none is compared with the run that made
+its parameter. The figures below come from the CI run named in section 4
+(extracted integrator for the transistor side). Only model_cutoff is a row
+of the specification; the others are the project's own.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Model cutoff against the transistors, worst of 16 codes | 4 % max | 6.97 % (missed, pending) | ss_cold | model against extracted integrator |
-| Same, the other corners | 4 % max | 3.80 % | ss_hot | model against extracted integrator |
-| Model noise, 1 MHz to 1 GHz, against .noise | 20 % max | 2.85 % | tt | model against extracted integrator |
-| Model offset sigma against 10 mismatch samples | 20 % max | 2.11 % | every corner | model against extracted integrator |
+| Model cutoff against the transistors, worst of 16 codes | 4 % max | MODEL_CUTOFF | MODEL_CUTOFF_CORNER | model against extracted integrator |
+| Model step response, RMS difference, no time shift | 3 % max | MODEL_STEP | MODEL_STEP_CORNER | model against extracted integrator |
+| Model noise, worst of three bands, against .noise | 20 % max | MODEL_NOISE | MODEL_NOISE_CORNER | model against extracted integrator |
+| Model offset sigma against 30 samples of other seeds | 20 % max | MODEL_OFFSET (missed, pending) | MODEL_OFFSET_CORNER | model against extracted integrator |
+| Model HD3 less the transistors', 300 mVpp, 30 MHz | -3 dB to 3 dB | MODEL_HD3 | tt | model against extracted integrator |
 
-The model_cutoff row stays in signoff/pending with three recorded attempts
-(doc/design_review.rst, note 4.16). A row of the project's own,
-model_cutoff_met, holds the same figure to 4 % at the four corners where it
-is met, so that a change there fails CI. The transistors' Q rises at ss_cold,
-where the input transmission gates lag most, while the model keeps the
-design Q so that the damping fault is caught.
+The offset row misses at tt and ff_hot and stands in signoff/pending. The
+model carries the sigma of seeds 1 to 30 and is judged on seeds 31 to 60,
+and two 30-sample sigmas scatter by about 19% at one standard deviation
+(design review, note 4.21).
 
 The sequencer's rows run once, at tt. The figures come from the same
 sign-off run.
@@ -143,7 +145,7 @@ sign-off run.
 Four planted faults are caught by the sign-off run: gm_bit_swap (two cells
 on each other's code bit, caught by step_rise), damping_ratio_swap (the
 damping transconductor 1.83 instead of 1.38 times the integrators, caught by
-model_cutoff_met), seq_ready_early (READY one settle cycle early, caught by
+model_cutoff), seq_ready_early (READY one settle cycle early, caught by
 sequencer_bench) and, in signoff/castor_integ.toml, integ_axis_contact
 (caught by LVS).
 
@@ -190,9 +192,11 @@ Longer runs are make targets outside CI. Their results are committed.
 
 | Target | Runs | Writes |
 |---|---|---|
-| `make model-params` | Model bench at every corner | model/params/CORNER/castor_gmc_params.svh |
+| `make model-params` | Statistics bench at every corner | model/params/CORNER/castor_gmc_params.svh |
 | `make model-records` | Model bench at every corner | doc/records/cutoff_steps.rst and cutoff_corners.png |
-| `make datasheet-plots` | wake and model benches at tt | doc/wake.png and doc/noise.png |
+| `make datasheet-plots` | wake and statistics benches at tt | doc/wake.png and doc/noise.png |
+| `make hd3-blocks` | HD3 at tt with one block at a time replaced by a linear equivalent (diagnosis only) | doc/records/hd3_blocks.rst |
+| `make schematic-plots` | xschem's SVG export of the three leaf cells | doc/castor_dta_sch.png, doc/castor_buf_sch.png, doc/castor_midrail_sch.png |
 | `make crossings` | Shortest benches at the corner crossings | build/crossings, summarised in doc/crossings.rst |
 | `make flow`, `make seq-bench`, `make seq-reset` | The sequencer's flow and testbenches alone | build/flow, build/rtl |
 
@@ -205,13 +209,14 @@ PDK_ROOT.
 |---|---|
 | signoff | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | Every bench, with the kit's PSP models |
-| xschem | Netlists the leaf cells |
+| xschem | Netlists the leaf cells and exports their pictures |
+| rsvg-convert | Turns xschem's SVG export into the schematic pictures (Debian librsvg2-bin and fonts-dejavu-core, outside CI) |
 | Verilator | Builds the sequencer for ngspice d_cosim (through vlnggen) |
 | Icarus Verilog | Sequencer smoke, reset and self-checking tests, the model bench |
 | OpenROAD, Yosys | The kit's stock flow for the sequencer (OpenROAD flow scripts under FLOW_HOME) |
 | Magic | Draws castor_integ from layout/castor_integ.tcl with the kit's device generators |
 | KLayout, Netgen | Run by signoff for DRC and LVS; KLayout's Python module (in $PYTHON_EXE) for the LU.b script and the layout picture |
-| Python 3 | Cell schematic generator, model bench (NumPy), plots (matplotlib, installed by `make response`) |
+| Python 3 | Model bench (NumPy), plots (matplotlib, installed by `make response`) |
 
 The sequencer runs in ngspice through d_cosim built with Verilator rather
 than Icarus, because an Icarus (ivlng) instance cannot start again after the
@@ -222,7 +227,7 @@ transient.
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells, typed out by cells/schematics.py |
+| cells/ | xschem leaf-cell schematics and symbols, drawn with wires, each size explained beside its device |
 | netlist/ | Hand-written SPICE levels: castor_gm, castor_integ, castor_cmfb, castor_gmc |
 | layout/ | Magic Tcl script that draws castor_integ |
 | rtl/ | Wake-up sequencer and its d_cosim wrapper |
@@ -232,5 +237,6 @@ transient.
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | crossings/ | Configuration of the corner crossings, run by `make crossings` outside CI |
 | tools/ | Leaf-cell netlisting, LU.b distance and extraction checks |
+| records/ | Diagnostic configuration and decks of the HD3-by-block record, outside CI |
 | tests/ | Measurement, LU.b, extraction-check, flow-reader and model-bench tests, sequencer testbenches, planted faults |
 | doc/ | Datasheet, design review and notes, crossing results, model records, plots and their scripts |
