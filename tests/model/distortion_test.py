@@ -9,35 +9,13 @@ import tempfile
 
 import numpy
 
-root = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..')
+here = os.path.dirname(os.path.abspath(__file__))
+root = os.path.join(here, '..', '..')
+sys.path.insert(0, here)
 sys.path.insert(0, os.path.join(root, 'benches', 'model'))
 import distortion  # noqa: E402
 
-passed = 0
-failed = 0
-
-
-def check(name, condition):
-    global passed, failed
-    if condition:
-        passed += 1
-        print('PASS ' + name)
-    else:
-        failed += 1
-        print('FAIL ' + name)
-
-
-def raises(name, action):
-    try:
-        action()
-    except distortion.BenchError:
-        check(name, True)
-        return
-    check(name, False)
-
-
-def close(value, expected, tolerance=1e-6):
-    return abs(value - expected) <= tolerance * max(1.0, abs(expected))
+from checks import check, close, raises, finish  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
@@ -92,5 +70,4 @@ with tempfile.TemporaryDirectory() as folder:
         transfer.write('-0.3 -0.4 nan\n-0.2 -0.4 1e-4\n')
     raises('files not finite', lambda: distortion.read_gin(os.path.join(folder, 'gin_transfer.txt')))
 
-print('%d passed, %d failed' % (passed, failed))
-sys.exit(1 if failed else 0)
+finish()

@@ -10,35 +10,13 @@ import tempfile
 
 import numpy
 
-root = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..')
+here = os.path.dirname(os.path.abspath(__file__))
+root = os.path.join(here, '..', '..')
+sys.path.insert(0, here)
 sys.path.insert(0, os.path.join(root, 'benches', 'model'))
 import figures  # noqa: E402
 
-passed = 0
-failed = 0
-
-
-def check(name, condition):
-    global passed, failed
-    if condition:
-        passed += 1
-        print('PASS ' + name)
-    else:
-        failed += 1
-        print('FAIL ' + name)
-
-
-def raises(name, action):
-    try:
-        action()
-    except figures.BenchError:
-        check(name, True)
-        return
-    check(name, False)
-
-
-def close(value, expected, tolerance=1e-6):
-    return abs(value - expected) <= tolerance * max(1.0, abs(expected))
+from checks import check, close, raises, finish  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
@@ -245,5 +223,4 @@ check('mismatch seed', '.option seed=7 method=gear' in sample and 'seed=1 ' not 
 raises('mismatch no seed', lambda: figures.mismatch_header(header.replace('seed=1 ', ''), 7))
 raises('mismatch no library', lambda: figures.mismatch_header(header.replace('cornerRES', 'cornerX'), 7))
 
-print('%d passed, %d failed' % (passed, failed))
-sys.exit(1 if failed else 0)
+finish()

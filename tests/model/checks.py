@@ -1,0 +1,35 @@
+# ============================================================================
+# checks.py   Pass and fail counting for the model bench tests
+# ============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'benches', 'model'))
+import figures  # noqa: E402
+
+counts = {'passed': 0, 'failed': 0}
+
+
+def check(name, condition):
+    key = 'passed' if condition else 'failed'
+    counts[key] += 1
+    print(('PASS ' if condition else 'FAIL ') + name)
+
+
+def raises(name, action):
+    try:
+        action()
+    except figures.BenchError:
+        check(name, True)
+        return
+    check(name, False)
+
+
+def close(value, expected, tolerance=1e-6):
+    return abs(value - expected) <= tolerance * max(1.0, abs(expected))
+
+
+def finish():
+    print('%d passed, %d failed' % (counts['passed'], counts['failed']))
+    sys.exit(1 if counts['failed'] else 0)
