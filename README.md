@@ -61,13 +61,13 @@ extracted-label).
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
 | Cutoff of the best code against 150 MHz | 7 % max | 2.33 % | ff_hot | extracted integrator |
-| Largest code step | 12 % max | 7.84 % | tt | extracted integrator |
-| Smallest code step (cutoff rises at every step) | 0.5 % min | 2.30 % | ff_cold | extracted integrator |
+| Largest code step | 12 % max | 7.81 % | tt | extracted integrator |
+| Smallest code step (cutoff rises at every step) | 0.5 % min | 2.27 % | ff_cold | extracted integrator |
 | Output noise, 1 MHz to 1 GHz | 400 uVrms max | 242 uVrms | ss_cold | extracted integrator |
 | Output noise at tt (stretch) | 300 uVrms max | 207 uVrms | tt | extracted integrator |
 | Passband peaking | 1 dB max | 0.033 dB | ss_cold | extracted integrator |
 | Common-mode loop gain at 1 MHz | 0.7 max | 0.424 | ss_cold | extracted integrator |
-| Mid-rail start-up to 1 % | 20 ns max | 18.1 ns | ss_cold | extracted integrator |
+| Mid-rail start-up to 1 % | 20 ns max | 18.0 ns | ss_cold | extracted integrator |
 | Output offset, 3 sigma of 30 samples | 25 mV max | 14.7 mV | ff_hot | extracted integrator |
 | Output settled after pd release | 60 ns max | 27.7 ns | ss_cold | extracted integrator |
 | READY after pd release | 60 ns max | 40.0 ns | ss_cold | extracted integrator |
@@ -75,7 +75,7 @@ extracted-label).
 | Power-down supply current | 3 uA max | 1.36 uA | ff_hot | extracted integrator |
 | Supply power at code 15 | 3.5 mW max | 2.43 mW | tt | extracted integrator |
 | Gain at 20 MHz after READY | -1 dB to 1 dB | -0.11 dB | tt | extracted integrator |
-| 20 MHz gain less 600 MHz gain | 20 dB min | 22.1 dB | ff_hot | extracted integrator |
+| 20 MHz gain less 600 MHz gain | 20 dB min | 22.2 dB | ff_hot | extracted integrator |
 | HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 48.3 dB | tt | extracted integrator |
 
 The project adds two rows of its own on the tuning steps under unit
@@ -85,9 +85,9 @@ precharge (pd falling just before a clock edge) at ss_cold.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Largest code step, 3 sigma of 30 samples | 12 % max | 10.17 % | ss_cold | extracted integrator |
-| Smallest code step, 3 sigma of 30 samples | 0.5 % min | 1.81 % | ss_cold | extracted integrator |
-| Output settled after pd release, shortest precharge | 60 ns max | 23.9 ns | ss_cold | extracted integrator |
+| Largest code step, 3 sigma of 30 samples | 12 % max | 10.16 % | ss_cold | extracted integrator |
+| Smallest code step, 3 sigma of 30 samples | 0.5 % min | 1.85 % | ss_cold | extracted integrator |
+| Output settled after pd release, shortest precharge | 60 ns max | 24.0 ns | ss_cold | extracted integrator |
 
 The drawn integrator is signed off on its own by `signoff run
 signoff/castor_integ.toml` (SIGNOFF PASS). Its figures come from the
@@ -120,11 +120,11 @@ of the specification; the others are the project's own.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Model cutoff against the transistors, worst of 16 codes | 4 % max | MODEL_CUTOFF | MODEL_CUTOFF_CORNER | model against extracted integrator |
-| Model step response, RMS difference, no time shift | 3 % max | MODEL_STEP | MODEL_STEP_CORNER | model against extracted integrator |
-| Model noise, worst of three bands, against .noise | 20 % max | MODEL_NOISE | MODEL_NOISE_CORNER | model against extracted integrator |
-| Model offset sigma against 30 samples of other seeds | 20 % max | MODEL_OFFSET (missed, pending) | MODEL_OFFSET_CORNER | model against extracted integrator |
-| Model HD3 less the transistors', 300 mVpp, 30 MHz | -3 dB to 3 dB | MODEL_HD3 | tt | model against extracted integrator |
+| Model cutoff against the transistors, worst of 16 codes | 4 % max | 1.31 % | ss_cold | model against extracted integrator |
+| Model step response, RMS difference, no time shift | 3 % max | 0.82 % | ss_cold | model against extracted integrator |
+| Model noise, worst of three bands, against .noise | 20 % max | 6.13 % | ss_cold | model against extracted integrator |
+| Model offset sigma against 30 samples of other seeds | 20 % max | 35.1 % (missed, pending) | ff_hot | model against extracted integrator |
+| Model HD3 less the transistors', 300 mVpp, 30 MHz | -3 dB to 3 dB | 1.44 dB | tt | model against extracted integrator |
 
 The offset row misses at tt and ff_hot and stands in signoff/pending. The
 model carries the sigma of seeds 1 to 30 and is judged on seeds 31 to 60,
@@ -176,17 +176,26 @@ make test
 `make test` builds the leaf-cell netlists, the sequencer library and the
 integrator layout, runs the sequencer's Icarus and d_cosim smoke tests, the
 tests of the bench measurement code, of the LU.b script, of the extraction
-check, of the flow's report reader and of the model bench, measures the layout's LU.b distance, prints the extracted
+check, of the flow's report reader, of the model benches and of the HD3
+record's code, measures the layout's LU.b distance, prints the extracted
 integrator's node capacitance at every corner (`make integ`), and then runs
-`signoff run` whole on signoff/castor_integ.toml and signoff/castor_gmc.toml. `.ci/run` runs
-the same command after installing what it needs. A clean-clone run of
-.ci/run at commit 004a9df took 1312 s on 8 cores. Of that, the castor_gmc
-rows took 1023 s and its planted faults 228 s, and castor_integ about 40 s.
-The run at commit 8e989b7, which changed only documents, took 1398 s. In
-an earlier clean-clone run the longest benches were hd3 at tt (554 s on one
-thread) and filter at ss_cold (418 s), both transients of the whole circuit
-with the extracted integrators, well over the 3 minutes a bench that the
-plan budgets. The model bench takes about 2.5 minutes a corner.
+`signoff run` whole on signoff/castor_integ.toml and
+signoff/castor_gmc.toml. `.ci/run` runs the same command after installing
+what it needs, and its last line gives the run's wall time and its CPU
+seconds (user plus system of every process it started), against a budget of
+7,200 CPU seconds.
+
+A clean-clone run of .ci/run at commit 074c60c, with an empty HOME on an
+otherwise idle 8-core machine, took 1225 s of wall time and 5484 CPU
+seconds. Of the wall time, the castor_gmc rows took 883 s and its planted
+faults 288 s. The two model benches take about 2,100 of the CPU seconds:
+the model bench about 85 s a corner, run again at every corner by the
+damping fault, and the statistics bench about 350 s at each corner of the
+offset row, most of it the 60 mismatch samples, and about 95 s at the
+other two. A drawn core with about twice the devices in every filter bench
+would take the total to roughly 9,000 CPU seconds at today's step sizes and
+sample counts, so that work must bring its own savings (design review,
+note 4.26).
 
 Longer runs are make targets outside CI. Their results are committed.
 
