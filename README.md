@@ -193,7 +193,7 @@ the model bench about 85 s a corner, run again at every corner by the
 damping fault, and the statistics bench about 350 s at each corner of the
 offset row, most of it the 60 mismatch samples, and about 95 s at the
 other two. A drawn core with about twice the devices in every filter bench
-would take the total to roughly 9,000 CPU seconds at today's step sizes and
+would take the total to roughly 10,000 CPU seconds at today's step sizes and
 sample counts, so that work must bring its own savings (design review,
 note 4.26).
 
