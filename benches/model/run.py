@@ -119,17 +119,20 @@ def write_parameters(folder, corner, vdd, temperature, full, offset_sigma_mv=0.0
     return tables, scalars
 
 
-def offset_samples(folder, corner_header, seeds):
-    """Output offset of one transistor mismatch sample a seed, at the code in use."""
+def offset_start(folder, corner_header):
+    """Nominal operating point at the code in use, left as .nodeset for the samples."""
     nodeset_path = os.path.join(folder, 'offset_nodeset.inc')
     with open(nodeset_path, 'w') as nodeset:
         nodeset.write('* none for the nominal run\n')
     with open(os.path.join(folder, 'header_mismatch.spice'), 'w') as sample:
         sample.write(corner_header)
-    nominal = ngspice('offset.sp', folder, 'offset_nominal.log')
-    figures.single(nominal, 'offset_mv')
+    figures.single(ngspice('offset.sp', folder, 'offset_nominal.log'), 'offset_mv')
     with open(os.path.join(folder, 'offset.op')) as state, open(nodeset_path, 'w') as nodeset:
         nodeset.write(figures.nodeset(state.read()))
+
+
+def offset_samples(folder, corner_header, seeds):
+    """Output offset of one transistor mismatch sample a seed, at the code in use."""
     offsets = []
     for seed in seeds:
         with open(os.path.join(folder, 'header_mismatch.spice'), 'w') as sample:
@@ -208,6 +211,7 @@ try:
 
         offset_sigma_mv = 0.0
         if corner in OFFSET_CORNERS:
+            offset_start(folder, corner_header)
             made = offset_samples(folder, corner_header, range(1, OFFSET_SAMPLES + 1))
             judged = offset_samples(folder, corner_header,
                                     range(OFFSET_SAMPLES + 1, 2 * OFFSET_SAMPLES + 1))
