@@ -507,6 +507,22 @@ signed off on its own by ``signoff run signoff/castor_integ.toml``
 
 .. image:: castor_integ.png
 
+The three leaf cells are xschem schematics, drawn below as xschem exports
+them (``make schematic-plots``, xschem's SVG export through rsvg-convert).
+castor_dta is one DTA cell: the input transmission gates, the inverter pair,
+the gate-side off switches, the dummy gate loads and the enable inverter.
+
+.. image:: castor_dta_sch.png
+
+castor_buf is the two-stage buffer of each digital input.
+
+.. image:: castor_buf_sch.png
+
+castor_midrail is the self-biased mid-rail inverter with its header, footer
+and the precharge switches of X and Y.
+
+.. image:: castor_midrail_sch.png
+
 11 Unmet and open items
 =======================
 
