@@ -185,10 +185,12 @@ what it needs, and its last line gives the run's wall time and its CPU
 seconds (user plus system of every process it started), against a budget of
 7,200 CPU seconds.
 
-A clean-clone run of .ci/run at commit 074c60c, with an empty HOME on an
-otherwise idle 8-core machine, took 1225 s of wall time and 5484 CPU
-seconds. Of the wall time, the castor_gmc rows took 883 s and its planted
-faults 288 s. The two model benches take about 2,100 of the CPU seconds:
+A clean-clone run of .ci/run at commit b391087, with an empty HOME on an
+otherwise idle 8-core machine, took 1043 s of wall time and 5158 CPU
+seconds. Of the wall time, the castor_gmc rows took 740 s and its planted
+faults 251 s. An earlier run at commit 074c60c, which ran the statistics
+bench's nominal operating point twice, gave the same figures in 1225 s and
+5484 CPU seconds. The two model benches take about 2,100 of the CPU seconds:
 the model bench about 85 s a corner, run again at every corner by the
 damping fault, and the statistics bench about 350 s at each corner of the
 offset row, most of it the 60 mismatch samples, and about 95 s at the
