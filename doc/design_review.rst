@@ -492,9 +492,11 @@ noise off.
 
 The damping fault was first aimed at model_cutoff, which fails at ss_cold
 without any fault and stays pending, so the fault could not turn a passing
-row into a failing one. The fault is now aimed at model_cutoff_met, the
-project's row of the same figure at the four corners where it is met, and
-moves it to 27% or more.
+row into a failing one. The fault was then aimed at model_cutoff_met, the
+project's row of the same figure at the four corners where it was met, and
+moved it to 27% or more. Since the two-port model (note 4.20) meets
+model_cutoff at every corner, the fault is aimed at model_cutoff again and
+model_cutoff_met is removed.
 
 4.19 Logic benches in the extraction check
 ------------------------------------------
