@@ -600,9 +600,12 @@ not three. Scratch runs of the statistics bench gave:
      - 3.31 mV
      - 35.1%
 
-The row is kept at 20% and stands in signoff/pending while it misses. No
-other seeds were tried, because choosing seeds until the row passes would
-show nothing. More samples on both sides would tighten it (120 each give
+The judged set itself sits low. Even the best estimate of the true sigma
+that the 60 samples give, their pooled sigma (4.08 mV at tt, 3.96 mV at
+ff_hot), would be 18.3% and 19.6% away from seeds 31 to 60 there, so a
+model that knew the true sigma would sit at the limit. The row is kept at
+20% and stands in signoff/pending while it misses. No other seeds were
+tried, because choosing seeds until the row passes would show nothing. More samples on both sides would tighten it (120 each give
 about 9%), at 4 s a sample.
 
 4.22 Noise by prediction
