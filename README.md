@@ -190,7 +190,9 @@ otherwise idle 8-core machine, took 1043 s of wall time and 5158 CPU
 seconds. Of the wall time, the castor_gmc rows took 740 s and its planted
 faults 251 s. An earlier run at commit 074c60c, which ran the statistics
 bench's nominal operating point twice, gave the same figures in 1225 s and
-5484 CPU seconds. The two model benches take about 2,100 of the CPU seconds:
+5484 CPU seconds, and a run at commit 535a580, which changed only documents
+and the pending list's wording, took 1225 s and 5806 CPU seconds. The CPU
+seconds of one commit vary by about a tenth from run to run. The two model benches take about 2,100 of the CPU seconds:
 the model bench about 85 s a corner, run again at every corner by the
 damping fault, and the statistics bench about 350 s at each corner of the
 offset row, most of it the 60 mismatch samples, and about 95 s at the
