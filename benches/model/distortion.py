@@ -7,7 +7,7 @@ import os
 
 import numpy
 
-from figures import BenchError  # noqa: F401
+from figures import BenchError, load_table  # noqa: F401
 
 # The filter swings its input to 0.15 V, X to 0.21 V and Y to 0.15 V
 # (differential peaks) at 300 mVpp, so each fit reaches a little beyond.
@@ -20,14 +20,9 @@ DRAIN_RANGE_V = 0.3
 # ----------------------------------------------------------------------------
 
 def read_columns(path, count):
-    try:
-        rows = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError('%s: %s' % (path, error))
+    rows = load_table(path)
     if rows.shape[1] != count or rows.shape[0] < 2:
         raise BenchError('%s: %d columns expected, %s read' % (path, count, rows.shape))
-    if not numpy.all(numpy.isfinite(rows)):
-        raise BenchError('%s: values not finite' % path)
     return [rows[:, column] for column in range(count)]
 
 

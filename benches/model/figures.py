@@ -90,12 +90,20 @@ FIT_HZ = 150.0e6
 LOW_HZ = 1.0e6
 
 
-def read_sweep(path, columns, rows):
-    """A wrdata file of complex vectors: frequency, then a real and an imaginary column each."""
+def load_table(path):
+    """A file of numbers as rows of columns; missing, garbled or not finite fails."""
     try:
         table = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError('%s: %s' % (path, error))
+    if not numpy.all(numpy.isfinite(table)):
+        raise BenchError('%s: values not finite' % path)
+    return table
+
+
+def read_sweep(path, columns, rows):
+    """A wrdata file of complex vectors: frequency, then a real and an imaginary column each."""
+    table = load_table(path)
     if table.shape != (rows, 1 + 2 * columns):
         raise BenchError('%s: %s values, %d rows of %d expected' % (path, table.shape, rows, 1 + 2 * columns))
     return table[:, 0], table[:, 1::2] + 1j * table[:, 2::2]
@@ -183,13 +191,8 @@ def flicker_fit(path, low=LOW_HZ, high=100.0e6):
     ngspice's onoise_spectrum. Fitted between low and high with relative
     weights.
     """
-    try:
-        table = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError('%s: %s' % (path, error))
-    if table.shape[1] != 2 or table.shape[0] < 5:
-        raise BenchError('%s: two columns of at least five rows expected' % path)
-    frequency, density = table[:, 0], table[:, 1] ** 2
+    frequency, root = read_columns(path)
+    density = root ** 2
     inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
     if numpy.count_nonzero(inside) < 4:
         raise BenchError('%s: too few points between %g and %g Hz' % (path, low, high))
@@ -299,10 +302,7 @@ def node_noise(fits, blocks):
 
 def read_columns(path):
     """Two columns of numbers: time or frequency, then a value."""
-    try:
-        table = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError('%s: %s' % (path, error))
+    table = load_table(path)
     if table.shape[1] != 2 or table.shape[0] < 10:
         raise BenchError('%s: two columns of at least ten rows expected' % path)
     if numpy.any(numpy.diff(table[:, 0]) <= 0):
@@ -310,7 +310,7 @@ def read_columns(path):
     return table[:, 0], table[:, 1]
 
 
-def step_error_pct(transistor, model, step_v, start=0.0):
+def step_error_pct(transistor, model, step_v):
     """RMS difference of two step records over the transistor record, in percent of the step.
 
     Each record is (time, value). The model is read at the transistor's time
@@ -325,8 +325,7 @@ def step_error_pct(transistor, model, step_v, start=0.0):
         raise BenchError('model record does not cover the transistor record')
     difference = numpy.interp(time, model_time, model_value) - reference
     weight = numpy.gradient(time)
-    inside = time >= start
-    mean_square = numpy.sum(difference[inside] ** 2 * weight[inside]) / numpy.sum(weight[inside])
+    mean_square = numpy.sum(difference ** 2 * weight) / numpy.sum(weight)
     return 100.0 * math.sqrt(mean_square) / abs(step_v)
 
 

@@ -261,7 +261,7 @@ try:
             printed.append('parameter_offset_3sigma_mv = %.3f' % (3 * offset_sigma_mv))
             printed.append('model_offset_3sigma_mv = %.3f' % (3 * model_sigma_mv))
             printed.append('offset_error_pct = %.3f' % figures.error_pct(model_sigma_mv, judged_sigma_mv))
-except (figures.BenchError, distortion.BenchError) as error:
+except figures.BenchError as error:
     fail(str(error))
 
 print('\n'.join(printed))
