@@ -191,7 +191,9 @@ seconds. Of the wall time, the castor_gmc rows took 740 s and its planted
 faults 251 s. An earlier run at commit 074c60c, which ran the statistics
 bench's nominal operating point twice, gave the same figures in 1225 s and
 5484 CPU seconds, and a run at commit 535a580, which changed only documents
-and the pending list's wording, took 1225 s and 5806 CPU seconds. The CPU
+and the pending list's wording, took 1225 s and 5806 CPU seconds, and a
+run at commit fad984e, which only merged the model bench's file readers,
+gave the same figures in 1056 s and 5187 CPU seconds. The CPU
 seconds of one commit vary by about a tenth from run to run. The two model benches take about 2,100 of the CPU seconds:
 the model bench about 85 s a corner, run again at every corner by the
 damping fault, and the statistics bench about 350 s at each corner of the
