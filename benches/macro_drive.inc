@@ -7,5 +7,6 @@
 .include netlist/castor_gm.spice
 .include netlist/castor_integ.spice
 .include netlist/castor_cmfb.spice
+.include netlist/castor_core.spice
 .include netlist/castor_gmc.spice
 .include benches/macro_load.inc

@@ -6,6 +6,7 @@
 .include netlist/castor_gm.spice
 .include netlist/castor_integ.spice
 .include netlist/castor_cmfb.spice
+.include netlist/castor_core.spice
 .include netlist/castor_gmc.spice
 
 * supply and controls, 100 ohm drivers

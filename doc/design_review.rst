@@ -1044,6 +1044,39 @@ devices in every filter bench, would bring the total to roughly 10,000 CPU
 seconds at today's steps and sample counts. The budget therefore does not
 yet leave that room, and the drawing work must bring savings of its own.
 
+4.27 Input buffers isolated
+---------------------------
+
+The internal code lines of castor_core are now en4_buf to en0_buf, pre_buf
+and mid_en_buf, which no pin matches in any case, so each castor_buf drives
+its line and the pins see only a buffer input. The pins bench puts 1 V of ac
+at 1 MHz on one pin at a time, at code 15 and tt, and takes the capacitance
+from the source's current. On the netlist before the rename it read the
+switch gates of every cell on the line: 667 fF on EN4, 494 fF on EN3,
+317 fF on EN2, 233 fF on EN1, 168 fF on EN0, 61 fF on PRE and 41 fF on
+MID_EN (``signoff sim signoff/castor_gmc.toml pins --corner tt`` on the
+schematic levels of commit 399d98a). After the rename the schematic reads
+1.99 fF on every code pin and MID_EN and 2.26 fF on PRE, one buffer's input.
+The project row pin_cap holds the largest to 20 fF at tt, which leaves room
+for the pin wire of the drawn core.
+
+The buffers now add their delay to the wake-up. At ss_cold the schematic
+core (before it was drawn) settled 28.96 ns after the pd fall, against
+27.7 ns with the pins on the lines.
+
+4.28 Power budget for the third order
+-------------------------------------
+
+The widths of the drawn core are fixed against the 3.5 mW row with the third
+order counted in. At tt and code 15 the transconductors draw 1.95 mW of the
+2.43 mW, and the third order adds two units of width to the 5.93 units of
+the second order, so the transconductors then draw 7.93 / 5.93 = 1.34 times
+as much. With 0.48 mW for the mid-rail generator and the buffers, the
+transconductors of the second order may draw at most
+(3.5 - 0.48) / 1.34 = 2.26 mW, or 1.16 times their present width. The
+window is therefore re-centred on the capacitance of X first, and gm is
+raised only within that factor.
+
 5 Review of the re-sized unit
 =============================
 
