@@ -1,0 +1,345 @@
+# ============================================================================
+# castor_core.tcl   Magic layout of the filter core
+# ============================================================================
+# Runs in build/layout and writes castor_core.gds there. Every block is
+# centred on x = 0 with its P side at x < 0, and the blocks are stacked
+# on shared substrate rails.
+
+source [file join [file dirname [info script]] castor_lib.tcl]
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+set input_scale    1.0
+set damping_scale  1.38
+set self_scale     0.72
+set cross_scale    0.83
+set integ_mim      6.5
+set trim_mim       8.0
+set half_width     55.0
+
+# Input buffer, one a code line
+#   name   model          drain  gate  source  width  length  fingers
+set buffer_devices {
+    MN1    sg13_lv_nmos   AB     A     VSS     0.5    0.13    1
+    MP1    sg13_lv_pmos   AB     A     VDD     1.0    0.13    1
+    MN2    sg13_lv_nmos   Y      AB    VSS     1.0    0.13    2
+    MP2    sg13_lv_pmos   Y      AB    VDD     2.0    0.13    2
+}
+
+# Precharge switches and mid-rail generator, one tile each, in their order
+# from the axis. The 80-finger inverter is drawn as two slices of 40 to keep
+# the tile narrow. XP and XN, and OUTP and OUTN, get lines apart.
+set midrail_tiles {
+    precharge_x {
+        MXPP   sg13_lv_pmos   XP       PREB        VCM     1.5    0.13    4
+        MPP    sg13_lv_pmos   PREB     pre_buf     VDD     1.0    0.13    1
+        MXNP   sg13_lv_pmos   XN       PREB        VCM     1.5    0.13    4
+        MXPN   sg13_lv_nmos   XP       pre_buf     VCM     1.5    0.13    4
+        MPN    sg13_lv_nmos   PREB     pre_buf     VSS     0.5    0.13    1
+        MXNN   sg13_lv_nmos   XN       pre_buf     VCM     1.5    0.13    4
+    }
+    precharge_y {
+        MYPP   sg13_lv_pmos   OUTP     PREB        VCM     1.5    0.13    4
+        MYPN   sg13_lv_nmos   OUTP     pre_buf     VCM     1.5    0.13    4
+        MYNP   sg13_lv_pmos   OUTN     PREB        VCM     1.5    0.13    4
+        MYNN   sg13_lv_nmos   OUTN     pre_buf     VCM     1.5    0.13    4
+    }
+    generator {
+        MPA    sg13_lv_pmos   VCM      VCM         HEAD    0.74   0.5     40
+        MPB    sg13_lv_pmos   VCM      VCM         HEAD    0.74   0.5     40
+        MHP    sg13_lv_pmos   HEAD     MID_ENB     VDD     2.5    0.13    16
+        MIP    sg13_lv_pmos   MID_ENB  mid_en_buf  VDD     0.6    0.13    1
+        MNA    sg13_lv_nmos   VCM      VCM         FOOT    0.21   0.5     40
+        MNB    sg13_lv_nmos   VCM      VCM         FOOT    0.21   0.5     40
+        MFN    sg13_lv_nmos   FOOT     mid_en_buf  VSS     1.75   0.13    8
+        MIN    sg13_lv_nmos   MID_ENB  mid_en_buf  VSS     0.3    0.13    1
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Spines
+# ----------------------------------------------------------------------------
+
+# Vertical Metal5 lines through every block, P side at x < 0 and the N side
+# mirrored. Code lines sit on the axis, where each block's enable lines meet.
+set code_x  {en4_buf -1.0 en3_buf -0.5 en2_buf 0.0 en1_buf 0.5 en0_buf 1.0}
+set x_spine  -3.0
+set y_spine  -5.0
+set fb_spine -5.6
+
+# ----------------------------------------------------------------------------
+# Transconductor blocks
+# ----------------------------------------------------------------------------
+
+# Nets name the block's own ports here and label nothing, because the
+# core's labels alone must name the flattened nets.
+set blocks [dict create]
+dict set blocks gin   [gm_block castor_gin $input_scale {in_p INP in_n INN out_p XP out_n XN} $trim_mim 0 $half_width]
+dict set blocks integ [gm_block castor_integ 1.0 {in_p INP in_n INN out_p OUTP out_n OUTN} $integ_mim 0 $half_width]
+dict set blocks gd    [gm_block castor_gd $damping_scale {in_p OUTP in_n OUTN out_p OUTP out_n OUTN} 0 0 $half_width]
+dict set blocks self  [gm_block castor_cmfb_self $self_scale {in_p XP in_n XN out_p XP out_n XN} 0 0 $half_width]
+dict set blocks cross [gm_block castor_cmfb_cross $cross_scale {in_p XP in_n XN out_p XN out_n XP} 0 0 $half_width]
+
+# ----------------------------------------------------------------------------
+# Buffers and mid-rail row
+# ----------------------------------------------------------------------------
+
+set parts castor_core_parts
+load $parts
+
+proc table_devices {table renames} {
+    set result {}
+    foreach {name model drain gate source width length fingers} $table {
+        foreach net {drain gate source} {
+            if {[dict exists $renames [set $net]]} {set $net [dict get $renames [set $net]]}
+        }
+        lappend result [device $name $model $drain $gate $source $width $length $fingers]
+    }
+    return $result
+}
+
+proc split_kind {devices kind} {
+    set result {}
+    foreach device $devices {if {[kind [dict get $device model]] eq $kind} {lappend result $device}}
+    return $result
+}
+
+set row_tiles {}
+foreach {pin net} {EN4 en4_buf EN3 en3_buf EN2 en2_buf EN1 en1_buf EN0 en0_buf PRE pre_buf MID_EN mid_en_buf} {
+    lappend row_tiles [table_devices $buffer_devices [list A $pin Y $net AB ${net}_b]]
+}
+foreach {tile table} $midrail_tiles {lappend row_tiles [table_devices $table {}]}
+
+set p_stacks {}
+set n_stacks {}
+foreach devices $row_tiles {
+    lappend p_stacks [split_kind $devices p]
+    lappend n_stacks [split_kind $devices n]
+}
+set p_height 0
+set n_height 0
+foreach stack $p_stacks {set p_height [expr {max($p_height, [tcl::mathop::+ 0 {*}[slice_heights [list $stack]]])}]}
+foreach stack $n_stacks {set n_height [expr {max($n_height, [tcl::mathop::+ 0 {*}[slice_heights [list $stack]]])}]}
+
+set row_well    0.4
+set row_bottom  [expr {$row_well + 0.36 + 0.35}]
+set row_p_top   [expr {$row_bottom + $p_height}]
+set row_n_base  [expr {$row_p_top + 1.0}]
+set row_top     [expr {$row_n_base + $n_height + 0.35}]
+
+# Channel heights for the nets that leave a tile, one Metal4 line each
+set channels {en4_buf en3_buf en2_buf en1_buf en0_buf XP pre_buf OUTP mid_en_buf OUTN PREB VCM XN}
+set channel_y [dict create]
+foreach net $channels index [lsearch -all $channels *] {
+    dict set channel_y $net [expr {$row_bottom + 1.0 + 0.5 * $index}]
+}
+set spine_x [dict merge $code_x [dict create XP $x_spine XN [expr {-$x_spine}] OUTP $y_spine OUTN [expr {-$y_spine}]]]
+
+set cursor [expr {-$half_width + 1.5}]
+set channel_x [dict create]
+set pins {EN4 EN3 EN2 EN1 EN0 PRE MID_EN}
+set vcm_labelled 0
+foreach devices $row_tiles p_devices $p_stacks n_devices $n_stacks {
+    set left  [dict get [tile_plan $devices 0] left]
+    set plan  [tile_plan $devices [expr {$cursor - $left}]]
+    set reach [draw_tile $plan $p_devices [slice_heights [list $p_devices]] $row_bottom \
+                               $n_devices [slice_heights [list $n_devices]] $row_n_base]
+    dict for {net x} [dict get $plan line_x] {
+        set ys [dict get $reach $net]
+        if {$net eq "VSS"} {
+            lappend ys [expr {$row_top + 0.18}]
+            stack $x [expr {$row_top + 0.18}] 1 3 2
+        } elseif {$net eq "VDD"} {
+            lappend ys [expr {$row_well + 0.18}]
+            stack $x [expr {$row_well + 0.18}] 1 3 2
+        } elseif {[dict exists $channel_y $net]} {
+            lappend ys [dict get $channel_y $net]
+            via via3 $x [dict get $channel_y $net]
+            dict lappend channel_x $net $x
+        }
+        line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        if {$net in $pins || ($net eq "VCM" && !$vcm_labelled)} {
+            port_label $net metal3 $x [tcl::mathfunc::min {*}$ys]
+            if {$net eq "VCM"} {set vcm_labelled 1}
+        }
+    }
+    set cursor [expr {[dict get $plan right] + 1.0}]
+}
+if {$cursor > $half_width - 1.5} {error "castor_core: the buffer row needs [expr {$cursor + 1.5}] um a side"}
+
+# channels, out to the spines where there is one
+foreach net $channels {
+    set xs [dict get $channel_x $net]
+    if {[dict exists $spine_x $net]} {
+        lappend xs [dict get $spine_x $net]
+        via via4 [dict get $spine_x $net] [dict get $channel_y $net]
+    }
+    line4 [dict get $channel_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+tie_rail n [expr {-$half_width + 0.4}] [expr {$half_width - 0.4}] $row_well
+tie_rail p [expr {-$half_width}] $half_width $row_top
+rect nwell [expr {-$half_width}] 0 $half_width [expr {$row_p_top + 0.1}]
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+# Above the buffer row, bottom to top. int1 feeds X from the output, so its
+# outputs cross the axis, and the cross-coupled common-mode pair does the same.
+set floorplan {
+    gd     castor_gd          gd
+    int2   castor_integ       integ
+    int1   castor_integ       integ
+    cross  castor_cmfb_cross  cross
+    self   castor_cmfb_self   self
+    gin    castor_gin         gin
+}
+
+set base [dict create]
+set y $row_top
+foreach {instance cellname block} $floorplan {
+    place $cellname 0 $y
+    dict set base $instance $y
+    set y [expr {$y + [dict get $blocks $block height]}]
+}
+
+# Block point in core coordinates
+proc at {instance block key} {
+    set value [dict get $::blocks $block $key]
+    return [expr {$value + [dict get $::base $instance]}]
+}
+
+# ----------------------------------------------------------------------------
+# Block inputs and outputs onto the spines
+# ----------------------------------------------------------------------------
+
+# Input line of one side extended inwards to its spine
+proc input_to {instance block side x} {
+    lassign [dict get $::blocks $block in] in_x in_y
+    set y [expr {$in_y + [dict get $::base $instance]}]
+    set ::mirror [expr {$side eq "n"}]
+    line4 $y $in_x $x
+    via via4 $x $y
+    set ::mirror 0
+    return $y
+}
+
+# Output of one side from its inner join, on Metal4 at one of the output
+# track heights, to a spine at x; x may lie across the axis
+proc output_to {instance block side x track} {
+    set join_x [dict get $::blocks $block join_x]
+    set y [at $instance $block $track]
+    set ::mirror [expr {$side eq "n"}]
+    via via3 $join_x $y
+    line4 $y $join_x $x
+    via via4 $x $y
+    set ::mirror 0
+    return $y
+}
+
+set reach [dict create]
+proc reach {spine args} {foreach y $args {dict lappend ::reach $spine $y}}
+
+foreach side {p n} {
+    # X: Gin and the self-loaded pair drive their own side
+    reach X$side [output_to gin gin $side $x_spine outp_y]
+    reach X$side [input_to self self $side $x_spine] [output_to self self $side $x_spine outp_y]
+
+    # X: int1 and the cross-coupled pair drive the other side
+    set other [expr {$side eq "p" ? "n" : "p"}]
+    set track [expr {$side eq "p" ? "outp_y" : "outn_y"}]
+    reach X$side [input_to cross cross $side $x_spine]
+    reach X$other [output_to cross cross $side [expr {-$x_spine}] $track]
+    reach X$other [output_to int1 integ $side [expr {-$x_spine}] $track]
+
+    # X into int2, Y out of it and through GD
+    reach X$side [input_to int2 integ $side $x_spine]
+    reach Y$side [output_to int2 integ $side $y_spine outp_y]
+    reach Y$side [input_to gd gd $side $y_spine] [output_to gd gd $side $y_spine outp_y]
+
+    # feedback input of int1
+    reach F$side [input_to int1 integ $side $fb_spine]
+}
+
+# Input pins on Gin's input lines, clear of their vias. The label needs
+# metal of the top cell under it.
+lassign [dict get $blocks gin in] in_x in_y
+foreach side {p n} net {INP INN} {
+    set mirror [expr {$side eq "n"}]
+    line4 [expr {$in_y + [dict get $base gin]}] [expr {$in_x - 0.25}] [expr {$in_x - 0.25}]
+    port_label $net metal4 [expr {$in_x - 0.25}] [expr {$in_y + [dict get $base gin]}]
+}
+set mirror 0
+
+# spines down into the buffer row
+foreach side {p n} net {XP XN} {reach X$side [dict get $channel_y $net]}
+foreach side {p n} net {OUTP OUTN} {reach Y$side [dict get $channel_y $net]}
+
+# The feedback pins sit beside the output pins, at the top of int2, where
+# the macro ties each pair.
+set pin_y [expr {[dict get $base int1] - 1.0}]
+foreach side {p n} {reach F$side $pin_y; reach Y$side $pin_y}
+
+foreach {spine x net} [list Xp $x_spine XP Xn [expr {-$x_spine}] XN \
+                            Yp $y_spine OUTP Yn [expr {-$y_spine}] OUTN \
+                            Fp $fb_spine FBP Fn [expr {-$fb_spine}] FBN] {
+    set ys [dict get $reach $spine]
+    line5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    if {[string match F* $spine] || [string match Y* $spine]} {
+        port_label $net metal5 $x $pin_y
+    } else {
+        net_label $net metal5 $x [expr {[dict get $base int2] + 1.0}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Code lines
+# ----------------------------------------------------------------------------
+
+dict for {net x} $code_x {
+    set enable [string toupper [lindex [split $net _] 0]]
+    set ys [list [dict get $channel_y $net]]
+    foreach {instance cellname block} $floorplan {
+        set y [expr {[dict get $blocks $block enable_y $enable] + [dict get $base $instance]}]
+        via via4 $x $y
+        lappend ys $y
+    }
+    line5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    net_label $net metal5 $x [dict get $channel_y $net]
+}
+foreach net {pre_buf mid_en_buf} {
+    net_label $net metal4 [expr {[lindex [dict get $channel_x $net] 0] + 0.25}] [dict get $channel_y $net]
+}
+
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+
+# Well rails joined by Metal3 straps at both edges; the substrate rails are
+# shared where the blocks meet.
+set strap_x [expr {-$half_width + 0.8}]
+set wells [list [expr {$row_well + 0.18}]]
+foreach {instance cellname block} $floorplan {
+    lappend wells [expr {[at $instance $block rail_well] + 0.18}]
+}
+foreach x [list $strap_x [expr {-$strap_x}]] {
+    foreach y $wells {stack $x $y 1 3 2}
+    line $x [lindex $wells 0] [lindex $wells end]
+}
+port_label VDD metal3 $strap_x [lindex $wells 0]
+port_label VSS metal1 0 [expr {$row_top + 0.06}]
+
+# ----------------------------------------------------------------------------
+# Flat copy and GDS
+# ----------------------------------------------------------------------------
+
+select top cell
+lassign [box values] llx lly urx ury
+puts [format "castor_core: %.2f um x %.2f um" [expr {$urx - $llx}] [expr {$ury - $lly}]]
+flatten castor_core
+load castor_core
+gds write castor_core.gds
+quit -noprompt
