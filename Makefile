@@ -11,7 +11,7 @@ INTEG_CONFIG := signoff/castor_integ.toml
 
 .PHONY: all cells check extracted-test test integ response clean
 
-all: cells rtl layout
+all: cells rtl layout merged
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -32,6 +32,7 @@ include mk/seq.mk
 include mk/model.mk
 include mk/records.mk
 include mk/schematics.mk
+include mk/merge.mk
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
@@ -48,7 +49,7 @@ check: all
 extracted-test:
 	sh tests/extracted/run.sh
 
-test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test flow-test model-test records-test lub integ check
+test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test merge-test flow-test model-test records-test lub integ check
 
 # Node capacitance and unity frequency of the extracted castor_integ at codes
 # 0 and 15 at every corner, printed for the record. The drawn integrator's

@@ -24,10 +24,18 @@ while IFS= read -r netlist; do
     esac
     runs=$((runs + 1))
 
-    # signoff heads an extracted cell with its own comment line
+    # signoff heads Magic's extraction of a cell with its own comment line,
+    # and a netlist of the project's own (fingers merged) with another one
+    # and the cell's name. That one is taken only where its block also holds
+    # wiring capacitors and MOS drain areas, which a schematic lacks.
     if ! awk -v cell="$cell" '
         previous == "* " cell ", extracted by Magic" && tolower($1) == ".subckt" && $2 == cell { found = 1 }
-        { previous = $0 }
+        before == "* " cell ", extracted by the project" && previous == "* " cell \
+            && tolower($1) == ".subckt" && $2 == cell { inside = 1; wires = 0; areas = 0 }
+        inside && toupper(substr($1, 1, 1)) == "C" { wires = 1 }
+        inside && toupper(substr($1, 1, 1)) == "X" && / [aA][dD]=/ { areas = 1 }
+        inside && tolower($1) == ".ends" { if (wires && areas) found = 1; inside = 0 }
+        { before = previous; previous = $0 }
         END { exit found ? 0 : 1 }
     ' "$netlist"; then
         echo "check_extracted: $cell is not extracted in $netlist" >&2
