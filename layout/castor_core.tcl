@@ -11,13 +11,15 @@ source [file join [file dirname [info script]] castor_lib.tcl]
 # Sizes
 # ----------------------------------------------------------------------------
 
-set input_scale    1.0
-set damping_scale  1.38
-set self_scale     0.72
-set cross_scale    0.83
+set input_scale    [dict get $gm_scales gin]
+set damping_scale  [dict get $gm_scales gd]
+set self_scale     [dict get $gm_scales gc_self]
+set cross_scale    [dict get $gm_scales gc_cross]
 set integ_mim      6.5
+set half_width     57.0
+
+# X trim capacitor side, 0 for none drawn
 set trim_mim       8.0
-set half_width     55.0
 
 # Input buffer, one a code line
 #   name   model          drain  gate  source  width  length  fingers

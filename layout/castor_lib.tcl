@@ -16,15 +16,26 @@ set gm_cells {
     {1  EN0}
 }
 
-# castor_dta devices in schematic order. A width with ws scales with the
-# transconductor and is per finger; the others are one fixed finger.
+# Transconductor widths as multiples of the integrator's, for the blocks
+# drawn in the core and on their own
+set gm_scales {
+    gin         1.0
+    gd          1.38
+    gc_self     0.72
+    gc_cross    0.83
+}
+
+# castor_dta devices. A width with ws scales with the transconductor and is
+# per finger; the others are one fixed finger. Each tile stacks its PMOS and
+# its NMOS in this order from the signal rows up, so MTPN comes first to keep
+# the GP line short.
 #   name   model          drain  gate  source  width       length  fingers
 set dta_devices {
     MN     sg13_lv_nmos   OUT    GN    VSS     {0.21 ws}   0.5     nf
     MP     sg13_lv_pmos   OUT    GP    VDD     {0.74 ws}   0.5     nf
+    MTPN   sg13_lv_nmos   IN     EN    GP      {0.9 ws}    0.13    nf
     MTNN   sg13_lv_nmos   IN     EN    GN      {0.9 ws}    0.13    nf
     MTNP   sg13_lv_pmos   IN     ENB   GN      {0.9 ws}    0.13    nf
-    MTPN   sg13_lv_nmos   IN     EN    GP      {0.9 ws}    0.13    nf
     MTPP   sg13_lv_pmos   IN     ENB   GP      {0.9 ws}    0.13    nf
     MKN    sg13_lv_nmos   GN     ENB   VSS     0.15        0.13    1
     MKP    sg13_lv_pmos   GP     EN    VDD     0.15        0.13    1
@@ -196,31 +207,54 @@ proc kind {model} {expr {[string match *nmos $model] ? "n" : "p"}}
 # Common-centroid order
 # ----------------------------------------------------------------------------
 
-# Mirrored pairs of slots spread each cell from the ends of the half row
-# inwards. A cell with an odd count puts its last finger in the middle.
+# Mirrored pairs of slots, filled from the middle of the half row outwards.
+# A cell with an odd count puts its last finger in the middle. Cells of up
+# to small_cell fingers take the slots nearest the middle, smallest first,
+# so their gate tracks stay short; the larger cells share the outer slots,
+# interleaved.
+set small_cell 4
+
 proc centroid_order {counts} {
     set total [tcl::mathop::+ {*}$counts]
     set order [lrepeat $total -1]
+    set ranks [lsearch -all $counts *]
     set singles {}
-    set pairs {}
-    foreach count $counts {lappend pairs [expr {$count / 2}]}
-    foreach count $counts rank [lsearch -all $counts *] {if {$count % 2} {lappend singles $rank}}
+    foreach count $counts rank $ranks {if {$count % 2} {lappend singles $rank}}
     set middle [expr {($total - [llength $singles]) / 2}]
-    foreach rank $singles {lset order $middle $rank; incr middle}
+    foreach rank [lsort -command [list by_count $counts] $singles] {lset order $middle $rank; incr middle}
+
+    set sequence {}
+    foreach rank [lsort -command [list by_count $counts] $ranks] {
+        set count [lindex $counts $rank]
+        if {$count <= $::small_cell} {
+            for {set pair 0} {$pair < $count / 2} {incr pair} {lappend sequence $rank}
+        }
+    }
+    set pairs {}
+    foreach count $counts {lappend pairs [expr {$count > $::small_cell ? $count / 2 : 0}]}
     set used [lrepeat [llength $counts] 0]
-    for {set slot 0} {$slot < ($total - [llength $singles]) / 2} {incr slot} {
+    while {1} {
         set best -1
-        foreach need $pairs have $used rank [lsearch -all $counts *] {
+        foreach need $pairs have $used rank $ranks {
             if {$have >= $need} continue
             set key [expr {($have + 0.5) / $need}]
             if {$best < 0 || $key < $best_key} {set best $rank; set best_key $key}
         }
+        if {$best < 0} break
         lset used $best [expr {[lindex $used $best] + 1}]
-        lset order $slot $best
-        lset order [expr {$total - 1 - $slot}] $best
+        lappend sequence $best
+    }
+
+    set slot [expr {($total - [llength $singles]) / 2 - 1}]
+    foreach rank $sequence {
+        lset order $slot $rank
+        lset order [expr {$total - 1 - $slot}] $rank
+        incr slot -1
     }
     return $order
 }
+
+proc by_count {counts a b} {expr {[lindex $counts $a] - [lindex $counts $b]}}
 
 # ----------------------------------------------------------------------------
 # Tiles: stacks of slices with a vertical line for each net
@@ -313,20 +347,27 @@ proc slice_heights {tile_devices} {
 }
 
 # Tile placed with its right edge at x: devices first, then one line per
-# net on the outer side, in the order the nets are met
-proc tile_plan {devices right} {
-    set nets {}
+# net on the outer side, outermost first. Nets named in order take that
+# order, with a free pitch for each dash, and the others follow in the
+# order they are met.
+proc tile_plan {devices right {order {}}} {
+    set met {}
     set width 0
     foreach device $devices {
         foreach net [list [dict get $device gate] [dict get $device source] [dict get $device drain]] {
-            if {$net ni $nets} {lappend nets $net}
+            if {$net ni $met} {lappend met $net}
         }
         set width [expr {max($width, [dict get [slice_shape $device] width])}]
     }
+    set nets {}
+    foreach net $order {if {$net in $met || $net eq "-"} {lappend nets $net}}
+    foreach net $met {if {$net ni $nets} {lappend nets $net}}
     set devices_x [expr {$right - $width}]
     set lines_x   [expr {$devices_x - 0.5 - $::pitch_line * ([llength $nets] - 1)}]
     set line_x [dict create]
-    foreach net $nets index [lsearch -all $nets *] {dict set line_x $net [expr {$lines_x + $::pitch_line * $index}]}
+    foreach net $nets index [lsearch -all $nets *] {
+        if {$net ne "-"} {dict set line_x $net [expr {$lines_x + $::pitch_line * $index}]}
+    }
     return [dict create devices_x $devices_x line_x $line_x left $lines_x right $right]
 }
 
@@ -370,6 +411,8 @@ proc signal_device {cell kind} {
     error "gm_block: no ${kind}MOS on OUT in [dict get $cell name]"
 }
 
+proc by_fingers {a b} {expr {[dict get $a fingers] - [dict get $b fingers]}}
+
 proc tile_devices {cell kind} {
     set result {}
     foreach device [dict get $cell devices] {
@@ -380,6 +423,17 @@ proc tile_devices {cell kind} {
     }
     return $result
 }
+
+# Tile lines of a DTA cell, outermost first, a dash being a free pitch. IN
+# and GN, the longest lines, get one beside them, and no gate line runs
+# beside IN.
+set dta_lines  {IN - VDD GN - EN GP ENB VSS}
+set tile_gap   0.5
+
+# Gate tracks of the signal rows, listed by cell from the row outwards. The
+# short tracks of the small cells keep the long ones apart.
+set gate_pitch 0.8
+set gate_tracks_order {12 1 8 2 4}
 
 proc finger_x {pitch index} {expr {-($::slot_count - $index - 0.5) * $pitch - $::axis_break}}
 proc contact_x {pitch index} {expr {-($::slot_count - $index) * $pitch - $::axis_break}}
@@ -436,20 +490,24 @@ proc gm_block {name ws nets {mim_size 0} {labels 1} {half_width 0}} {
     # heights from the bottom substrate rail up to the shared well rail
     set rail_bottom 0.0
     set gn_y {}
-    for {set rank 0} {$rank < $rank_count} {incr rank} {
-        lappend gn_y [expr {0.85 + 0.5 * ($rank_count - 1 - $rank)}]
+    set gate_slot {}
+    foreach cell $p_cells {
+        set slot [lsearch $::gate_tracks_order [dict get $cell fingers]]
+        if {$slot < 0} {error "gm_block: no gate track for the [dict get $cell fingers]-finger cell"}
+        lappend gate_slot $slot
+        lappend gn_y [expr {0.85 + $::gate_pitch * ($rank_count - 1 - $slot)}]
     }
-    set n_origin [expr {[lindex $gn_y 0] + $gate_gap - [lindex [dict get $nf pad] 1]}]
+    set n_origin [expr {[tcl::mathfunc::max {*}$gn_y] + $gate_gap - [lindex [dict get $nf pad] 1]}]
     set vss_y    [expr {$n_origin + [lindex [dict get $nf bbox] 3] + 0.4}]
     set outn_y   [expr {$vss_y + 0.5}]
     set outp_y   [expr {$outn_y + 0.5}]
     set vdd_y    [expr {$outp_y + 0.5}]
     set p_origin [expr {$vdd_y + 0.4 - [lindex [dict get $pf bbox] 1]}]
     set gp_y {}
-    for {set rank 0} {$rank < $rank_count} {incr rank} {
-        lappend gp_y [expr {$p_origin + [lindex [dict get $pf pad] 3] + $gate_gap + 0.5 * $rank}]
+    foreach slot $gate_slot {
+        lappend gp_y [expr {$p_origin + [lindex [dict get $pf pad] 3] + $gate_gap + $::gate_pitch * $slot}]
     }
-    set rail_well [expr {[lindex $gp_y end] + 0.45}]
+    set rail_well [expr {[tcl::mathfunc::max {*}$gp_y] + 0.45}]
     set n_pitch [dict get $nf pitch]
     set p_pitch [dict get $pf pitch]
 
@@ -469,15 +527,41 @@ proc gm_block {name ws nets {mim_size 0} {labels 1} {half_width 0}} {
     set m4_y     [expr {($p_top + $n_base) / 2.0}]
     set in_y     [expr {$m4_y - 0.5 * $rank_count}]
 
-    # tile x extents, from the axis outwards
-    set tiles {}
-    set edge -1.0
+    # Tiles side by side over the middle of the half row, smallest first:
+    # the first is centred there, and each next one goes on the axis side
+    # while it fits, else outside. The group then closes up to the axis, so
+    # no width is lost there.
+    set centre [finger_x $n_pitch [expr {$dummies + [llength $order] / 2}]]
+    set widths [dict create]
     foreach cell $p_cells {
-        set plan [tile_plan [concat [tile_devices $cell p] [tile_devices $cell n]] $edge]
-        lappend tiles $plan
-        set edge [expr {[dict get $plan left] - 1.0}]
+        set plan [tile_plan [concat [tile_devices $cell p] [tile_devices $cell n]] 0 $::dta_lines]
+        dict set widths [dict get $cell name] [expr {-[dict get $plan left]}]
     }
-    set tile_edge $edge
+    set right_edges [dict create]
+    foreach cell [lsort -command by_fingers $p_cells] {
+        set width [dict get $widths [dict get $cell name]]
+        if {![info exists outer]} {
+            set right [expr {min(-1.0, $centre + $width / 2.0)}]
+            set inner $right
+            set outer [expr {$right - $width}]
+        } elseif {$inner + $::tile_gap + $width <= -1.0} {
+            set inner [expr {$inner + $::tile_gap + $width}]
+            set right $inner
+        } else {
+            set right [expr {$outer - $::tile_gap}]
+            set outer [expr {$right - $width}]
+        }
+        dict set right_edges [dict get $cell name] $right
+    }
+    set shift [expr {-1.0 - $inner}]
+    dict for {cell right} $right_edges {dict set right_edges $cell [expr {$right + $shift}]}
+    set outer [expr {$outer + $shift}]
+    set tiles {}
+    foreach cell $p_cells {
+        lappend tiles [tile_plan [concat [tile_devices $cell p] [tile_devices $cell n]] \
+            [dict get $right_edges [dict get $cell name]] $::dta_lines]
+    }
+    set tile_edge [expr {$outer - 1.0}]
 
     # lines that cross the middle channel, for the output stack's clearance
     set crossing {}
@@ -638,13 +722,18 @@ proc gm_block {name ws nets {mim_size 0} {labels 1} {half_width 0}} {
         set in_xs {}
         foreach plan $tiles {lappend in_xs [dict get $plan line_x IN]}
         line4 $in_y [tcl::mathfunc::min {*}$in_xs] [tcl::mathfunc::max {*}$in_xs]
-        if {$labels} {port_label $side_in metal4 [lindex $in_xs 0] $in_y}
+        set in_x [tcl::mathfunc::max {*}$in_xs]
+        if {$labels} {port_label $side_in metal4 $in_x $in_y}
 
-        # gate tracks of the array
+        # Gate tracks of the array. A single finger can sit right under its
+        # tile line, so a short track is lengthened to the Metal2 area rule.
         dict for {key xs} $gate_tracks {
             set rank [string range $key 1 end]
             set y [expr {[string index $key 0] eq "n" ? [lindex $gn_y $rank] : [lindex $gp_y $rank]}]
-            track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            set x0 [tcl::mathfunc::min {*}$xs]
+            set x1 [tcl::mathfunc::max {*}$xs]
+            set short [expr {max(0.0, 0.45 - ($x1 - $x0)) / 2.0}]
+            track $y [expr {$x0 - $short}] [expr {$x1 + $short}]
         }
 
         # capacitor: bottom plate to the substrate rail, top plate to the output
@@ -692,5 +781,5 @@ proc gm_block {name ws nets {mim_size 0} {labels 1} {half_width 0}} {
     set enable_y [dict create]
     foreach enable $enables index [lsearch -all $enables *] {dict set enable_y $enable [expr {$m4_y + 0.5 * $index}]}
     return [dict create height $rail_top rail_well $rail_well left_edge $left_edge \
-        in [list [lindex $in_xs 0] $in_y] join_x $join_x outn_y $outn_y outp_y $outp_y enable_y $enable_y]
+        in [list $in_x $in_y] join_x $join_x outn_y $outn_y outp_y $outp_y enable_y $enable_y]
 }
