@@ -8,6 +8,7 @@ CELLS        := castor_dta castor_buf castor_midrail
 CELL_NETLIST := $(CELLS:%=build/cells/%.spice)
 CONFIG       := signoff/castor_gmc.toml
 INTEG_CONFIG := signoff/castor_integ.toml
+CORE_CONFIG  := signoff/castor_core.toml
 
 .PHONY: all cells check extracted-test test integ response clean
 
@@ -43,6 +44,7 @@ include mk/merge.mk
 # sequencer benches simulate logic alone.
 check: all
 	signoff run $(INTEG_CONFIG)
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	tools/check_extracted.sh build/signoff/castor_gmc/spec castor_integ flow reset sequencer
 

@@ -1077,6 +1077,233 @@ transconductors of the second order may draw at most
 window is therefore re-centred on the capacitance of X first, and gm is
 raised only within that factor.
 
+4.29 Parallel fingers merged at extraction
+------------------------------------------
+
+signoff extracts a drawn block finger by finger, so castor_integ held 484
+MOS devices against about 120 in its schematic, and the whole core 3,172.
+``tools/merge_fingers.py`` rewrites Magic's netlist with every group of
+fingers that share model, gate, bulk, source and drain nets (in either
+order), width and length as one kit device with m equal to the count. The
+junction areas and perimeters of the group are summed and divided by m, so
+the junction capacitance is unchanged, and every wiring capacitor is kept.
+Fingers for which Magic writes no junction area (the dummy loads) are
+merged only with each other, because the kit then computes their areas
+itself. The castor_gmc configuration simulates the merged netlists of
+castor_core and castor_integ through the cell key ``extracted``, and signoff
+checks that each still matches its schematic and holds Magic's capacitance
+(676.5 fF of 676.5 fF on castor_integ). The drawn blocks' own sign-offs
+still simulate Magic's netlist.
+
+The kit draws the threshold and mobility mismatch of a device with m copies
+as 1/sqrt(m w l), as for separate fingers, but it takes the absolute width
+and length draws (4 nm and 2 nm) once for the whole group. The merged
+netlist is therefore pessimistic for the step rows under mismatch. Every
+mismatch bench of the castor_gmc configuration (steps, offset and the
+statistics bench) runs merged. The table compares both netlists on the
+integrator drawn alone (before the whole core was drawn), from
+``signoff sim`` runs under ``/usr/bin/time -v`` with 30 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row and corner
+     - Finger by finger
+     - Merged
+   * - step_max_mismatch at ss_cold, 3 sigma (12% max)
+     - 10.23%
+     - 10.14%
+   * - step_min_mismatch at ss_cold, 3 sigma (0.5% min)
+     - 1.79%
+     - 1.68%
+   * - step_max_mismatch at tt
+     - 9.88%
+     - 9.65%
+   * - step_min_mismatch at tt
+     - 2.15%
+     - 2.16%
+   * - offset at ff_hot, 3 sigma (25 mV max)
+     - 14.43 mV
+     - 13.91 mV
+
+The draws differ between the two netlists, so only the statistics compare,
+and a 30-sample sigma is known to about 13%. Runs without mismatch gave the
+same figures to the printed digit (ac at tt and ss_cold, filter at tt, wake
+at ss_cold). The same runs took 487 CPU seconds merged against 1,053 s
+finger by finger.
+
+4.30 Floorplan of the drawn core
+--------------------------------
+
+castor_core is drawn by ``layout/castor_core.tcl`` on the drawing procedures
+of ``layout/castor_lib.tcl``, which ``layout/castor_integ.tcl`` shares. The
+sizes are typed in the scripts and LVS checks them against the schematic
+levels. Every block is centred on one vertical axis with its P side on the
+left and its N side mirrored on the right, and neighbouring blocks share
+their substrate tie rails. The blocks are stacked as listed below, from the
+bottom, in a core of 114.0 um by 284.45 um (32,446 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - Buffer row
+     - The seven castor_buf, the X and Y precharge switches and the mid-rail
+       generator (its 80-finger inverter drawn as two slices of 40)
+   * - GD
+     - Damping transconductor, 1.38 units
+   * - int2
+     - castor_integ, X to Y
+   * - int1
+     - castor_integ, FBP and FBN to X, sides crossed
+   * - Cross pair
+     - Common-mode control, 0.83 units
+   * - Self pair
+     - Common-mode control, 0.72 units
+   * - Gin
+     - Input transconductor, with the X trim capacitors in its MIM slot
+
+The code lines run up the axis on Metal5, where every block's enable lines
+meet. X and Y run on Metal5 spines 3 um and 5 um either side of the axis,
+and FBP and FBN beside Y, so no input net runs the length of a row between
+blocks. Each block's output is taken at the inner join of its output
+tracks, and int1 and the cross pair cross the axis to the other side's X
+spine. The digital pins and VCM sit on Metal3 along the bottom edge, FBP and
+OUTP (FBN and OUTN) side by side at the middle of the core so that the
+macro's tie between them is short, and INP and INN on Gin's input lines.
+XP, XN and the buffered code lines are labelled in the top cell, so benches
+probe them by name. The farthest N+ point lies 13.7 um from a substrate tie
+(``make lub``).
+
+The estimates made before drawing and the extracted wiring (every capacitor
+on the net, from ``signoff extract signoff/castor_core.toml castor_core``)
+are compared below, for the first drawing (commit d1ed9e9) and for the
+present one, whose transconductor tiles sit over the centre of their half
+rows. The floorplan's share is the core's net less the same nets of the
+blocks drawn alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate before drawing
+     - First drawing
+     - Present drawing
+     - Floorplan share, present
+   * - XP, XN
+     - 390 fF
+     - 446 fF, 442 fF
+     - 392 fF, 387 fF
+     - 40 fF
+   * - OUTP, OUTN
+     - 215 fF
+     - 183 fF, 182 fF
+     - 163 fF, 162 fF
+     - 21 fF
+   * - FBP, FBN
+     - 120 fF
+     - 119 fF
+     - 99 fF
+     - 2 fF
+   * - INP, INN
+     - 116 fF
+     - 117 fF
+     - 96 fF
+     - 0 fF
+
+The estimate scaled each block's input net by its width, while the
+coupling on an input net follows the finger count instead (109 fF on the
+self pair's input against 116 fF at one unit in the first drawing). Most of
+an input net's wiring is coupling to the cell's own gate nets (GN and GP)
+through the transmission gates' strips, and each gate net carried 18 fF to
+30 fF of wiring in the first drawing, 9 fF to 27 fF in the present one,
+nearly independent of the cell's size.
+
+4.31 Cutoff window on the drawn core
+------------------------------------
+
+With the drawn core extracted into the filter benches the top code cannot
+reach the window at the slow corners. Each attempt below was run with
+``signoff sim`` on a configuration that lists castor_core with its layout,
+at the corners named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Code 15, ss_hot
+     - Code 0, ff_cold
+     - Power, tt
+     - Mid-rail start, ss_cold
+     - Steps, worst corner
+   * - 1, first drawing (commit d1ed9e9)
+     - 107.0 MHz
+     - 111.5 MHz
+     - 2.43 mW
+     - 23.05 ns
+     - 0.40% to 9.49% (ff_cold)
+   * - 2, tiles over the centre of each half row, small cells beside them
+       (commit 23cf9c2)
+     - 105.0 MHz
+     - 115.0 MHz
+     - 2.43 mW
+     - 22.44 ns
+     - 2.06% to 9.80% (ss_hot)
+
+The second drawing cut the gate-net wiring by a third and made the steps
+regular again (the first drawing's step from code 12 to 13 was 0.40%,
+because enabling the one-finger cell adds its gate nets' 36 fF behind the
+transmission gates against 4 fF of gate), but the level did not move. The
+node is dominated by what sits behind the transmission gates of the three
+transconductors whose inputs are on X (int2 and the two common-mode pairs).
+The figures below come from copies of the ss_hot run of attempt 2 with the
+extracted netlist edited, and give the code-0 and code-15 cutoffs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edit of the extracted netlist
+     - Code 0
+     - Code 15
+   * - None
+     - 48.7 MHz
+     - 105.0 MHz
+   * - X MIM removed (trim and int1's)
+     - 55.0 MHz
+     - 117.8 MHz
+   * - Every MIM removed
+     - 54.8 MHz
+     - 117.1 MHz
+   * - X MIM and gate-net wiring removed
+     - 62.7 MHz
+     - 141.6 MHz
+   * - X MIM and the rest of X's wiring removed
+     - 65.9 MHz
+     - 139.5 MHz
+   * - X MIM, gate-net and X wiring removed
+     - 76.5 MHz
+     - 172.4 MHz
+   * - X MIM removed, transmission gates at half width
+     - 61.1 MHz
+     - 136.8 MHz
+   * - X MIM removed, unit length 0.4 um with 0.8 times the width
+     - 63.7 MHz
+     - 129.0 MHz
+   * - Both of the last two
+     - 71.8 MHz
+     - 152.5 MHz
+
+Neither MIM can restore the window, and a wider unit cannot either, because
+the wiring and junctions grow with it. The levers that remain are in the
+cell: narrower transmission gates (within their on-resistance budget of
+0.15/gm), a dummy load per cell that includes its gate-net wiring so that
+the node stays constant with the code (the largest step is now the carry
+into code 8, where three cells' gate nets leave and one arrives), and a
+shorter unit. Until the window holds on the drawn core, the castor_gmc rows
+are judged on the schematic core, and castor_core's own row stands in
+signoff/pending.
+
 5 Review of the re-sized unit
 =============================
 
@@ -1226,3 +1453,60 @@ calibration mode and the drawn core are left to that work.
      - As 1: every transconductor's own lag and lossy input load, and the
        conductances that cancel at X, enter the nodes together.
      - Row model_cutoff at all five corners.
+
+7 Review of the model stage, and of the order of the rest
+=========================================================
+
+The model stage was read again as a design review while the core was being
+drawn. The findings below are those that the drawing work answers, each
+with what was done and the row or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The internal code lines of castor_core were the pins in ngspice,
+       which ignores case, so every buffer had its input tied to its output
+       and each code pin carried the switch gates of every cell on its line
+       (667 fF on EN4).
+     - Serious
+     - Internal lines renamed en4_buf to en0_buf, pre_buf and mid_en_buf.
+       Each pin now carries one buffer input, 2.0 fF on the schematic
+       (note 4.27).
+     - Project row pin_cap (20 fF at tt, pins bench); the LVS of
+       castor_core, which matches the buffers in the layout.
+   * - 2
+     - The window held only on 20 fF of estimated wiring on X and Y.
+     - Serious
+     - castor_core is drawn whole (note 4.30). Extracted, it misses the
+       window at the slow corners: code 15 reaches 105 MHz at ss_hot.
+       Two recorded attempts and the edits of the extracted netlist show
+       that the load behind the transmission gates of the three
+       transconductors on X sets the level, and the cell must change
+       (note 4.31). Not yet mended.
+     - castor_core's row core_cutoff, in signoff/pending; the castor_gmc
+       rows stay on the schematic core (pending row wire-estimates).
+   * - 7
+     - The core drawn whole doubles the devices of every filter bench and
+       the CI outgrows its CPU budget.
+     - Serious
+     - Parallel fingers merged at extraction into one kit device each
+       (castor_integ 484 fingers as 140 devices, castor_core 3,166 as
+       846), with the same figures to the printed digit and the step rows
+       under mismatch a little more pessimistic (note 4.29).
+     - .ci/run prints the CPU seconds of the whole run; the castor_gmc
+       configuration simulates the merged netlists.
+   * - 8
+     - Re-centring with gm leaves no power for the third order.
+     - Serious
+     - The power left for the second order's transconductors was set first
+       (at most 1.16 times their width, note 4.28). The attempts re-centre
+       on X before gm, and a wider unit cannot restore the window because
+       the node's wiring and junctions grow with it (note 4.31).
+     - Row power_top; note 4.31.

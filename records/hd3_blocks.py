@@ -513,7 +513,7 @@ def main():
         spiceinit.write("setcs sourcepath = ( $sourcepath '%s' )\n" % root)
 
     try:
-        circuit = Circuit(read(os.path.join(root, 'netlist', 'castor_gmc.spice')),
+        circuit = Circuit(read(os.path.join(root, 'netlist', 'castor_core.spice')),
                           read(os.path.join(root, 'netlist', 'castor_gm.spice')),
                           read(netlist),
                           read(os.path.join(root, 'benches', 'macro_load.inc')))

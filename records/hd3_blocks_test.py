@@ -94,7 +94,7 @@ raises('equivalent size', lambda: hd3_blocks.equivalent('t', ['a'], [0.5], [0.0]
 # Diagnostic copy of the circuit
 # ----------------------------------------------------------------------------
 
-core = open(os.path.join(root, 'netlist', 'castor_gmc.spice')).read()
+core = open(os.path.join(root, 'netlist', 'castor_core.spice')).read()
 gm = open(os.path.join(root, 'netlist', 'castor_gm.spice')).read()
 load = open(os.path.join(root, 'benches', 'macro_load.inc')).read()
 dta = '''.subckt castor_dta IN EN OUT VDD VSS nf=1 ws=1
