@@ -57,6 +57,26 @@ The macro's ports are listed below.
      - input
      - Mid-rail generator on
 
+Each digital pin drives one castor_buf, which drives the switch gates of
+every cell on its line. The input capacitance of each pin is given below,
+from the pins bench at tt and code 15 (1 V of ac at 1 MHz on one pin at a
+time) on the schematic core of the sign-off run. The pin wire of the drawn
+core is not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Pin
+     - Capacitance
+     - Limit (project)
+   * - EN4, EN3, EN2, EN1, EN0, MID_EN
+     - 2.0 fF
+     - 20 fF max
+   * - PRE
+     - 2.3 fF
+     - 20 fF max
+
 The sequencer castor_seq drives EN, PRE and MID_EN. Its ports are listed
 below.
 
@@ -476,36 +496,56 @@ below.
 10 Layout
 =========
 
-castor_integ is drawn by layout/castor_integ.tcl in Magic from the kit's
-device generators, with the unit fingers of both sides in common-centroid
-rows between end dummies and the MIM capacitors beside the array. It is
-signed off on its own by ``signoff run signoff/castor_integ.toml``
-(SIGNOFF PASS) with the figures below.
+castor_core, the whole analog core, is drawn by layout/castor_core.tcl in
+Magic from the kit's device generators, on drawing procedures that
+layout/castor_integ.tcl shares. Every transconductor has the unit fingers of
+both sides in common-centroid rows between end dummies, with its switch
+tiles over the centre of each half row, and the two sides are mirrored
+about one axis. The blocks are stacked along that axis (from the bottom: the
+buffer and mid-rail row, GD, int2, int1, the common-mode pairs and Gin),
+with the code lines on the axis and X and Y on spines beside it. The drawn
+core and the drawn integrator are each signed off on their own, with the
+figures below from ``signoff run signoff/castor_core.toml`` and
+``signoff run signoff/castor_integ.toml``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 20 30
+   :widths: 46 18 18 18
 
    * - Item
      - Limit
-     - Figure
+     - castor_core
+     - castor_integ
    * - DRC, kit KLayout deck
      - 0 errors
      - 0 errors
-   * - LVS against the castor_integ levels
+     - 0 errors
+   * - LVS against the schematic levels
      - match
      - match
-   * - Unity-gain frequency step, castor_integ alone
+     - match
+   * - Cutoff of the best code, castor_core alone, worst corner
+     - 7% max
+     - 29.98% (ss_hot, missed)
+     -
+   * - Unity-gain frequency step, castor_integ alone, worst corner
      - 12% max
-     - 7.92% (ss_cold)
+     -
+     - 7.22%
    * - Area
      -
-     - 4388 um2
-   * - Largest N+ distance to a substrate tie
+     - 32,446 um2 (114.0 um x 284.45 um)
+     - 4,905 um2
+   * - Largest N+ distance to a substrate tie (``make lub``)
      - 20 um max
+     - 13.7 um
      - 12.7 um
 
-.. image:: castor_integ.png
+The drawn core misses its cutoff window at the slow corners, so the filter's
+rows in this release are judged on the schematic core with both integrators
+drawn and extracted (section 11).
+
+.. image:: castor_core.png
 
 The three leaf cells are xschem schematics, drawn below as xschem exports
 them (``make schematic-plots``, xschem's SVG export through rsvg-convert).
@@ -526,8 +566,7 @@ and the precharge switches of X and Y.
 11 Unmet and open items
 =======================
 
-The items below are open in this release. Each stands in signoff/pending,
-but for the input buffers, which no row measures.
+The items below are open in this release. Each stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -540,15 +579,15 @@ but for the input buffers, which no row measures.
        model's sigma from seeds 1 to 30 is 1.35 times that of seeds 31 to 60
        at every corner, within the scatter of two 30-sample estimates
        (design review, note 4.21).
-   * - Input buffers
-     - castor_core's internal enable and precharge nets share their names
-       with its pins, so each castor_buf has its input tied to its output
-       (design review, note 4.24). The circuit was not changed in this
-       release.
-   * - Wire estimates
-     - Gin, GD and the common-mode pairs stay schematic with 20 fF of wire
-       estimate on X and Y, which a layout scaled from the drawn integrator
-       would exceed.
+   * - Drawn core window
+     - Extracted, castor_core puts code 15 at 105 MHz at ss_hot, under the
+       139.5 MHz window, because the gate nets, transmission-gate junctions
+       and wiring of the three transconductors on X load that node (design
+       review, notes 4.30 and 4.31).
+   * - Wiring between blocks
+     - Until the drawn core holds its window, the filter's rows are judged
+       on the schematic core with the drawn integrators, without the wiring
+       between the blocks.
    * - Source label
      - signoff labels every castor_gmc figure "schematic" while any block is
        schematic. A project check confirms that each run holds the

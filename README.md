@@ -23,8 +23,13 @@ The filter is a two-integrator loop with Nauta common-mode control at X.
                           | castor_integ|
                           +-------------+
  castor_midrail: VCM, precharge of X and Y (PRE), power-down (MID_EN)
+ castor_buf x 7: EN[4:0], PRE, MID_EN -> en4_buf .. en0_buf, pre_buf, mid_en_buf
  castor_seq (SystemVerilog): pd, clk, code -> EN[4:0], PRE, MID_EN, READY
 ```
+
+castor_core holds every analog block above, and castor_gmc ties G1's inputs
+(FBP, FBN) to the outputs. Each digital pin drives one castor_buf, which
+drives the switch gates of every cell on its line.
 
 Each transconductor is five castor_dta cells per side (12, 8, 4, 2 and 1 unit
 fingers). A disabled cell opens its input transmission gates, pulls the NMOS
@@ -89,18 +94,23 @@ precharge (pd falling just before a clock edge) at ss_cold.
 | Smallest code step, 3 sigma of 30 samples | 0.5 % min | 1.85 % | ss_cold | extracted integrator |
 | Output settled after pd release, shortest precharge | 60 ns max | 24.0 ns | ss_cold | extracted integrator |
 
-The drawn integrator is signed off on its own by `signoff run
-signoff/castor_integ.toml` (SIGNOFF PASS). Its figures come from the
-extracted layout.
+The whole analog core, castor_core, is drawn and signed off on its own by
+`signoff run signoff/castor_core.toml`, and the drawn integrator by
+`signoff run signoff/castor_integ.toml`. Their figures come from the
+extracted layouts. The core misses its cutoff window at the slow corners
+(SIGNOFF OPEN, row core_cutoff in signoff/pending), so its extracted netlist
+is not yet in the castor_gmc benches above (design review, notes 4.30 and
+4.31). castor_integ ends SIGNOFF PASS.
 
-| Item | Limit | Figure |
-|---|---|---|
-| DRC, kit KLayout deck | 0 errors | 0 errors |
-| LVS against the castor_integ levels | match | match |
-| Unity-gain frequency step of castor_integ alone, worst corner | 12 % max | 7.92 % (ss_cold) |
-| Area | | 4388 um2 |
-| Wiring capacitance | | 676 fF |
-| Largest N+ distance to a substrate tie (`make lub`) | 20 um max | 12.7 um |
+| Item | Limit | castor_core | castor_integ |
+|---|---|---|---|
+| DRC, kit KLayout deck | 0 errors | 0 errors | 0 errors |
+| LVS against the schematic levels | match | match | match |
+| Cutoff of the best code, castor_core alone, worst corner | 7 % max | 29.98 % (ss_hot, missed) | |
+| Window ends, castor_core alone | 139.5 MHz to 160.5 MHz | code 15 at ss_hot 105.0 MHz, 34.5 MHz short of 139.5 MHz; code 0 at ff_cold 115.0 MHz, 45.5 MHz inside 160.5 MHz | |
+| Unity-gain frequency step of castor_integ alone, worst corner | 12 % max | | 7.22 % |
+| Area | | 32,446 um2 | 4,905 um2 |
+| Largest N+ distance to a substrate tie (`make lub`) | 20 um max | 13.7 um | 12.7 um |
 
 The kit's DRC deck flags an N+ area only where no part of it lies within
 20 um of a substrate tie, so `tools/lub_distance.py` measures the farthest
@@ -153,10 +163,10 @@ The datasheet is doc/datasheet.rst. The crossing runs outside CI are
 recorded in doc/crossings.rst, and the design review and design notes in
 doc/design_review.rst.
 
-![castor_integ layout](doc/castor_integ.png)
+![castor_core layout](doc/castor_core.png)
 
 The layout picture is made by `make layout-plot` from the GDS that
-layout/castor_integ.tcl draws.
+layout/castor_core.tcl draws. The same target draws doc/castor_integ.png.
 
 ![Response at every code](doc/response.png)
 
@@ -173,13 +183,14 @@ make response
 make test
 ```
 
-`make test` builds the leaf-cell netlists, the sequencer library and the
-integrator layout, runs the sequencer's Icarus and d_cosim smoke tests, the
+`make test` builds the leaf-cell netlists, the sequencer library, the
+layouts and their merged netlists, runs the sequencer's Icarus and d_cosim smoke tests, the
 tests of the bench measurement code, of the LU.b script, of the extraction
-check, of the flow's report reader, of the model benches and of the HD3
-record's code, measures the layout's LU.b distance, prints the extracted
-integrator's node capacitance at every corner (`make integ`), and then runs
-`signoff run` whole on signoff/castor_integ.toml and
+check, of the finger merging, of the flow's report reader, of the model
+benches and of the HD3 record's code, measures the layouts' LU.b distance,
+prints the extracted integrator's node capacitance at every corner
+(`make integ`), and then runs `signoff run` whole on
+signoff/castor_integ.toml, signoff/castor_core.toml and
 signoff/castor_gmc.toml. `.ci/run` runs the same command after installing
 what it needs, and its last line gives the run's wall time and its CPU
 seconds (user plus system of every process it started), against a budget of
@@ -229,7 +240,7 @@ PDK_ROOT.
 | Verilator | Builds the sequencer for ngspice d_cosim (through vlnggen) |
 | Icarus Verilog | Sequencer smoke, reset and self-checking tests, the model bench |
 | OpenROAD, Yosys | The kit's stock flow for the sequencer (OpenROAD flow scripts under FLOW_HOME) |
-| Magic | Draws castor_integ from layout/castor_integ.tcl with the kit's device generators |
+| Magic | Draws castor_core, castor_integ and the transconductor blocks from layout/ with the kit's device generators |
 | KLayout, Netgen | Run by signoff for DRC and LVS; KLayout's Python module (in $PYTHON_EXE) for the LU.b script and the layout picture |
 | Python 3 | Model bench (NumPy), plots (matplotlib, installed by `make response`) |
 
@@ -243,15 +254,15 @@ transient.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf-cell schematics and symbols, drawn with wires, each size explained beside its device |
-| netlist/ | Hand-written SPICE levels: castor_gm, castor_integ, castor_cmfb, castor_gmc |
-| layout/ | Magic Tcl script that draws castor_integ |
+| netlist/ | Hand-written SPICE levels: castor_gm, castor_integ, castor_cmfb, castor_core, castor_gmc, and the transconductor blocks drawn alone |
+| layout/ | Magic Tcl scripts that draw castor_core, castor_integ and each transconductor width alone, on shared drawing procedures |
 | rtl/ | Wake-up sequencer and its d_cosim wrapper |
 | model/ | Real-number model and its parameter files for each corner |
 | flow/ | Stock OpenROAD flow run of the sequencer, its SDC and report reader |
 | benches/ | ngspice benches and their measurement includes |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | crossings/ | Configuration of the corner crossings, run by `make crossings` outside CI |
-| tools/ | Leaf-cell netlisting, LU.b distance and extraction checks |
+| tools/ | Leaf-cell netlisting, LU.b distance, finger merging of extracted netlists and extraction checks |
 | records/ | Diagnostic configuration and decks of the HD3-by-block record, outside CI |
 | tests/ | Measurement, LU.b, extraction-check, flow-reader and model-bench tests, sequencer testbenches, planted faults |
 | doc/ | Datasheet, design review and notes, crossing results, model records, plots and their scripts |
