@@ -27,7 +27,10 @@ def raises(name, action):
 
 
 def close(value, expected, tolerance=1e-6):
-    return abs(value - expected) <= tolerance * max(1.0, abs(expected))
+    """Relative agreement, so that femtofarads and picoseconds are held as tightly as volts."""
+    if expected == 0:
+        return abs(value) <= tolerance
+    return abs(value - expected) <= tolerance * abs(expected)
 
 
 def finish():
