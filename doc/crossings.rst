@@ -68,18 +68,21 @@ listed in the table below.
 ======
 
 Every figure below comes from one run of ``make crossings`` on the design
-as signed off here: both integrators drawn and extracted (castor_integ),
-every other block from its schematic. The target runs each bench at each
-crossing with its own output folder, three runs at a time, one thread each,
-and took 791 s. Each figure was made by exactly this command, with the bench
-and the corner of its table row::
+as signed off here: both integrators drawn and extracted (castor_integ, with
+parallel fingers merged), every other block from its schematic, the input
+buffers driving their own lines, and no wiring between the blocks. The
+drawn core (castor_core) is not in these runs, because it misses its cutoff
+window at the slow corners (design review, note 4.31). The target runs each
+bench at each crossing with its own output folder, three runs at a time, one
+thread each, and took about 230 s of wall time. Each figure was made by
+exactly this command, with the bench and the corner of its table row::
 
    signoff sim crossings/castor_gmc_crossings.toml BENCH --corner CORNER --out build/crossings/CORNER/BENCH -j 1
 
-Every run simulated the Magic-extracted castor_integ. signoff's summary line
+Every run simulated the extracted castor_integ. signoff's summary line
 ("Schematic of castor_buf, castor_midrail, castor_dta") and its row lines
 ("met on the schematic") name only the blocks that stay schematic, so each
-run's netlist was checked with ``tools/check_extracted.sh`` (35 of 35 runs
+run's netlist was checked with ``tools/check_extracted.sh`` (42 of 42 runs
 held the extracted castor_integ). The benches run at the
 crossings are listed below.
 
@@ -134,52 +137,52 @@ between adjacent codes.
      - peaking (max 1 dB)
      - Status
    * - ss_cold
-     - 0.654
-     - 7.72
-     - 2.37
-     - 242
-     - 0.0333
+     - 0.673
+     - 8.07
+     - 2.98
+     - 246
+     - 0.0327
      - met
    * - ss_cold_1v26
-     - 2.91
-     - 7.63
-     - 2.6
+     - 2.35
+     - 8.03
+     - 2.96
      - 214
      - 0
      - met
    * - ff_hot_1v14
-     - 0.32
-     - 7.76
-     - 2.45
-     - 215
+     - 1.35
+     - 7.98
+     - 2.77
+     - 220
      - 0
      - met
    * - ss_cold_bcs
-     - 0.46
-     - 7.7
-     - 2.32
-     - 246
-     - 0.0464
+     - 1.96
+     - 8.03
+     - 2.93
+     - 249
+     - 0.0458
      - met
    * - ss_hot_bcs
-     - 1.07
-     - 7.8
-     - 2.53
-     - 242
+     - 0.755
+     - 8.12
+     - 3.01
+     - 244
      - 0
      - met
    * - ff_cold_wcs
-     - 3.03
-     - 7.57
-     - 2.34
-     - 191
+     - 0.407
+     - 7.77
+     - 2.63
+     - 193
      - 0
      - met
    * - ff_hot_wcs
-     - 0.0711
-     - 7.67
-     - 2.39
-     - 213
+     - 2.64
+     - 7.86
+     - 2.68
+     - 215
      - 0
      - met
 
@@ -237,25 +240,25 @@ starts from either rail, listed below.
      - midrail_start (max 20 ns)
      - Status
    * - ss_cold
-     - 18.1
+     - 17.9
      - met
    * - ss_cold_1v26
      - 11.6
      - met
    * - ff_hot_1v14
-     - 8
+     - 8.15
      - met
    * - ss_cold_bcs
-     - 17.7
+     - 17.6
      - met
    * - ss_hot_bcs
      - 14.7
      - met
    * - ff_cold_wcs
-     - 6.34
+     - 6.45
      - met
    * - ff_hot_wcs
-     - 6.77
+     - 6.91
      - met
 
 3.4 Power-down
@@ -308,39 +311,39 @@ times after the release of pd listed below.
      - ready_after_settle (min 0 ns)
      - Status
    * - ss_cold
+     - 29
+     - 40
+     - 11
+     - met
+   * - ss_cold_1v26
+     - 28.4
+     - 40
+     - 11.6
+     - met
+   * - ff_hot_1v14
      - 27.7
      - 40
      - 12.3
      - met
-   * - ss_cold_1v26
-     - 26.9
-     - 40
-     - 13.1
-     - met
-   * - ff_hot_1v14
-     - 27
-     - 40
-     - 13
-     - met
    * - ss_cold_bcs
-     - 27.6
+     - 28.9
      - 40
-     - 12.4
+     - 11.1
      - met
    * - ss_hot_bcs
+     - 28.5
+     - 40
+     - 11.5
+     - met
+   * - ff_cold_wcs
+     - 27.5
+     - 40
+     - 12.5
+     - met
+   * - ff_hot_wcs
      - 27.2
      - 40
      - 12.8
-     - met
-   * - ff_cold_wcs
-     - 27.1
-     - 40
-     - 12.9
-     - met
-   * - ff_hot_wcs
-     - 26.9
-     - 40
-     - 13.1
      - met
 
 4 Misses
