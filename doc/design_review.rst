@@ -1304,6 +1304,35 @@ shorter unit. Until the window holds on the drawn core, the castor_gmc rows
 are judged on the schematic core, and castor_core's own row stands in
 signoff/pending.
 
+4.32 Metal area taken as junction area in the extraction
+--------------------------------------------------------
+
+In the netlists that signoff extracts with Magic, one device on each net
+carries a junction area and perimeter far beyond its own diffusion: in
+castor_core a 0.15 um guard dummy on X has as = 189.97 um2 and
+ps = 1,552.6 um, a dummy on each output 82.87 um2, and in castor_integ a
+device on each output 13.76 um2 and 122.8 um. These values are exactly the
+Metal1 area and perimeter that Magic's extraction file (flat.ext) records
+for the same net (resistance class of 110 mohm/sq, 7,598,788 and 310,522 in
+its units on X of the core, 550,588 and 24,566 on an output of castor_integ),
+while the net's own diffusion is a small fraction of that. The drawn blocks
+therefore carry spurious junction capacitance on their signal nets, which
+every figure of the drawn core and of the drawn integrator includes. The
+error makes the drawn circuit slower than it is, never faster.
+
+Two measurements show its size. On a copy of the ss_hot ac run of the drawn
+core (attempt 2 of note 4.31), with each such area and perimeter replaced by
+those of the device's other terminal, code 15 rose from 105.0 MHz to
+119.1 MHz and code 0 from 48.7 MHz to 55.8 MHz, and with the X MIM removed
+as well to 135.1 MHz and 63.8 MHz. Node X of the drawn core in place, driven
+with Y held at VCM at tt, holds 1.78 pF at code 15, against 1.64 pF for the
+blocks drawn alone and joined with the same wiring between them.
+
+The project does not correct the extracted netlists. ``tools/merge_fingers.py``
+keeps every junction area as Magic writes it, so the figures stay on the
+pessimistic side, and the window is judged with the error in place. Even
+without it the drawn core misses the window at ss_hot (note 4.31).
+
 5 Review of the re-sized unit
 =============================
 
