@@ -10,7 +10,7 @@ CONFIG       := signoff/castor_gmc.toml
 INTEG_CONFIG := signoff/castor_integ.toml
 CORE_CONFIG  := signoff/castor_core.toml
 
-.PHONY: all cells check extracted-test test integ response clean
+.PHONY: all cells check extracted-test test response clean
 
 all: cells rtl layout merged
 
@@ -40,24 +40,18 @@ include mk/merge.mk
 # ----------------------------------------------------------------------------
 
 # signoff labels a figure "schematic" while any block in its run is, so the
-# runs are checked here for the extracted integrator. The flow, reset and
+# runs are checked here for the extracted core. The flow, reset and
 # sequencer benches simulate logic alone.
 check: all
 	signoff run $(INTEG_CONFIG)
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
-	tools/check_extracted.sh build/signoff/castor_gmc/spec castor_integ flow reset sequencer
+	tools/check_extracted.sh build/signoff/castor_gmc/spec castor_core flow reset sequencer
 
 extracted-test:
 	sh tests/extracted/run.sh
 
-test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test merge-test flow-test model-test records-test lub integ check
-
-# Node capacitance and unity frequency of the extracted castor_integ at codes
-# 0 and 15 at every corner, printed for the record. The drawn integrator's
-# own configuration judges its steps.
-integ: all
-	signoff sim $(CONFIG) integ
+test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test merge-test flow-test model-test records-test lub check
 
 # ----------------------------------------------------------------------------
 # Main job: response at every code, tt

@@ -15,7 +15,8 @@ switch gates and a dummy} 210 326 0 0 0.2 0.2 {}
 T {Inverted while ENB is high,
 depleted while it is low} 375 -92 0 0 0.2 0.2 {}
 T {wdn and wdp keep the input C
-equal on and off, tt to ff} 375 62 0 0 0.2 0.2 {}
+equal on and off, tt to ff.
+Each cell sets its own} 375 62 0 0 0.2 0.2 {}
 T {Same sizes as the
 switch to GN} 545 -215 0 1 0.2 0.2 {}
 T {wt 0.9 um a finger. Narrower
@@ -34,9 +35,10 @@ T {wp = 3.5 wn puts
 the trip point
 near VDD/2} 1095 -162 0 0 0.2 0.2 {}
 T {nf unit fingers, g0
-each. lu and wn from
-the integ bench at
-all five corners} 1095 112 0 0 0.2 0.2 {}
+each. wn from the integ
+bench, lu 0.39 um from
+the drawn core's
+cutoff window} 1095 112 0 0 0.2 0.2 {}
 N 0 -400 370 -400 {lab=VDD}
 N 370 -400 550 -400 {lab=VDD}
 N 550 -400 880 -400 {lab=VDD}

@@ -6,7 +6,7 @@ v {xschem version=3.4.6 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname nf=@nf ws=@ws lu=@lu wn=@wn wp=@wp wt=@wt wdn=@wdn wdp=@wdp"
-template="name=x1 nf=1 ws=1 lu=0.5u wn=0.21u wp=0.74u wt=0.9u wdn=0.95u wdp=0.95u"
+template="name=x1 nf=1 ws=1 lu=0.39u wn=0.21u wp=0.74u wt=0.9u wdn=0.95u wdp=0.95u"
 }
 V {}
 S {}

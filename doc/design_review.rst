@@ -1223,8 +1223,9 @@ nearly independent of the cell's size.
 4.31 Cutoff window on the drawn core
 ------------------------------------
 
-With the drawn core extracted into the filter benches the top code cannot
-reach the window at the slow corners. Each attempt below was run with
+With the drawn core first extracted into the filter benches the top code
+could not reach the window at the slow corners. Each attempt below was run
+with
 ``signoff sim`` on a configuration that lists castor_core with its layout,
 at the corners named.
 
@@ -1294,15 +1295,111 @@ extracted netlist edited, and give the code-0 and code-15 cutoffs.
      - 71.8 MHz
      - 152.5 MHz
 
-Neither MIM can restore the window, and a wider unit cannot either, because
-the wiring and junctions grow with it. The levers that remain are in the
-cell: narrower transmission gates (within their on-resistance budget of
-0.15/gm), a dummy load per cell that includes its gate-net wiring so that
-the node stays constant with the code (the largest step is now the carry
-into code 8, where three cells' gate nets leave and one arrives), and a
-shorter unit. Until the window holds on the drawn core, the castor_gmc rows
-are judged on the schematic core, and castor_core's own row stands in
-signoff/pending.
+Neither MIM can restore the window alone, and a wider unit cannot either,
+because the wiring and junctions grow with it. The levers that remain are in
+the cell: narrower transmission gates, a dummy load per cell that includes
+its gate-net wiring so that the node stays constant with the code (the
+largest step was the carry into code 8, where three cells' gate nets leave
+and one arrives), and a shorter unit.
+
+The next attempts changed the cell, each run with the same ac, power and
+midrail benches on the drawn core and continuing the table above. Each
+switched cell's dummy became 0.95 um a finger plus a fixed part a cell, and
+the code-15 cutoff at ss_hot and the code-0 cutoff at ff_cold moved as
+below. A dash marks a figure that was not run for that attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Code 15, ss_hot
+     - Code 0, ff_cold
+     - Power, tt
+     - Mid-rail start, ss_cold
+     - Largest step
+   * - 3, X trim MIM removed
+     - 112.70 MHz
+     - 121.63 MHz
+     - -
+     - -
+     - 10.11%
+   * - 4, and each switched dummy 1.0 um larger
+     - 110.14 MHz
+     - 112.74 MHz
+     - 2.435 mW
+     - -
+     - 7.95%
+   * - 5, and unit length 0.43 um
+     - 127.01 MHz
+     - 135.06 MHz
+     - 2.612 mW
+     - -
+     - 7.91%
+   * - 6, unit length 0.40 um, dummies 1.5 um larger
+     - 134.02 MHz
+     - 142.14 MHz
+     - 2.694 mW
+     - -
+     - 7.86%
+   * - 7, and int1's MIM removed
+     - 140.67 MHz
+     - 147.50 MHz
+     - -
+     - -
+     - 7.83%
+   * - 8, unit length 0.38 um
+     - 147.10 MHz
+     - 156.53 MHz
+     - 2.750 mW
+     - -
+     - 8.03%
+   * - 9, unit length 0.38 um, X trim MIM of 3.5 um
+     - 144.94 MHz
+     - 154.68 MHz
+     - 2.750 mW
+     - 20.47 ns
+     - 8.06%
+   * - 10, as 9 with the dummies 1.0 um larger still
+     - 146.56 MHz
+     - 159.83 MHz
+     - -
+     - 19.94 ns
+     - 8.36%
+   * - 11, as 9 with g_H's dummy 0.6 um a finger
+     - 147.69 MHz
+     - 157.70 MHz
+     - -
+     - 19.32 ns
+     - 7.67%
+   * - 12, kept: unit length 0.39 um, no X MIM, g_H's dummy 0.6 um a
+       finger, switched dummies 0.95 um a finger plus 1.5 um
+     - 146.64 MHz
+     - 154.89 MHz
+     - 2.722 mW
+     - 19.39 ns
+     - 8.10%
+
+A unit length of 0.385 um was tried as well, but the kit's generator draws
+lengths on a 10 nm grid and drew 0.39 um, which LVS refused against the
+schematic. The kept design puts the best code within 3.3% of 150 MHz at
+every corner. The shorter unit has about 18% more gm at the same width,
+which is what lifts the top code, and its current stays within the power
+left for the third order (2.8 mW at most, note 4.28). The fixed part of each
+switched dummy stands in for what a cell adds to its input apart from its
+fingers (gate-net wiring and the outer junctions of its input gates), so the
+carry steps stay even. g_H is on whenever the filter runs, so its dummy only
+adds precharge load, and a smaller one brings the mid-rail start back under
+20 ns. With X's MIM gone, int1 is a transconductor without a capacitor of
+its own (X's capacitance is that of the three transconductor inputs, the two
+outputs and the wiring), while int2 keeps castor_integ's MIM on Y beside the
+ADC load.
+
+The transmission gates were kept at 0.9 um a finger. The plan's budget for
+their on-resistance, 0.15/gm of their cell at ss_hot, was not met before this
+change and is not met after it: measured on one finger at ss_hot with the
+input at the mid-rail, R_on gm is about 0.59 at the old sizes and about
+0.70 now, because the shorter unit has more gm. The noise, peaking and
+model rows, which that budget was set to protect, are met.
 
 4.32 Metal area taken as junction area in the extraction
 --------------------------------------------------------
@@ -1330,8 +1427,9 @@ blocks drawn alone and joined with the same wiring between them.
 
 The project does not correct the extracted netlists. ``tools/merge_fingers.py``
 keeps every junction area as Magic writes it, so the figures stay on the
-pessimistic side, and the window is judged with the error in place. Even
-without it the drawn core misses the window at ss_hot (note 4.31).
+pessimistic side, and the cutoff window of the drawn core (note 4.31) is met
+with the error in place. The figures above were taken on the drawing of
+attempt 2, before the cell was changed.
 
 5 Review of the re-sized unit
 =============================

@@ -18,8 +18,11 @@ set cross_scale    [dict get $gm_scales gc_cross]
 set integ_mim      6.5
 set half_width     57.0
 
-# X trim capacitor side, 0 for none drawn
-set trim_mim       8.0
+# MIM sides on X, 0 for none drawn. X carries the wiring of three
+# transconductor inputs, so it needs no capacitor of its own to match Y's
+# integrating MIM and ADC load.
+set trim_mim       0.0
+set int1_mim       0.0
 
 # Input buffer, one a code line
 #   name   model          drain  gate  source  width  length  fingers
@@ -80,6 +83,7 @@ set fb_spine -5.6
 set blocks [dict create]
 dict set blocks gin   [gm_block castor_gin $input_scale {in_p INP in_n INN out_p XP out_n XN} $trim_mim 0 $half_width]
 dict set blocks integ [gm_block castor_integ 1.0 {in_p INP in_n INN out_p OUTP out_n OUTN} $integ_mim 0 $half_width]
+dict set blocks int1  [gm_block castor_int1 1.0 {in_p INP in_n INN out_p OUTP out_n OUTN} $int1_mim 0 $half_width]
 dict set blocks gd    [gm_block castor_gd $damping_scale {in_p OUTP in_n OUTN out_p OUTP out_n OUTN} 0 0 $half_width]
 dict set blocks self  [gm_block castor_cmfb_self $self_scale {in_p XP in_n XN out_p XP out_n XN} 0 0 $half_width]
 dict set blocks cross [gm_block castor_cmfb_cross $cross_scale {in_p XP in_n XN out_p XN out_n XP} 0 0 $half_width]
@@ -194,7 +198,7 @@ rect nwell [expr {-$half_width}] 0 $half_width [expr {$row_p_top + 0.1}]
 set floorplan {
     gd     castor_gd          gd
     int2   castor_integ       integ
-    int1   castor_integ       integ
+    int1   castor_int1        int1
     cross  castor_cmfb_cross  cross
     self   castor_cmfb_self   self
     gin    castor_gin         gin
@@ -255,7 +259,7 @@ foreach side {p n} {
     set track [expr {$side eq "p" ? "outp_y" : "outn_y"}]
     reach X$side [input_to cross cross $side $x_spine]
     reach X$other [output_to cross cross $side [expr {-$x_spine}] $track]
-    reach X$other [output_to int1 integ $side [expr {-$x_spine}] $track]
+    reach X$other [output_to int1 int1 $side [expr {-$x_spine}] $track]
 
     # X into int2, Y out of it and through GD
     reach X$side [input_to int2 integ $side $x_spine]
@@ -263,7 +267,7 @@ foreach side {p n} {
     reach Y$side [input_to gd gd $side $y_spine] [output_to gd gd $side $y_spine outp_y]
 
     # feedback input of int1
-    reach F$side [input_to int1 integ $side $fb_spine]
+    reach F$side [input_to int1 int1 $side $fb_spine]
 }
 
 # Input pins on Gin's input lines, clear of their vias. The label needs

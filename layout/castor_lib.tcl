@@ -25,22 +25,45 @@ set gm_scales {
     gc_cross    0.83
 }
 
+# Unit length of the inverter and dummy devices. 0.39 um rather than 0.5 um
+# raises gm by about 18% at 2.72 mW at tt and code 15, which puts the drawn
+# core's code 15 at ss_hot and code 0 at ff_cold inside the cutoff window.
+set unit_length  0.39
+
+# Dummy gate width a finger, by cell. Each switched cell loads its input with
+# a fixed part (gate-net wiring and the input gates' outer junctions) besides
+# its per-finger part, so its dummy carries 1.5 um more in all.
+#   fingers  width   reason
+set dummy_widths {
+    12       0.6     {g_H is on while the filter runs, so its dummy is only precharge load}
+    8        1.1375  {0.95 a finger and the fixed part, which evens the carry into 8}
+    4        1.325   {0.95 a finger and the fixed part}
+    2        1.7     {0.95 a finger and the fixed part}
+    1        2.45    {0.95 a finger and the fixed part}
+}
+
+proc dummy_width {nf} {
+    foreach {fingers width reason} $::dummy_widths {if {$fingers == $nf} {return $width}}
+    error "dta_devices: no dummy width for a $nf-finger cell"
+}
+
 # castor_dta devices. A width with ws scales with the transconductor and is
-# per finger; the others are one fixed finger. Each tile stacks its PMOS and
-# its NMOS in this order from the signal rows up, so MTPN comes first to keep
-# the GP line short.
+# per finger; the others are one fixed finger. lu is the unit length and
+# dummy the cell's own dummy width. Each tile stacks its PMOS and its NMOS in
+# this order from the signal rows up, so MTPN comes first to keep the GP line
+# short.
 #   name   model          drain  gate  source  width       length  fingers
 set dta_devices {
-    MN     sg13_lv_nmos   OUT    GN    VSS     {0.21 ws}   0.5     nf
-    MP     sg13_lv_pmos   OUT    GP    VDD     {0.74 ws}   0.5     nf
+    MN     sg13_lv_nmos   OUT    GN    VSS     {0.21 ws}   lu      nf
+    MP     sg13_lv_pmos   OUT    GP    VDD     {0.74 ws}   lu      nf
     MTPN   sg13_lv_nmos   IN     EN    GP      {0.9 ws}    0.13    nf
     MTNN   sg13_lv_nmos   IN     EN    GN      {0.9 ws}    0.13    nf
     MTNP   sg13_lv_pmos   IN     ENB   GN      {0.9 ws}    0.13    nf
     MTPP   sg13_lv_pmos   IN     ENB   GP      {0.9 ws}    0.13    nf
     MKN    sg13_lv_nmos   GN     ENB   VSS     0.15        0.13    1
     MKP    sg13_lv_pmos   GP     EN    VDD     0.15        0.13    1
-    MDN    sg13_lv_nmos   EN     IN    EN      {0.95 ws}   0.5     nf
-    MDP    sg13_lv_pmos   ENB    IN    ENB     {0.95 ws}   0.5     nf
+    MDN    sg13_lv_nmos   EN     IN    EN      {dummy ws}  lu      nf
+    MDP    sg13_lv_pmos   ENB    IN    ENB     {dummy ws}  lu      nf
     MEN    sg13_lv_nmos   ENB    EN    VSS     0.3         0.13    1
     MEP    sg13_lv_pmos   ENB    EN    VDD     0.6         0.13    1
 }
@@ -54,7 +77,9 @@ proc device {name model drain gate source w l fingers} {
 proc dta_devices {ws nf} {
     set result {}
     foreach {name model drain gate source width length fingers} $::dta_devices {
+        if {[lindex $width 0] eq "dummy"} {lset width 0 [dummy_width $nf]}
         if {[llength $width] == 2} {set width [expr {[lindex $width 0] * $ws}]}
+        if {$length eq "lu"} {set length $::unit_length}
         set fingers [expr {$fingers eq "nf" ? $nf : $fingers}]
         lappend result [device $name $model $drain $gate $source $width $length $fingers]
     }

@@ -16,16 +16,18 @@
 //   tau11_k dh_k/dt = u_k - h_k, the lossy part of its input load
 //   OUTP - OUTN = y + offset
 //
-// in = input transconductor with its 500 ohm source, I = castor_integ (G1
-// crossed from Y to X, G2 from X to Y), D = damping (1.38), S and C = the
-// self-loaded (0.72) and cross-coupled (0.83) common-mode pairs at X. From
+// in = input transconductor with its 500 ohm source, I = the integrators
+// (G1 crossed from Y to X, G2 from X to Y, gm and input from castor_integ),
+// U = the unit transconductor without a MIM (Gin's and G1's outputs on X),
+// D = damping (1.38), S and C = the self-loaded (0.72) and cross-coupled
+// (0.83) common-mode pairs at X. From
 // each width's own two-port, y21 = gm / (1 + s tau) - s Cm, y11 = s (C11 - Cb)
 // + s Cb / (1 + s tau11), y12 = -s Cm and y22 = G22 + s C22, so that
 //
-//   C_X = C22_in + C22_I + C11_I - Cb_I + C11_S - Cb_S + C22_S - 2 Cm_S
+//   C_X = 2 C22_U + C11_I - Cb_I + C11_S - Cb_S + C22_S - 2 Cm_S
 //         + C11_C - Cb_C + C22_C + 2 Cm_C + C_rest_X
 //   C_Y = C22_I + C11_I - Cb_I + C11_D - Cb_D + C22_D - 2 Cm_D + C_rest_Y
-//   G_X = G22_in + G22_I + G22_S + G22_C,  G_Y = G22_I + G22_D
+//   G_X = 2 G22_U + G22_S + G22_C,  G_Y = G22_I + G22_D
 //
 // The Miller terms of G1 and G2 cancel between X and Y because one
 // integrator is crossed and the other is not. i_X and i_Y are the summed
@@ -129,14 +131,14 @@ module castor_gmc_model #(
         cb_self   = SELF_CB[code];
         cb_cross  = CROSS_CB[code];
 
-        cap_x = UNIT_C22[code] + INTEG_C22[code] + INTEG_C11[code] - cb_integ
+        cap_x = 2.0 * UNIT_C22[code] + INTEG_C11[code] - cb_integ
               + SELF_C11[code] - cb_self + SELF_C22[code] - 2.0 * SELF_CM[code]
               + CROSS_C11[code] - cb_cross + CROSS_C22[code] + 2.0 * CROSS_CM[code]
               + C_REST_X;
         cap_y = INTEG_C22[code] + INTEG_C11[code] - cb_integ
               + DAMP_C11[code] - cb_damp + DAMP_C22[code] - 2.0 * DAMP_CM[code]
               + C_REST_Y;
-        cond_x = UNIT_G22[code] + INTEG_G22[code] + SELF_G22[code] + CROSS_G22[code];
+        cond_x = 2.0 * UNIT_G22[code] + SELF_G22[code] + CROSS_G22[code];
         cond_y = INTEG_G22[code] + DAMP_G22[code];
     end
 

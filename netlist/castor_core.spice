@@ -19,8 +19,9 @@ xbmid   MID_EN mid_en_buf VDD VSS castor_buf
 * input transconductor
 xgin    INP INN XP XN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=1
 
-* first integrator, fed back from the output with its sides crossed
-xint1   FBP FBN XN XP en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_integ
+* first integrator, fed back from the output with its sides crossed. Its
+* outputs are on X, which needs no MIM.
+xint1   FBP FBN XN XP en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=1
 
 * second integrator
 xint2   XP XN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_integ
@@ -33,9 +34,5 @@ xcmfb   XP XN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_cmfb
 
 * mid-rail generator and precharge
 xmid    mid_en_buf pre_buf VCM XP XN OUTP OUTN VDD VSS castor_midrail
-
-* X trim, stands in for the ADC load that Y carries
-xctp    XP VSS cap_cmim w=8u l=8u
-xctn    XN VSS cap_cmim w=8u l=8u
 
 .ends castor_core

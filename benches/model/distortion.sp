@@ -5,7 +5,6 @@
 
 .include header.spice
 .include cells.spice
-.include netlist/castor_gm.spice
 .include noise_code.inc
 
 * supply and static controls
@@ -27,7 +26,7 @@ eop    op     cm  vdrain 0 0.5
 eon    on     cm  vdrain 0 -0.5
 vop    op     gop 0
 von    on     gon 0
-xgin   inp inn gop gon e4 e3 e2 e1 e0 vdd 0 castor_gm ws=1
+xgin   inp inn gop gon e4 e3 e2 e1 e0 vdd 0 castor_gin
 
 .csparam noise_code = {noise_code}
 

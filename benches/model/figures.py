@@ -138,8 +138,38 @@ def lumped(y21, y11, y12, y22, omega_low, omega_fit):
             'CM': cm, 'G22': y22[low].real, 'C22': y22[low].imag / omega_low}
 
 
+# The ADC's sampling capacitance on each output, outside the core
+ADC_LOAD_F = 0.1e-12
+
+# Block terms at each node as the core joins them: (block, y11, y12, y21, y22)
+# weights. X takes the outputs of Gin and G1, both the unit transconductor
+# without a MIM, and the input of G2; Y the output of G2 (castor_integ, with
+# its MIM), the input of G1 and GD. The cross pair drives the other side.
+NODE_TERMS = {
+    'x': (('unit', 0, 0, 0, 2), ('integ', 1, 0, 0, 0), ('self', 1, 1, 1, 1), ('cross', 1, -1, -1, 1)),
+    'y': (('integ', 1, 0, 0, 1), ('damp', 1, 1, 1, 1)),
+}
+
+
+def node_admittance(driven_in, driven_out, row, node):
+    """Admittance that the blocks drawn alone put on node x or y at one sweep row."""
+    total = 0j
+    for block, s11, s12, s21, s22 in NODE_TERMS[node]:
+        index = BLOCKS.index(block)
+        total += (s11 * driven_in[row, 2 * index + 1] + s12 * driven_out[row, 2 * index + 1]
+                  + s21 * driven_in[row, 2 * index] + s22 * driven_out[row, 2 * index])
+    return total
+
+
 def two_port_tables(path_in, path_out):
-    """Per-code tables of every block's lumped quantities, the input's gm and lag, and the rest of X and Y."""
+    """Per-code tables of every block's lumped quantities, the input's gm and lag, and the rest of X and Y.
+
+    The last two columns of the output sweep are nodes X and Y of the drawn
+    core in place, each driven with the other held. The rest of a node is
+    what they hold beyond the blocks drawn alone, at 1 MHz: the mid-rail
+    generator's switches, the X trim, the wiring between the blocks, and the
+    ADC load for Y.
+    """
     rows = CODES * 3
     frequency, driven_in = read_sweep(path_in, 2 * len(BLOCKS) + 1, rows)
     frequency_out, driven_out = read_sweep(path_out, 2 * len(BLOCKS) + 2, rows)
@@ -165,8 +195,10 @@ def two_port_tables(path_in, path_out):
             raise BenchError('input transconductor at code %d: %s' % (code, source))
         tables['INPUT_GM'].append(source[0].real)
         tables['INPUT_TAU'].append(math.tan(lag) / omega_fit)
-        rest_x.append(driven_out[3 * code, -2].imag / omega_low)
-        rest_y.append(driven_out[3 * code, -1].imag / omega_low)
+        rest_x.append((driven_out[3 * code, -2] - node_admittance(driven_in, driven_out, 3 * code, 'x')).imag
+                      / omega_low)
+        rest_y.append((driven_out[3 * code, -1] - node_admittance(driven_in, driven_out, 3 * code, 'y')).imag
+                      / omega_low + ADC_LOAD_F)
     if min(rest_x + rest_y) <= 0:
         raise BenchError('rest of a node has no capacitance')
     return tables, sum(rest_x) / CODES, sum(rest_y) / CODES
@@ -176,7 +208,7 @@ def node_capacitance(tables, rest_x, rest_y, code):
     """C_X and C_Y of the model's node equations at one code."""
     def q(name):
         return tables[name][code]
-    cap_x = (q('UNIT_C22') + q('INTEG_C22') + q('INTEG_C11') - q('INTEG_CB')
+    cap_x = (2 * q('UNIT_C22') + q('INTEG_C11') - q('INTEG_CB')
              + q('SELF_C11') - q('SELF_CB') + q('SELF_C22') - 2 * q('SELF_CM')
              + q('CROSS_C11') - q('CROSS_CB') + q('CROSS_C22') + 2 * q('CROSS_CM') + rest_x)
     cap_y = (q('INTEG_C22') + q('INTEG_C11') - q('INTEG_CB')

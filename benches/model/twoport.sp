@@ -5,7 +5,6 @@
 
 .include header.spice
 .include cells.spice
-.include netlist/castor_gm.spice
 .include benches/static_controls.inc
 .include noise_code.inc
 .include twoport_noise.inc
@@ -31,19 +30,19 @@ hnn    nn   0   von 1
 vdi    vdi  0   dc 0 ac 0
 vdo    vdo  0   dc 0 ac 0
 
-* Every width that the filter uses, each at its own width rather than scaled
-* from the unit, because gm of the 0.21 um unit finger is not proportional
-* to its width (the 1.38 damping cell draws 34 uS less than 1.38 units at tt).
+* Every transconductor as drawn at its own width rather than scaled from the
+* unit, because gm of the 0.21 um unit finger is not proportional to its width
+* (the 1.38 damping cell draws 34 uS less than 1.38 units at tt).
 xpu    ua ub uc ud un1 un2 vdi vdo cm twoport
-xgu    ua ub uc ud e4 e3 e2 e1 e0 vdd 0 castor_gm ws=1
+xgu    ua ub uc ud e4 e3 e2 e1 e0 vdd 0 castor_gin
 xpi    ia ib ic id in1 in2 vdi vdo cm twoport
 xgi    ia ib ic id e4 e3 e2 e1 e0 vdd 0 castor_integ
 xpd    da db dc dd dn1 dn2 vdi vdo cm twoport
-xgd    da db dc dd e4 e3 e2 e1 e0 vdd 0 castor_gm ws=1.38
+xgd    da db dc dd e4 e3 e2 e1 e0 vdd 0 castor_gd
 xps    sa sb sc sd sn1 sn2 vdi vdo cm twoport
-xgs    sa sb sc sd e4 e3 e2 e1 e0 vdd 0 castor_gm ws=0.72
+xgs    sa sb sc sd e4 e3 e2 e1 e0 vdd 0 castor_gc_self
 xpc    ca cb cc cd cn1 cn2 vdi vdo cm twoport
-xgc    ca cb cc cd e4 e3 e2 e1 e0 vdd 0 castor_gm ws=0.83
+xgc    ca cb cc cd e4 e3 e2 e1 e0 vdd 0 castor_gc_cross
 
 * input transconductor through the 500 ohm source, output held at VCM
 egp3   gp3  cm  vdi 0 0.5
@@ -54,22 +53,28 @@ eop3   op3  cm  vdo 0 0.5
 eon3   on3  cm  vdo 0 -0.5
 vop3   op3  gop3 0
 von3   on3  gon3 0
-xgin   gip3 gin3 gop3 gon3 e4 e3 e2 e1 e0 vdd 0 castor_gm ws=1
+xgin   gip3 gin3 gop3 gon3 e4 e3 e2 e1 e0 vdd 0 castor_gin
 
-* the rest of nodes X and Y, as in castor_core and the ADC load
+* The drawn core in place, for the rest of nodes X and Y: X driven with Y
+* held at VCM in one copy, Y driven with X held in the other. The inputs sit
+* on VCM through the 500 ohm source.
+.include netlist/castor_gmc.spice
 eop4   op4  cm  vdo 0 0.5
 eon4   on4  cm  vdo 0 -0.5
-vxp    op4  xp  0
-vxn    on4  xn  0
-vyp    op4  yp  0
-vyn    on4  yn  0
-xrest  mid 0 vcmr xp xn yp yn vdd 0 castor_midrail
-xtrimp xp 0 cap_cmim w=8u l=8u
-xtrimn xn 0 cap_cmim w=8u l=8u
-cwxp   xp   0   20f
-cwxn   xn   0   20f
-cwyp   yp   0   120f
-cwyn   yn   0   120f
+rxip   cm   xip 500
+rxin   cm   xin 500
+vxp    op4  xcx.xcore.xp 0
+vxn    on4  xcx.xcore.xn 0
+vxyp   cm   xyp 0
+vxyn   cm   xyn 0
+xcx    xip xin xyp xyn vcmx e4 e3 e2 e1 e0 0 mid vdd 0 castor_gmc
+ryip   cm   yip 500
+ryin   cm   yin 500
+vyxp   cm   xcy.xcore.xp 0
+vyxn   cm   xcy.xcore.xn 0
+vyp    op4  yyp 0
+vyn    on4  yyn 0
+xcy    yip yin yyp yyn vcmy e4 e3 e2 e1 e0 0 mid vdd 0 castor_gmc
 
 .csparam noise_code = {noise_code}
 .csparam block_noise = {block_noise}
@@ -118,9 +123,9 @@ while index < 16
   let y12_self  = i(v.xps.vip) - i(v.xps.vin)
   let y22_cross = i(v.xpc.vop) - i(v.xpc.von)
   let y12_cross = i(v.xpc.vip) - i(v.xpc.vin)
-  let y_rest_x  = i(vxp) - i(vxn)
-  let y_rest_y  = i(vyp) - i(vyn)
-  wrdata twoport_out.txt y22_unit y12_unit y22_integ y12_integ y22_damp y12_damp y22_self y12_self y22_cross y12_cross y_rest_x y_rest_y
+  let y_core_x  = i(vxp) - i(vxn)
+  let y_core_y  = i(vyp) - i(vyn)
+  wrdata twoport_out.txt y22_unit y12_unit y22_integ y12_integ y22_damp y12_damp y22_self y12_self y22_cross y12_cross y_core_x y_core_y
   destroy all
   let index = index + 1
 end

@@ -78,11 +78,14 @@ def sweep_files(folder, gm_high=2e-3, rows=48):
         gm = 1e-3 + code * (gm_high - 1e-3) / 15
         for frequency in (1e6, 75.5e6, 150e6):
             y21, y11, y12, y22 = two_port(frequency, gm=gm)
-            rest_x = 2j * math.pi * frequency * 120e-15
-            rest_y = 2j * math.pi * frequency * 130e-15
+            s = 2j * math.pi * frequency
+            # X: Gin's output, int1's output, int2's input, the self pair and the
+            # cross pair; Y: int2's output, int1's input and GD; then the rest
+            core_x = y22 + (y11 + y22) + (y11 + y12 + y21 + y22) + (y11 - y12 - y21 + y22) + s * 120e-15
+            core_y = (y22 + y11) + (y11 + y12 + y21 + y22) + s * 30e-15
             columns = [y21, y11] * 5 + [y21 * 0.9]
             driven_in.append([frequency] + [part for value in columns for part in (value.real, value.imag)])
-            columns = [y22, y12] * 5 + [rest_x, rest_y]
+            columns = [y22, y12] * 5 + [core_x, core_y]
             driven_out.append([frequency] + [part for value in columns for part in (value.real, value.imag)])
     path_in, path_out = os.path.join(folder, 'in.txt'), os.path.join(folder, 'out.txt')
     numpy.savetxt(path_in, driven_in[:rows])
@@ -94,6 +97,7 @@ with tempfile.TemporaryDirectory() as folder:
     tables, rest_x, rest_y = figures.two_port_tables(*sweep_files(folder))
     check('tables gm by code', close(tables['DAMP_GM'][15], 2e-3, 1e-3) and close(tables['SELF_GM'][0], 1e-3, 1e-3))
     check('tables input', close(tables['INPUT_GM'][0], 0.9e-3, 1e-3))
+    # the ADC's 100 fF joins the rest of Y
     check('tables rest', close(rest_x, 120e-15, 1e-3) and close(rest_y, 130e-15, 1e-3))
     cap_x, cap_y = figures.node_capacitance(tables, rest_x, rest_y, 0)
     # X: C22 + (C11 - Cb) + 2 (C11 - Cb + C22) + rest, Y: (C11 - Cb) + C22 + (C11 - Cb + C22 - 2 Cm) + rest
