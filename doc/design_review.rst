@@ -1384,7 +1384,7 @@ lengths on a 10 nm grid and drew 0.39 um, which LVS refused against the
 schematic. The kept design puts the best code within 3.3% of 150 MHz at
 every corner. The shorter unit has about 18% more gm at the same width,
 which is what lifts the top code, and its current stays within the power
-left for the third order (2.8 mW at most, note 4.28). The fixed part of each
+left for the third order (about 2.74 mW for the whole filter, note 4.28). The fixed part of each
 switched dummy stands in for what a cell adds to its input apart from its
 fingers (gate-net wiring and the outer junctions of its input gates), so the
 carry steps stay even. g_H is on whenever the filter runs, so its dummy only
@@ -1430,6 +1430,36 @@ keeps every junction area as Magic writes it, so the figures stay on the
 pessimistic side, and the cutoff window of the drawn core (note 4.31) is met
 with the error in place. The figures above were taken on the drawing of
 attempt 2, before the cell was changed.
+
+4.33 Model on the drawn core
+----------------------------
+
+The model bench takes every transconductor's two-port from a layout:
+castor_integ as drawn, and Gin, GD and the two common-mode pairs each drawn
+alone by ``layout/castor_blocks.tcl`` with the same procedures and widths as
+in the core. The rest of nodes X and Y (the mid-rail generator's switches,
+the wiring between the blocks, the junction error of note 4.32 and, for Y,
+the ADC load) comes from the drawn core in place. Two copies of the
+extracted core sit in the two-port deck, one with X driven differentially
+and Y held at VCM, the other the other way round, and the rest of a node is
+its admittance at 1 MHz less that of the blocks drawn alone, at every code.
+A first version read the rest from the capacitors of the extracted netlist,
+net by net, and left the model 8.1% to 9.0% fast at tt, because it missed
+the junction error. With the rest taken in place the model's cutoff is
+within 0.22% of the transistors at tt and 0.38% at ss_cold
+(``signoff sim signoff/castor_gmc.toml model``).
+
+G1 no longer has a MIM, so the model puts the unit transconductor's output
+(castor_gin drawn alone) on X twice, for Gin and G1, and castor_integ's
+output, with its MIM, on Y. Its gm, lag and input load are still
+castor_integ's, whose transconductor is the same drawing.
+
+The damping fault now changes the core's damping transconductor in its
+schematic and its layout alike. The model takes GD drawn alone at its design
+width, so a wrong width in the core moves the transistors and not the model.
+The tests of the model bench compared their known answers within a tolerance
+of 1e-3 absolute, which no femtofarad or picosecond figure could miss. They
+now compare relative to the expected value.
 
 5 Review of the re-sized unit
 =============================
@@ -1584,9 +1614,9 @@ calibration mode and the drawn core are left to that work.
 7 Review of the model stage, and of the order of the rest
 =========================================================
 
-The model stage was read again as a design review while the core was being
-drawn. The findings below are those that the drawing work answers, each
-with what was done and the row or test that covers it.
+The model stage was read again as a design review. The findings below are
+those that the drawing of the whole core answers, each with what was done
+and the row or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -1611,14 +1641,15 @@ with what was done and the row or test that covers it.
    * - 2
      - The window held only on 20 fF of estimated wiring on X and Y.
      - Serious
-     - castor_core is drawn whole (note 4.30). Extracted, it misses the
-       window at the slow corners: code 15 reaches 105 MHz at ss_hot.
-       Two recorded attempts and the edits of the extracted netlist show
-       that the load behind the transmission gates of the three
-       transconductors on X sets the level, and the cell must change
-       (note 4.31). Not yet mended.
-     - castor_core's row core_cutoff, in signoff/pending; the castor_gmc
-       rows stay on the schematic core (pending row wire-estimates).
+     - castor_core is drawn whole (note 4.30) and every filter bench
+       simulates its extracted netlist. Drawn, it first missed the window
+       at the slow corners (code 15 at 105 MHz at ss_hot). The cell was
+       changed over twelve recorded attempts: unit length 0.39 um, each
+       switched cell's dummy sized for its own input load, no MIM on X
+       (note 4.31). The best code is now within 3.3% of 150 MHz at every
+       corner.
+     - castor_core's row core_cutoff (its own sign-off) and every
+       castor_gmc row on the extracted core.
    * - 7
      - The core drawn whole doubles the devices of every filter bench and
        the CI outgrows its CPU budget.
@@ -1633,7 +1664,7 @@ with what was done and the row or test that covers it.
      - Re-centring with gm leaves no power for the third order.
      - Serious
      - The power left for the second order's transconductors was set first
-       (at most 1.16 times their width, note 4.28). The attempts re-centre
-       on X before gm, and a wider unit cannot restore the window because
-       the node's wiring and junctions grow with it (note 4.31).
+       (at most 2.26 mW, about 2.74 mW for the whole filter at tt, note
+       4.28). The attempts re-centred on X before gm, and the shorter unit
+       that closed the window draws 2.72 mW in all (note 4.31).
      - Row power_top; note 4.31.
