@@ -1439,10 +1439,11 @@ castor_integ as drawn, and Gin, GD and the two common-mode pairs each drawn
 alone by ``layout/castor_blocks.tcl`` with the same procedures and widths as
 in the core. The rest of nodes X and Y (the mid-rail generator's switches,
 the wiring between the blocks, the junction error of note 4.32 and, for Y,
-the ADC load) comes from the drawn core in place. Two copies of the
-extracted core sit in the two-port deck, one with X driven differentially
-and Y held at VCM, the other the other way round, and the rest of a node is
-its admittance at 1 MHz less that of the blocks drawn alone, at every code.
+the ADC load) comes from the drawn core in place. The extracted core sits in
+the two-port deck with sources on X and Y: the first pass drives X
+differentially with Y held at VCM, the second the other way round, and the
+rest of a node is its admittance at 1 MHz less that of the blocks drawn
+alone, at every code.
 A first version read the rest from the capacitors of the extracted netlist,
 net by net, and left the model 8.1% to 9.0% fast at tt, because it missed
 the junction error. With the rest taken in place the model's cutoff is

@@ -164,15 +164,15 @@ def node_admittance(driven_in, driven_out, row, node):
 def two_port_tables(path_in, path_out):
     """Per-code tables of every block's lumped quantities, the input's gm and lag, and the rest of X and Y.
 
-    The last two columns of the output sweep are nodes X and Y of the drawn
-    core in place, each driven with the other held. The rest of a node is
+    The last column of each sweep is node X (input sweep) or Y (output
+    sweep) of the drawn core in place, driven with the other node held. The rest of a node is
     what they hold beyond the blocks drawn alone, at 1 MHz: the mid-rail
     generator's switches, the X trim, the wiring between the blocks, and the
     ADC load for Y.
     """
     rows = CODES * 3
-    frequency, driven_in = read_sweep(path_in, 2 * len(BLOCKS) + 1, rows)
-    frequency_out, driven_out = read_sweep(path_out, 2 * len(BLOCKS) + 2, rows)
+    frequency, driven_in = read_sweep(path_in, 2 * len(BLOCKS) + 2, rows)
+    frequency_out, driven_out = read_sweep(path_out, 2 * len(BLOCKS) + 1, rows)
     expected = numpy.tile([LOW_HZ, (LOW_HZ + FIT_HZ) / 2, FIT_HZ], CODES)
     if not (numpy.allclose(frequency, expected) and numpy.allclose(frequency_out, expected)):
         raise BenchError('two-port sweeps are not 1 MHz, 75.5 MHz and 150 MHz at 16 codes')
@@ -195,7 +195,7 @@ def two_port_tables(path_in, path_out):
             raise BenchError('input transconductor at code %d: %s' % (code, source))
         tables['INPUT_GM'].append(source[0].real)
         tables['INPUT_TAU'].append(math.tan(lag) / omega_fit)
-        rest_x.append((driven_out[3 * code, -2] - node_admittance(driven_in, driven_out, 3 * code, 'x')).imag
+        rest_x.append((driven_in[3 * code, -1] - node_admittance(driven_in, driven_out, 3 * code, 'x')).imag
                       / omega_low)
         rest_y.append((driven_out[3 * code, -1] - node_admittance(driven_in, driven_out, 3 * code, 'y')).imag
                       / omega_low + ADC_LOAD_F)

@@ -55,26 +55,21 @@ vop3   op3  gop3 0
 von3   on3  gon3 0
 xgin   gip3 gin3 gop3 gon3 e4 e3 e2 e1 e0 vdd 0 castor_gin
 
-* The drawn core in place, for the rest of nodes X and Y: X driven with Y
-* held at VCM in one copy, Y driven with X held in the other. The inputs sit
-* on VCM through the 500 ohm source.
+* The drawn core in place, for the rest of nodes X and Y: X is driven with
+* the inputs and held with the outputs, Y the other way round. The core's
+* inputs sit on VCM through the 500 ohm source.
 .include netlist/castor_gmc.spice
-eop4   op4  cm  vdo 0 0.5
-eon4   on4  cm  vdo 0 -0.5
-rxip   cm   xip 500
-rxin   cm   xin 500
-vxp    op4  xcx.xcore.xp 0
-vxn    on4  xcx.xcore.xn 0
-vxyp   cm   xyp 0
-vxyn   cm   xyn 0
-xcx    xip xin xyp xyn vcmx e4 e3 e2 e1 e0 0 mid vdd 0 castor_gmc
-ryip   cm   yip 500
-ryin   cm   yin 500
-vyxp   cm   xcy.xcore.xp 0
-vyxn   cm   xcy.xcore.xn 0
-vyp    op4  yyp 0
-vyn    on4  yyn 0
-xcy    yip yin yyp yyn vcmy e4 e3 e2 e1 e0 0 mid vdd 0 castor_gmc
+exp4   exp4 cm  vdi 0 0.5
+exn4   exn4 cm  vdi 0 -0.5
+rcip   cm   cip  500
+rcin   cm   cin  500
+vxp    exp4 xcore.xcore.xp 0
+vxn    exn4 xcore.xcore.xn 0
+eyp4   eyp4 cm  vdo 0 0.5
+eyn4   eyn4 cm  vdo 0 -0.5
+vyp    eyp4 cyp  0
+vyn    eyn4 cyn  0
+xcore  cip cin cyp cyn cvcm e4 e3 e2 e1 e0 0 mid vdd 0 castor_gmc
 
 .csparam noise_code = {noise_code}
 .csparam block_noise = {block_noise}
@@ -108,7 +103,8 @@ while index < 16
   let y21_cross = i(v.xpc.vop) - i(v.xpc.von)
   let y11_cross = i(v.xpc.vip) - i(v.xpc.vin)
   let y21_input = i(vop3) - i(von3)
-  wrdata twoport_in.txt y21_unit y11_unit y21_integ y11_integ y21_damp y11_damp y21_self y11_self y21_cross y11_cross y21_input
+  let y_core_x  = i(vxp) - i(vxn)
+  wrdata twoport_in.txt y21_unit y11_unit y21_integ y11_integ y21_damp y11_damp y21_self y11_self y21_cross y11_cross y21_input y_core_x
   destroy all
   alter vdi ac = 0
   alter vdo ac = 1
@@ -123,9 +119,8 @@ while index < 16
   let y12_self  = i(v.xps.vip) - i(v.xps.vin)
   let y22_cross = i(v.xpc.vop) - i(v.xpc.von)
   let y12_cross = i(v.xpc.vip) - i(v.xpc.vin)
-  let y_core_x  = i(vxp) - i(vxn)
   let y_core_y  = i(vyp) - i(vyn)
-  wrdata twoport_out.txt y22_unit y12_unit y22_integ y12_integ y22_damp y12_damp y22_self y12_self y22_cross y12_cross y_core_x y_core_y
+  wrdata twoport_out.txt y22_unit y12_unit y22_integ y12_integ y22_damp y12_damp y22_self y12_self y22_cross y12_cross y_core_y
   destroy all
   let index = index + 1
 end

@@ -83,9 +83,9 @@ def sweep_files(folder, gm_high=2e-3, rows=48):
             # cross pair; Y: int2's output, int1's input and GD; then the rest
             core_x = y22 + (y11 + y22) + (y11 + y12 + y21 + y22) + (y11 - y12 - y21 + y22) + s * 120e-15
             core_y = (y22 + y11) + (y11 + y12 + y21 + y22) + s * 30e-15
-            columns = [y21, y11] * 5 + [y21 * 0.9]
+            columns = [y21, y11] * 5 + [y21 * 0.9, core_x]
             driven_in.append([frequency] + [part for value in columns for part in (value.real, value.imag)])
-            columns = [y22, y12] * 5 + [core_x, core_y]
+            columns = [y22, y12] * 5 + [core_y]
             driven_out.append([frequency] + [part for value in columns for part in (value.real, value.imag)])
     path_in, path_out = os.path.join(folder, 'in.txt'), os.path.join(folder, 'out.txt')
     numpy.savetxt(path_in, driven_in[:rows])
