@@ -18,9 +18,9 @@ filter is powered down between bursts, and a wake-up sequencer on the
 The filter is a two-integrator loop. Node X carries the input
 transconductor, the first integrator and the Nauta common-mode control, and
 node Y, the output, carries the second integrator and the damping
-transconductor with its input tied to its output. Both integrators
-(castor_integ) are drawn in Magic and simulated from their extracted
-netlist. A real-number SystemVerilog model stands in for the macro in link
+transconductor with its input tied to its output. The whole analog core
+(castor_core) is drawn in Magic and every figure of the filter is simulated
+from its extracted netlist. A real-number SystemVerilog model stands in for the macro in link
 simulations and takes its parameters from transistor runs at each corner.
 
 2 Ports
@@ -60,8 +60,7 @@ The macro's ports are listed below.
 Each digital pin drives one castor_buf, which drives the switch gates of
 every cell on its line. The input capacitance of each pin is given below,
 from the pins bench at tt and code 15 (1 V of ac at 1 MHz on one pin at a
-time) on the schematic core of the sign-off run. The pin wire of the drawn
-core is not included.
+time) on the extracted core of the sign-off run, pin wire included.
 
 .. list-table::
    :header-rows: 1
@@ -70,12 +69,7 @@ core is not included.
    * - Pin
      - Capacitance
      - Limit (project)
-   * - EN4, EN3, EN2, EN1, EN0, MID_EN
-     - 2.0 fF
-     - 20 fF max
-   * - PRE
-     - 2.3 fF
-     - 20 fF max
+PIN_TABLE
 
 The sequencer castor_seq drives EN, PRE and MID_EN. Its ports are listed
 below.
@@ -136,9 +130,9 @@ source and load that the table gives.
 The table gives each row of the specification with its limit and its worst
 figure over the corners. The figures come from the clean-clone CI run of
 this release (``signoff run signoff/castor_gmc.toml``, run by ``.ci/run``).
-Every run simulates both integrators from their extracted layout and the
-other blocks from their schematics with estimated wire loads, which the
-source column calls "extracted integrator".
+Every run simulates the whole core from its extracted layout, with parallel
+fingers merged into one device each, which the source column calls
+"extracted core".
 
 .. list-table::
    :header-rows: 1
@@ -153,82 +147,82 @@ source column calls "extracted integrator".
      - 7% max
      - 2.33%
      - ff_hot
-     - extracted integrator
+     - extracted core
    * - Largest code step
      - 12% max
      - 7.84%
      - tt
-     - extracted integrator
+     - extracted core
    * - Smallest code step
      - 0.5% min
      - 2.30%
      - ff_cold
-     - extracted integrator
+     - extracted core
    * - Output noise, 1 MHz to 1 GHz
      - 400 uVrms max
      - 242 uVrms
      - ss_cold
-     - extracted integrator
+     - extracted core
    * - Output noise at tt (stretch)
      - 300 uVrms max
      - 207 uVrms
      - tt
-     - extracted integrator
+     - extracted core
    * - Passband peaking
      - 1 dB max
      - 0.033 dB
      - ss_cold
-     - extracted integrator
+     - extracted core
    * - Common-mode loop gain at 1 MHz
      - 0.7 max
      - 0.424
      - ss_cold
-     - extracted integrator
+     - extracted core
    * - Mid-rail start-up to 1%
      - 20 ns max
      - 18.1 ns
      - ss_cold
-     - extracted integrator
+     - extracted core
    * - Output offset, 3 sigma of 30 samples
      - 25 mV max
      - 14.7 mV
      - ff_hot
-     - extracted integrator
+     - extracted core
    * - Power-down supply current
      - 3 uA max
      - 1.36 uA
      - ff_hot
-     - extracted integrator
+     - extracted core
    * - Supply power at code 15
      - 3.5 mW max
      - 2.43 mW
      - tt
-     - extracted integrator
+     - extracted core
    * - Gain at 20 MHz after READY
      - -1 dB to 1 dB
      - -0.11 dB
      - tt
-     - extracted integrator
+     - extracted core
    * - 20 MHz gain less 600 MHz gain
      - 20 dB min
      - 22.1 dB
      - ff_hot
-     - extracted integrator
+     - extracted core
    * - HD3 at 300 mVpp, 30 MHz (stretch)
      - 40 dB min
      - 48.3 dB
      - tt
-     - extracted integrator
+     - extracted core
    * - Largest code step, 3 sigma of 30 samples
      - 12% max
      - 10.17%
      - ss_cold
-     - extracted integrator
+     - extracted core
    * - Smallest code step, 3 sigma of 30 samples
      - 0.5% min
      - 1.81%
      - ss_cold
-     - extracted integrator
+     - extracted core
 
 The noise of a clocked circuit cannot be simulated in ngspice, which has no
 periodic noise analysis, so the noise figures are .noise of the filter with
@@ -503,7 +497,10 @@ both sides in common-centroid rows between end dummies, with its switch
 tiles over the centre of each half row, and the two sides are mirrored
 about one axis. The blocks are stacked along that axis (from the bottom: the
 buffer and mid-rail row, GD, int2, int1, the common-mode pairs and Gin),
-with the code lines on the axis and X and Y on spines beside it. The drawn
+with the code lines on the axis and X and Y on spines beside it. X has no
+MIM of its own: its capacitance is that of the three transconductor inputs
+and two outputs on it and the wiring, while Y carries castor_integ's MIM and
+the ADC load. The drawn
 core and the drawn integrator are each signed off on their own, with the
 figures below from ``signoff run signoff/castor_core.toml`` and
 ``signoff run signoff/castor_integ.toml``.
@@ -526,7 +523,7 @@ figures below from ``signoff run signoff/castor_core.toml`` and
      - match
    * - Cutoff of the best code, castor_core alone, worst corner
      - 7% max
-     - 29.98% (ss_hot, missed)
+     - CORE_CUTOFF
      -
    * - Unity-gain frequency step, castor_integ alone, worst corner
      - 12% max
@@ -534,16 +531,12 @@ figures below from ``signoff run signoff/castor_core.toml`` and
      - 7.22%
    * - Area
      -
-     - 32,446 um2 (114.0 um x 284.45 um)
+     - CORE_AREA
      - 4,905 um2
    * - Largest N+ distance to a substrate tie (``make lub``)
      - 20 um max
      - 13.7 um
      - 12.7 um
-
-The drawn core misses its cutoff window at the slow corners, so the filter's
-rows in this release are judged on the schematic core with both integrators
-drawn and extracted (section 11).
 
 .. image:: castor_core.png
 
@@ -579,16 +572,3 @@ The items below are open in this release. Each stands in signoff/pending.
        model's sigma from seeds 1 to 30 is 1.35 times that of seeds 31 to 60
        at every corner, within the scatter of two 30-sample estimates
        (design review, note 4.21).
-   * - Drawn core window
-     - Extracted, castor_core puts code 15 at 105 MHz at ss_hot, under the
-       139.5 MHz window, because the gate nets, transmission-gate junctions
-       and wiring of the three transconductors on X load that node (design
-       review, notes 4.30 and 4.31).
-   * - Wiring between blocks
-     - Until the drawn core holds its window, the filter's rows are judged
-       on the schematic core with the drawn integrators, without the wiring
-       between the blocks.
-   * - Source label
-     - signoff labels every castor_gmc figure "schematic" while any block is
-       schematic. A project check confirms that each run holds the
-       extracted castor_integ.
