@@ -5,7 +5,7 @@
 # The machine sets PYTHON_EXE to the EDA Python, which holds the klayout
 # module. A shell without it falls back to the same interpreter.
 PYTHON_EXE ?= /opt/eda/bin/python3
-LUB_CELLS  ?= castor_integ castor_core
+LUB_CELLS  ?= castor_integ castor_core castor_gin castor_gd castor_gc_self castor_gc_cross
 
 .PHONY: lub lub-test
 
