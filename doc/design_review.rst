@@ -1141,7 +1141,7 @@ sizes are typed in the scripts and LVS checks them against the schematic
 levels. Every block is centred on one vertical axis with its P side on the
 left and its N side mirrored on the right, and neighbouring blocks share
 their substrate tie rails. The blocks are stacked as listed below, from the
-bottom, in a core of 114.0 um by 284.45 um (32,446 um2).
+bottom, in a core of 114.0 um by 302.25 um (34,457 um2).
 
 .. list-table::
    :header-rows: 1
@@ -1173,51 +1173,68 @@ spine. The digital pins and VCM sit on Metal3 along the bottom edge, FBP and
 OUTP (FBN and OUTN) side by side at the middle of the core so that the
 macro's tie between them is short, and INP and INN on Gin's input lines.
 XP, XN and the buffered code lines are labelled in the top cell, so benches
-probe them by name. The farthest N+ point lies 13.7 um from a substrate tie
+probe them by name. The farthest N+ point lies 15.8 um from a substrate tie
 (``make lub``).
 
 The estimates made before drawing and the extracted wiring (every capacitor
 on the net, from ``signoff extract signoff/castor_core.toml castor_core``)
 are compared below, for the first drawing (commit d1ed9e9) and for the
 present one, whose transconductor tiles sit over the centre of their half
-rows. The floorplan's share is the core's net less the same nets of the
-blocks drawn alone.
+rows and whose cells have the sizes of note 4.31. The floorplan's share is
+the core's net less the same nets of the blocks drawn alone, taken on the
+second drawing (commit 23cf9c2). The estimates of the code lines, PRE's and
+MID_EN's lines and VCM were made after the first drawing.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Estimate before drawing
+     - Estimate
      - First drawing
      - Present drawing
-     - Floorplan share, present
+     - Floorplan share
    * - XP, XN
      - 390 fF
      - 446 fF, 442 fF
-     - 392 fF, 387 fF
+     - 377 fF, 372 fF
      - 40 fF
    * - OUTP, OUTN
      - 215 fF
      - 183 fF, 182 fF
-     - 163 fF, 162 fF
+     - 159 fF, 158 fF
      - 21 fF
    * - FBP, FBN
      - 120 fF
      - 119 fF
-     - 99 fF
+     - 96 fF
      - 2 fF
    * - INP, INN
      - 116 fF
      - 117 fF
-     - 96 fF
+     - 94 fF
      - 0 fF
+   * - en4_buf to en0_buf
+     - 180 fF to 250 fF
+     - 243 fF to 353 fF
+     - 177 fF to 357 fF
+     -
+   * - pre_buf, mid_en_buf
+     - 10 fF
+     - 21 fF, 14 fF
+     - 21 fF, 14 fF
+     -
+   * - VCM
+     - 20 fF
+     - 117 fF
+     - 117 fF
+     -
 
 The estimate scaled each block's input net by its width, while the
 coupling on an input net follows the finger count instead (109 fF on the
 self pair's input against 116 fF at one unit in the first drawing). Most of
 an input net's wiring is coupling to the cell's own gate nets (GN and GP)
 through the transmission gates' strips, and each gate net carried 18 fF to
-30 fF of wiring in the first drawing, 9 fF to 27 fF in the present one,
+30 fF of wiring in the first drawing, 9 fF to 27 fF in the second,
 nearly independent of the cell's size.
 
 4.31 Cutoff window on the drawn core
