@@ -68,23 +68,19 @@ listed in the table below.
 ======
 
 Every figure below comes from one run of ``make crossings`` on the design
-as signed off here: both integrators drawn and extracted (castor_integ, with
-parallel fingers merged), every other block from its schematic, the input
-buffers driving their own lines, and no wiring between the blocks. The
-drawn core (castor_core) is not in these runs, because it misses its cutoff
-window at the slow corners (design review, note 4.31). The target runs each
-bench at each crossing with its own output folder, three runs at a time, one
-thread each, and took about 230 s of wall time. Each figure was made by
-exactly this command, with the bench and the corner of its table row::
+as signed off here: the whole core drawn and extracted (castor_core, with
+parallel fingers merged), with the unit length, dummy loads and X
+capacitance of design note 4.31. The target runs each bench at each crossing
+with its own output folder, three runs at a time, one thread each, and took
+about 280 s of wall time while other runs shared the machine. Each figure
+was made by exactly this command, with the bench and the corner of its
+table row::
 
    signoff sim crossings/castor_gmc_crossings.toml BENCH --corner CORNER --out build/crossings/CORNER/BENCH -j 1
 
-Every run simulated the extracted castor_integ. signoff's summary line
-("Schematic of castor_buf, castor_midrail, castor_dta") and its row lines
-("met on the schematic") name only the blocks that stay schematic, so each
-run's netlist was checked with ``tools/check_extracted.sh`` (42 of 42 runs
-held the extracted castor_integ). The benches run at the
-crossings are listed below.
+Every run simulated the extracted castor_core, as ``tools/check_extracted.sh``
+confirmed on each run's netlist (42 of 42 runs held the extracted
+castor_core). The benches run at the crossings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -137,52 +133,52 @@ between adjacent codes.
      - peaking (max 1 dB)
      - Status
    * - ss_cold
-     - 0.673
-     - 8.07
-     - 2.98
-     - 246
-     - 0.0327
+     - 1.04
+     - 8.1
+     - 3.23
+     - 237
+     - 0
      - met
    * - ss_cold_1v26
-     - 2.35
-     - 8.03
-     - 2.96
-     - 214
+     - 1.13
+     - 7.83
+     - 3.31
+     - 205
      - 0
      - met
    * - ff_hot_1v14
-     - 1.35
-     - 7.98
-     - 2.77
-     - 220
+     - 0.21
+     - 7.56
+     - 3.31
+     - 206
      - 0
      - met
    * - ss_cold_bcs
-     - 1.96
-     - 8.03
-     - 2.93
-     - 249
-     - 0.0458
+     - 1.14
+     - 8.09
+     - 3.22
+     - 237
+     - 0
      - met
    * - ss_hot_bcs
-     - 0.755
-     - 8.12
-     - 3.01
-     - 244
+     - 2.34
+     - 7.75
+     - 3.31
+     - 228
      - 0
      - met
    * - ff_cold_wcs
-     - 0.407
-     - 7.77
-     - 2.63
-     - 193
+     - 3.32
+     - 7.42
+     - 3.13
+     - 185
      - 0
      - met
    * - ff_hot_wcs
-     - 2.64
-     - 7.86
-     - 2.68
-     - 215
+     - 2.1
+     - 7.49
+     - 3.26
+     - 205
      - 0
      - met
 
@@ -205,25 +201,25 @@ listed below.
      - cm_loop (max 0.7 V/V)
      - Status
    * - ss_cold
-     - 0.424
+     - 0.418
      - met
    * - ss_cold_1v26
-     - 0.422
+     - 0.416
      - met
    * - ff_hot_1v14
-     - 0.403
+     - 0.395
      - met
    * - ss_cold_bcs
-     - 0.424
+     - 0.418
      - met
    * - ss_hot_bcs
-     - 0.419
+     - 0.412
      - met
    * - ff_cold_wcs
-     - 0.408
+     - 0.402
      - met
    * - ff_hot_wcs
-     - 0.4
+     - 0.392
      - met
 
 3.3 Mid-rail generator
@@ -240,25 +236,25 @@ starts from either rail, listed below.
      - midrail_start (max 20 ns)
      - Status
    * - ss_cold
-     - 17.9
+     - 19.4
      - met
    * - ss_cold_1v26
-     - 11.6
+     - 12.4
      - met
    * - ff_hot_1v14
-     - 8.15
+     - 8.57
      - met
    * - ss_cold_bcs
-     - 17.6
+     - 19.3
      - met
    * - ss_hot_bcs
-     - 14.7
+     - 16.2
      - met
    * - ff_cold_wcs
-     - 6.45
+     - 6.64
      - met
    * - ff_hot_wcs
-     - 6.91
+     - 7.14
      - met
 
 3.4 Power-down
@@ -274,25 +270,25 @@ The pd bench gave the supply current in power-down listed below.
      - pd_current (max 3 uA)
      - Status
    * - ss_cold
-     - 0.000727
+     - 0.000617
      - met
    * - ss_cold_1v26
-     - 0.00107
+     - 0.000916
      - met
    * - ff_hot_1v14
-     - 1.27
+     - 1.22
      - met
    * - ss_cold_bcs
-     - 0.000727
+     - 0.000617
      - met
    * - ss_hot_bcs
-     - 0.0258
+     - 0.0241
      - met
    * - ff_cold_wcs
-     - 0.0529
+     - 0.0468
      - met
    * - ff_hot_wcs
-     - 1.36
+     - 1.29
      - met
 
 3.5 Wake-up
@@ -316,34 +312,34 @@ times after the release of pd listed below.
      - 11
      - met
    * - ss_cold_1v26
-     - 28.4
+     - 28.7
      - 40
-     - 11.6
+     - 11.3
      - met
    * - ff_hot_1v14
-     - 27.7
+     - 27.8
      - 40
-     - 12.3
+     - 12.2
      - met
    * - ss_cold_bcs
-     - 28.9
+     - 29
      - 40
-     - 11.1
+     - 11
      - met
    * - ss_hot_bcs
-     - 28.5
+     - 28.9
      - 40
-     - 11.5
+     - 11.2
      - met
    * - ff_cold_wcs
-     - 27.5
+     - 27.6
      - 40
-     - 12.5
+     - 12.4
      - met
    * - ff_hot_wcs
-     - 27.2
+     - 27.4
      - 40
-     - 12.8
+     - 12.6
      - met
 
 4 Misses
@@ -353,5 +349,4 @@ No row was missed. The first run of the crossings, on the schematic
 integrator before it was drawn, left the power-down current unjudged at the
 three cold slow crossings, where the bench printed idle_ua under 1.2 nA and
 signoff took the figure for one that lacks its unit prefix. The pd bench now
-lists idle_ua in as_printed, and the same currents (0.000727 uA at ss_cold)
-are judged and met.
+lists idle_ua in as_printed, and such currents are judged and met.
