@@ -54,14 +54,11 @@ The macro's ports are listed below.
 ## 3 Results
 
 The figures below come from `signoff run signoff/castor_gmc.toml`, the CI
-run, with both integrators drawn and extracted (castor_integ) and every
-other block simulated from its schematic, with estimated wire loads between
-the blocks. Each figure is the worst over the five corners (tt, ss_cold,
-ss_hot, ff_cold, ff_hot) unless its row names fewer. signoff's own table
-calls these figures "schematic", because it does so while any block of a
-run is schematic; `tools/check_extracted.sh` confirms after the run that
-every run simulated the extracted integrator (signoff/pending, row
-extracted-label).
+run, with the whole analog core drawn and extracted (castor_core, parallel
+fingers merged into one device each). Each figure is the worst over the five
+corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless its row names fewer.
+`tools/check_extracted.sh` confirms after the run that every run that
+simulates an analog block held the extracted castor_core.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -97,10 +94,7 @@ precharge (pd falling just before a clock edge) at ss_cold.
 The whole analog core, castor_core, is drawn and signed off on its own by
 `signoff run signoff/castor_core.toml`, and the drawn integrator by
 `signoff run signoff/castor_integ.toml`. Their figures come from the
-extracted layouts. The core misses its cutoff window at the slow corners
-(SIGNOFF OPEN, row core_cutoff in signoff/pending), so its extracted netlist
-is not yet in the castor_gmc benches above (design review, notes 4.30 and
-4.31). castor_integ ends SIGNOFF PASS.
+extracted layouts, and both end SIGNOFF PASS.
 
 | Item | Limit | castor_core | castor_integ |
 |---|---|---|---|
@@ -170,7 +164,7 @@ layout/castor_core.tcl draws. The same target draws doc/castor_integ.png.
 
 ![Response at every code](doc/response.png)
 
-The plot is made by `make response` (ac bench at tt, extracted integrator).
+The plot is made by `make response` (ac bench at tt, extracted core).
 
 ## 4 Use
 
@@ -188,8 +182,7 @@ layouts and their merged netlists, runs the sequencer's Icarus and d_cosim smoke
 tests of the bench measurement code, of the LU.b script, of the extraction
 check, of the finger merging, of the flow's report reader, of the model
 benches and of the HD3 record's code, measures the layouts' LU.b distance,
-prints the extracted integrator's node capacitance at every corner
-(`make integ`), and then runs `signoff run` whole on
+and then runs `signoff run` whole on
 signoff/castor_integ.toml, signoff/castor_core.toml and
 signoff/castor_gmc.toml. `.ci/run` runs the same command after installing
 what it needs, and its last line gives the run's wall time and its CPU
