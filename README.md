@@ -62,34 +62,42 @@ simulates an analog block held the extracted castor_core.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Cutoff of the best code against 150 MHz | 7 % max | 2.33 % | ff_hot | extracted integrator |
-| Largest code step | 12 % max | 7.81 % | tt | extracted integrator |
-| Smallest code step (cutoff rises at every step) | 0.5 % min | 2.27 % | ff_cold | extracted integrator |
-| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 242 uVrms | ss_cold | extracted integrator |
-| Output noise at tt (stretch) | 300 uVrms max | 207 uVrms | tt | extracted integrator |
-| Passband peaking | 1 dB max | 0.033 dB | ss_cold | extracted integrator |
-| Common-mode loop gain at 1 MHz | 0.7 max | 0.424 | ss_cold | extracted integrator |
-| Mid-rail start-up to 1 % | 20 ns max | 18.0 ns | ss_cold | extracted integrator |
-| Output offset, 3 sigma of 30 samples | 25 mV max | 14.7 mV | ff_hot | extracted integrator |
-| Output settled after pd release | 60 ns max | 27.7 ns | ss_cold | extracted integrator |
-| READY after pd release | 60 ns max | 40.0 ns | ss_cold | extracted integrator |
-| READY less settling time | 0 ns min | 12.3 ns | ss_cold | extracted integrator |
-| Power-down supply current | 3 uA max | 1.36 uA | ff_hot | extracted integrator |
-| Supply power at code 15 | 3.5 mW max | 2.43 mW | tt | extracted integrator |
-| Gain at 20 MHz after READY | -1 dB to 1 dB | -0.11 dB | tt | extracted integrator |
-| 20 MHz gain less 600 MHz gain | 20 dB min | 22.2 dB | ff_hot | extracted integrator |
-| HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 48.3 dB | tt | extracted integrator |
+| Cutoff of the best code against 150 MHz | 7 % max | 3.26 % | ff_cold | extracted core |
+| Largest code step | 12 % max | 8.10 % | ss_cold | extracted core |
+| Smallest code step (cutoff rises at every step) | 0.5 % min | 3.12 % | ff_cold | extracted core |
+| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 237 uVrms | ss_cold | extracted core |
+| Output noise at tt (stretch) | 300 uVrms max | 199 uVrms | tt | extracted core |
+| Passband peaking | 1 dB max | 0 dB | every corner | extracted core |
+| Common-mode loop gain at 1 MHz | 0.7 max | 0.418 | ss_cold | extracted core |
+| Mid-rail start-up to 1 % | 20 ns max | 19.4 ns | ss_cold | extracted core |
+| Output offset, 3 sigma of 30 samples | 25 mV max | 18.9 mV | ff_hot | extracted core |
+| Output settled after pd release | 60 ns max | 29.0 ns | ss_cold | extracted core |
+| READY after pd release | 60 ns max | 40.0 ns | ss_cold | extracted core |
+| READY less settling time | 0 ns min | 11.0 ns | ss_cold | extracted core |
+| Power-down supply current | 3 uA max | 1.29 uA | ff_hot | extracted core |
+| Supply power at code 15 | 3.5 mW max | 2.72 mW | tt | extracted core |
+| Gain at 20 MHz after READY | -1 dB to 1 dB | -0.27 dB | tt | extracted core |
+| 20 MHz gain less 600 MHz gain | 20 dB min | 21.6 dB | ff_hot | extracted core |
+| HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 47.9 dB | tt | extracted core |
+
+The window's ends hold with this headroom: code 15 at ss_hot reaches
+146.64 MHz, 7.14 MHz (5.1 %) above the 139.5 MHz floor, and code 0 at
+ff_cold gives 154.89 MHz, 5.61 MHz (3.5 %) under the 160.5 MHz top. The code
+in use is 5 at tt, 14 at ss_cold, 15 at ss_hot, 0 at ff_cold and 2 at
+ff_hot.
 
 The project adds two rows of its own on the tuning steps under unit
 mismatch, run by the steps bench (16 codes, .ac only) over 30 fixed-seed
-samples at tt and ss_cold, and one on the wake-up with the shortest
-precharge (pd falling just before a clock edge) at ss_cold.
+samples at tt and ss_cold, one on the wake-up with the shortest precharge
+(pd falling just before a clock edge) at ss_cold, and one on the load of
+each digital pin, from the pins bench at tt.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Largest code step, 3 sigma of 30 samples | 12 % max | 10.16 % | ss_cold | extracted integrator |
-| Smallest code step, 3 sigma of 30 samples | 0.5 % min | 1.85 % | ss_cold | extracted integrator |
-| Output settled after pd release, shortest precharge | 60 ns max | 24.0 ns | ss_cold | extracted integrator |
+| Largest code step, 3 sigma of 30 samples | 12 % max | 10.22 % | ss_cold | extracted core |
+| Smallest code step, 3 sigma of 30 samples | 0.5 % min | 2.22 % | ss_cold | extracted core |
+| Output settled after pd release, shortest precharge | 60 ns max | 25.3 ns | ss_cold | extracted core |
+| Input capacitance of a digital pin at 1 MHz, largest | 20 fF max | 4.38 fF (EN4) | tt | extracted core |
 
 The whole analog core, castor_core, is drawn and signed off on its own by
 `signoff run signoff/castor_core.toml`, and the drawn integrator by
@@ -100,11 +108,11 @@ extracted layouts, and both end SIGNOFF PASS.
 |---|---|---|---|
 | DRC, kit KLayout deck | 0 errors | 0 errors | 0 errors |
 | LVS against the schematic levels | match | match | match |
-| Cutoff of the best code, castor_core alone, worst corner | 7 % max | 29.98 % (ss_hot, missed) | |
-| Window ends, castor_core alone | 139.5 MHz to 160.5 MHz | code 15 at ss_hot 105.0 MHz, 34.5 MHz short of 139.5 MHz; code 0 at ff_cold 115.0 MHz, 45.5 MHz inside 160.5 MHz | |
-| Unity-gain frequency step of castor_integ alone, worst corner | 12 % max | | 7.22 % |
-| Area | | 32,446 um2 | 4,905 um2 |
-| Largest N+ distance to a substrate tie (`make lub`) | 20 um max | 13.7 um | 12.7 um |
+| Cutoff of the best code, castor_core alone, worst corner | 7 % max | 3.26 % (ff_cold) | |
+| Unity-gain frequency step of castor_integ alone, worst corner | 12 % max | | 8.38 % (ss_hot) |
+| Area | | 34,475 um2 (114.0 um x 302.25 um) | 4,968 um2 |
+| Wiring capacitance | | 4,000 fF | 579 fF |
+| Largest N+ distance to a substrate tie (`make lub`) | 20 um max | 15.8 um | 14.2 um |
 
 The kit's DRC deck flags an N+ area only where no part of it lies within
 20 um of a substrate tie, so `tools/lub_distance.py` measures the farthest
@@ -116,24 +124,27 @@ The real-number model is checked against the transistors at every corner by
 two command benches. The model bench measures the cutoff at all 16 codes and
 a 100 mV step at the code in use, and the statistics bench the noise in three
 bands, the offset sigma and, at tt, HD3. The model's parameters come from the
-two-ports, noise and transfer of the transconductors, each at its own width,
-so every figure is a prediction: none is compared with the run that made
-its parameter. The figures below come from the CI run named in section 4
-(extracted integrator for the transistor side). Only model_cutoff is a row
-of the specification; the others are the project's own.
+two-ports, noise and transfer of the transconductors, each drawn alone at its
+own width and extracted, and the rest of nodes X and Y from the drawn core in
+place, so every figure is a prediction: none is compared with the run that
+made its parameter. The figures below come from the CI run named in section
+4 (extracted core for the transistor side). Only model_cutoff is a row of the
+specification; the others are the project's own. signoff's table calls the
+model rows "schematic", because the two-port deck biases the blocks drawn
+alone from a schematic mid-rail generator.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Model cutoff against the transistors, worst of 16 codes | 4 % max | 1.31 % | ss_cold | model against extracted integrator |
-| Model step response, RMS difference, no time shift | 3 % max | 0.82 % | ss_cold | model against extracted integrator |
-| Model noise, worst of three bands, against .noise | 20 % max | 6.13 % | ss_cold | model against extracted integrator |
-| Model offset sigma against 30 samples of other seeds | 20 % max | 35.1 % (missed, pending) | ff_hot | model against extracted integrator |
-| Model HD3 less the transistors', 300 mVpp, 30 MHz | -3 dB to 3 dB | 1.44 dB | tt | model against extracted integrator |
+| Model cutoff against the transistors, worst of 16 codes | 4 % max | 0.92 % | ff_cold | model against extracted core |
+| Model step response, RMS difference, no time shift | 3 % max | 0.89 % | ss_cold | model against extracted core |
+| Model noise, worst of three bands, against .noise | 20 % max | 6.08 % | ss_cold | model against extracted core |
+| Model offset sigma against 30 samples of other seeds | 20 % max | 26.0 % (missed, pending) | tt | model against extracted core |
+| Model HD3 less the transistors', 300 mVpp, 30 MHz | -3 dB to 3 dB | 1.08 dB | tt | model against extracted core |
 
-The offset row misses at tt and ff_hot and stands in signoff/pending. The
-model carries the sigma of seeds 1 to 30 and is judged on seeds 31 to 60,
-and two 30-sample sigmas scatter by about 19% at one standard deviation
-(design review, note 4.21).
+The offset row misses at tt and stands in signoff/pending. The model carries
+the sigma of seeds 1 to 30 and is judged on seeds 31 to 60, and two
+30-sample sigmas scatter by about 19% at one standard deviation (design
+review, note 4.21).
 
 The sequencer's rows run once, at tt. The figures come from the same
 sign-off run.
@@ -146,12 +157,14 @@ sign-off run.
 | Setup slack, slow and fast corners, 5 % derate | 0 ns min | 1.391 ns |
 | Hold slack, slow and fast corners, 5 % derate | 0 ns min | 0.111 ns |
 
-Four planted faults are caught by the sign-off run: gm_bit_swap (two cells
-on each other's code bit, caught by step_rise), damping_ratio_swap (the
-damping transconductor 1.83 instead of 1.38 times the integrators, caught by
+Five planted faults are caught by the sign-off runs: gm_bit_swap (the 8-
+and 4-finger cells on each other's code bit in schematic and layout, caught
+by step_rise), damping_ratio_swap (the core's damping transconductor 1.83
+instead of 1.38 times the integrators in schematic and layout, caught by
 model_cutoff), seq_ready_early (READY one settle cycle early, caught by
-sequencer_bench) and, in signoff/castor_integ.toml, integ_axis_contact
-(caught by LVS).
+sequencer_bench), in signoff/castor_integ.toml integ_axis_contact (caught by
+LVS), and in signoff/castor_core.toml core_code_contact (a via from the
+en3_buf spine landing on GD's EN2 line, caught by LVS).
 
 The datasheet is doc/datasheet.rst. The crossing runs outside CI are
 recorded in doc/crossings.rst, and the design review and design notes in
@@ -178,8 +191,8 @@ make test
 ```
 
 `make test` builds the leaf-cell netlists, the sequencer library, the
-layouts and their merged netlists, runs the sequencer's Icarus and d_cosim smoke tests, the
-tests of the bench measurement code, of the LU.b script, of the extraction
+layouts and their merged netlists, runs the sequencer's Icarus and d_cosim
+smoke tests, the tests of the bench measurement code, of the LU.b script, of the extraction
 check, of the finger merging, of the flow's report reader, of the model
 benches and of the HD3 record's code, measures the layouts' LU.b distance,
 and then runs `signoff run` whole on
@@ -189,23 +202,12 @@ what it needs, and its last line gives the run's wall time and its CPU
 seconds (user plus system of every process it started), against a budget of
 7,200 CPU seconds.
 
-A clean-clone run of .ci/run at commit b391087, with an empty HOME on an
-otherwise idle 8-core machine, took 1043 s of wall time and 5158 CPU
-seconds. Of the wall time, the castor_gmc rows took 740 s and its planted
-faults 251 s. An earlier run at commit 074c60c, which ran the statistics
-bench's nominal operating point twice, gave the same figures in 1225 s and
-5484 CPU seconds, and a run at commit 535a580, which changed only documents
-and the pending list's wording, took 1225 s and 5806 CPU seconds, and a
-run at commit fad984e, which only merged the model bench's file readers,
-gave the same figures in 1056 s and 5187 CPU seconds. The CPU
-seconds of one commit vary by about a tenth from run to run. The two model benches take about 2,100 of the CPU seconds:
-the model bench about 85 s a corner, run again at every corner by the
-damping fault, and the statistics bench about 350 s at each corner of the
-offset row, most of it the 60 mismatch samples, and about 95 s at the
-other two. A drawn core with about twice the devices in every filter bench
-would take the total to roughly 10,000 CPU seconds at today's step sizes and
-sample counts, so that work must bring its own savings (design review,
-note 4.26).
+A clean-clone run of .ci/run at commit 8549ea3, with an empty HOME and
+PYTHON_EXE unset on an 8-core machine that other runs shared, took 1148 s of
+wall time and 4596 CPU seconds. Every figure in section 3 comes from that
+run. Merging the parallel fingers of the drawn blocks (design review, note
+4.29) is what keeps the whole core within the budget. The CPU seconds of
+each bench are given in the design review, note 4.34.
 
 Longer runs are make targets outside CI. Their results are committed.
 
@@ -214,7 +216,7 @@ Longer runs are make targets outside CI. Their results are committed.
 | `make model-params` | Statistics bench at every corner | model/params/CORNER/castor_gmc_params.svh |
 | `make model-records` | Model bench at every corner | doc/records/cutoff_steps.rst and cutoff_corners.png |
 | `make datasheet-plots` | wake and statistics benches at tt | doc/wake.png and doc/noise.png |
-| `make hd3-blocks` | HD3 at tt with one block at a time replaced by a linear equivalent (diagnosis only) | doc/records/hd3_blocks.rst |
+| `make hd3-blocks` | HD3 at tt with one block at a time replaced by a linear equivalent (diagnosis only; the committed record was made before the core was drawn and was not rerun) | doc/records/hd3_blocks.rst |
 | `make schematic-plots` | xschem's SVG export of the three leaf cells | doc/castor_dta_sch.png, doc/castor_buf_sch.png, doc/castor_midrail_sch.png |
 | `make crossings` | Shortest benches at the corner crossings | build/crossings, summarised in doc/crossings.rst |
 | `make flow`, `make seq-bench`, `make seq-reset` | The sequencer's flow and testbenches alone | build/flow, build/rtl |
