@@ -69,7 +69,27 @@ time) on the extracted core of the sign-off run, pin wire included.
    * - Pin
      - Capacitance
      - Limit (project)
-PIN_TABLE
+   * - EN4
+     - 4.38 fF
+     - 20 fF max
+   * - EN3
+     - 3.68 fF
+     - 20 fF max
+   * - EN2
+     - 3.68 fF
+     - 20 fF max
+   * - EN1
+     - 3.69 fF
+     - 20 fF max
+   * - EN0
+     - 3.70 fF
+     - 20 fF max
+   * - PRE
+     - 3.80 fF
+     - 20 fF max
+   * - MID_EN
+     - 3.74 fF
+     - 20 fF max
 
 The sequencer castor_seq drives EN, PRE and MID_EN. Its ports are listed
 below.
@@ -145,82 +165,82 @@ fingers merged into one device each, which the source column calls
      - Source
    * - Cutoff of the best code against 150 MHz
      - 7% max
-     - 2.33%
-     - ff_hot
+     - 3.26%
+     - ff_cold
      - extracted core
    * - Largest code step
      - 12% max
-     - 7.84%
-     - tt
+     - 8.10%
+     - ss_cold
      - extracted core
    * - Smallest code step
      - 0.5% min
-     - 2.30%
+     - 3.12%
      - ff_cold
      - extracted core
    * - Output noise, 1 MHz to 1 GHz
      - 400 uVrms max
-     - 242 uVrms
+     - 237 uVrms
      - ss_cold
      - extracted core
    * - Output noise at tt (stretch)
      - 300 uVrms max
-     - 207 uVrms
+     - 199 uVrms
      - tt
      - extracted core
    * - Passband peaking
      - 1 dB max
-     - 0.033 dB
-     - ss_cold
+     - 0 dB
+     - every corner
      - extracted core
    * - Common-mode loop gain at 1 MHz
      - 0.7 max
-     - 0.424
+     - 0.418
      - ss_cold
      - extracted core
    * - Mid-rail start-up to 1%
      - 20 ns max
-     - 18.1 ns
+     - 19.4 ns
      - ss_cold
      - extracted core
    * - Output offset, 3 sigma of 30 samples
      - 25 mV max
-     - 14.7 mV
+     - 18.9 mV
      - ff_hot
      - extracted core
    * - Power-down supply current
      - 3 uA max
-     - 1.36 uA
+     - 1.29 uA
      - ff_hot
      - extracted core
    * - Supply power at code 15
      - 3.5 mW max
-     - 2.43 mW
+     - 2.72 mW
      - tt
      - extracted core
    * - Gain at 20 MHz after READY
      - -1 dB to 1 dB
-     - -0.11 dB
+     - -0.27 dB
      - tt
      - extracted core
    * - 20 MHz gain less 600 MHz gain
      - 20 dB min
-     - 22.1 dB
+     - 21.6 dB
      - ff_hot
      - extracted core
    * - HD3 at 300 mVpp, 30 MHz (stretch)
      - 40 dB min
-     - 48.3 dB
+     - 47.9 dB
      - tt
      - extracted core
    * - Largest code step, 3 sigma of 30 samples
      - 12% max
-     - 10.17%
+     - 10.22%
      - ss_cold
      - extracted core
    * - Smallest code step, 3 sigma of 30 samples
      - 0.5% min
-     - 1.81%
+     - 2.22%
      - ss_cold
      - extracted core
 
@@ -233,22 +253,24 @@ static controls.
 
 The cutoff at every code and corner is plotted below for the transistors and
 for the model. The grey band is the 139.5 MHz to 160.5 MHz window. The
-nominal tuning range is 2.2:1 (104.4 MHz to 230.1 MHz at tt), and the code
-in use is 6 at tt, 13 at ss_cold, 15 at ss_hot, 0 at ff_cold and 3 at
-ff_hot. The step table of every corner, each step against its ideal value,
+nominal tuning range is 2.1:1 (107.1 MHz to 227.2 MHz at tt), and the code
+in use is 5 at tt, 14 at ss_cold, 15 at ss_hot, 0 at ff_cold and 2 at
+ff_hot. At the window's ends code 15 reaches 146.64 MHz at ss_hot, 5.1%
+above 139.5 MHz, and code 0 gives 154.89 MHz at ff_cold, 3.5% under
+160.5 MHz. The step table of every corner, each step against its ideal value,
 is in doc/records/cutoff_steps.rst.
 
 .. image:: records/cutoff_corners.png
 
 The response at every code at tt is plotted below (ac bench, extracted
-integrator, ``make response``).
+core, ``make response``).
 
 .. image:: response.png
 
 6 Noise
 =======
 
-The output noise density at tt and code 6 is plotted below, from the
+The output noise density at tt and code 5 is plotted below, from the
 transistors' .noise and from a 10 us transient record of the model
 (``make datasheet-plots``). The model injects the transconductors' own
 output current noise, white with a flicker corner near 3 MHz, at X and Y,
@@ -296,7 +318,7 @@ against the clock. Every count is a parameter of castor_seq.
      - ready rises
 
 The whole circuit with the sequencer in d_cosim gives the figures below (wake
-bench, extracted integrator, 100 mV held at the input, clean-clone CI run).
+bench, extracted core, 100 mV held at the input, clean-clone CI run).
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +330,7 @@ bench, extracted integrator, 100 mV held at the input, clean-clone CI run).
      - Corner
    * - Output within 1% of final after pd release
      - 60 ns max
-     - 27.7 ns
+     - 29.0 ns
      - ss_cold
    * - READY after pd release
      - 60 ns max
@@ -316,11 +338,11 @@ bench, extracted integrator, 100 mV held at the input, clean-clone CI run).
      - ss_cold
    * - READY less settling time
      - 0 ns min
-     - 12.3 ns
+     - 11.0 ns
      - ss_cold
    * - Output settled, pd falling just before an edge
      - 60 ns max
-     - 23.9 ns
+     - 25.3 ns
      - ss_cold
 
 The wake-up transient at tt is plotted below with pd falling at 8.2 ns
@@ -356,15 +378,16 @@ path. The files in model/params/ are copies of the statistics bench's own
    * - STEP_NS
      - Integration step, 0.01 ns
    * - UNIT_*, INTEG_*, DAMP_*, SELF_*, CROSS_*
-     - Tables of 16 codes for castor_gm at widths 1, 1.38, 0.72 and 0.83 and
-       for the extracted castor_integ: GM, TAU, TAU11, CB, C11, CM, G22,
-       C22, from their two-ports at 1 MHz and 150 MHz with input and output
-       held at VCM
+     - Tables of 16 codes for the transconductors drawn alone at widths 1,
+       1.38, 0.72 and 0.83 and for the drawn castor_integ, each extracted:
+       GM, TAU, TAU11, CB, C11, CM, G22, C22, from their two-ports at 1 MHz
+       and 150 MHz with input and output held at VCM
    * - INPUT_GM, INPUT_TAU
      - The input transconductor's gm and lag through its 500 ohm source
    * - C_REST_X, C_REST_Y
-     - The rest of each node: trim MIM, wire estimates, ADC load and the
-       precharge switches
+     - The rest of each node: the drawn core's node in place less the
+       blocks drawn alone (precharge switches, wiring between the blocks),
+       and the ADC load on Y
    * - NOISE_X_WHITE, NOISE_X_CORNER, NOISE_Y_WHITE, NOISE_Y_CORNER
      - Output current noise of the transconductors at each node, white
        density and flicker corner, from each width's .noise
@@ -387,7 +410,7 @@ the model's own in Icarus. The statistics bench (``benches/model/run.py
 statistics``) adds noise, offset and, at tt, HD3, each judged against
 transistor runs that did not make the parameter. The figures below come
 from both benches at each corner (the sign-off run named in the README,
-extracted integrator on the transistor side).
+extracted core on the transistor side).
 
 .. list-table::
    :header-rows: 1
@@ -401,40 +424,40 @@ extracted integrator on the transistor side).
      - HD3 difference (limit 3 dB)
      - Code in use
    * - tt
-     - 0.67%
-     - 0.43%
-     - 1.66%
-     - 32.5% (missed)
-     - 1.44 dB
-     - 6
+     - 0.22%
+     - 0.34%
+     - 3.06%
+     - 26.0% (missed)
+     - 1.08 dB
+     - 5
    * - ss_cold
-     - 1.25%
-     - 0.85%
-     - 6.13%
-     - 10.7%
-     - not run
-     - 13
-   * - ss_hot
      - 0.48%
-     - 0.62%
-     - 3.78%
+     - 0.89%
+     - 6.08%
+     - 1.5%
+     - not run
+     - 14
+   * - ss_hot
+     - 0.22%
+     - 0.55%
+     - 3.37%
      - not run
      - not run
      - 15
    * - ff_cold
-     - 1.25%
-     - 0.51%
-     - 3.20%
+     - 0.92%
+     - 0.37%
+     - 3.12%
      - not run
      - not run
      - 0
    * - ff_hot
-     - 0.91%
-     - 0.47%
+     - 0.63%
+     - 0.23%
      - 3.95%
-     - 35.1% (missed)
+     - 7.2%
      - not run
-     - 3
+     - 2
 
 The noise figure is the worst of three bands (1 MHz to 10 MHz, 10 MHz to
 100 MHz and 100 MHz to 1 GHz) of a 10 us record of the model against the
@@ -444,10 +467,12 @@ or large-signal operation, which ngspice cannot simulate. The offset figure
 compares the model's sigma, which comes from samples of seeds 1 to 30, with
 samples of seeds 31 to 60. It shows whether a 30-sample sigma predicts
 another 30 samples, and its own scatter is about 19% (design review, note
-4.21), so the misses at tt and ff_hot are listed as open items. The HD3
+4.21), so the miss at tt is listed as an open item. The HD3
 figure is the model's HD3 less the transistors' at 300 mVpp and 30 MHz. A
-planted fault (the damping transconductor sized 1.83 instead of 1.38 times
-the integrators) is caught by the cutoff row.
+planted fault (the core's damping transconductor sized 1.83 instead of
+1.38 times the integrators, in schematic and layout) is caught by the cutoff
+row, because the model takes the damping transconductor drawn alone at its
+design width.
 
 The model's HD3 against amplitude, frequency and code is recorded in
 doc/records/hd3.rst (``make model-records``), and the diagnosis of which
@@ -461,9 +486,10 @@ castor_seq is checked by a self-checking testbench around the model at tt
 (tests/rtl/seq_model_tb.sv, 334 checks, 0 failures), which wakes the model
 at every code, releases pd at eight phases against the clock, and sends pd
 pulses from 0.1 ns to 20 ns wide in the synchroniser, the precharge, the
-settle count and while READY is high. READY comes 36.0 ns to 40.0 ns after
-the pd fall, at least 9.6 ns after the model's output is within 1% of its
-final value. An Icarus reset test (tests/rtl/seq_reset_tb.sv, 48 cases)
+settle count and while READY is high. In the sign-off run on the drawn
+core's parameters, READY came at most 39.99 ns after the pd fall, and the
+model's output was within 1% of its final value by 29.22 ns at worst. An
+Icarus reset test (tests/rtl/seq_reset_tb.sv, 48 cases)
 finds no unknown output after reset.
 
 The stock OpenROAD flow takes castor_seq through sg13g2_stdcell at the slow
@@ -523,20 +549,24 @@ figures below from ``signoff run signoff/castor_core.toml`` and
      - match
    * - Cutoff of the best code, castor_core alone, worst corner
      - 7% max
-     - CORE_CUTOFF
+     - 3.26% (ff_cold)
      -
    * - Unity-gain frequency step, castor_integ alone, worst corner
      - 12% max
      -
-     - 7.22%
+     - 8.38% (ss_hot)
    * - Area
      -
-     - CORE_AREA
-     - 4,905 um2
+     - 34,475 um2 (114.0 um x 302.25 um)
+     - 4,968 um2
+   * - Wiring capacitance
+     -
+     - 4,000 fF
+     - 579 fF
    * - Largest N+ distance to a substrate tie (``make lub``)
      - 20 um max
-     - 13.7 um
-     - 12.7 um
+     - 15.8 um
+     - 14.2 um
 
 .. image:: castor_core.png
 
