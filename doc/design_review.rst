@@ -1479,6 +1479,91 @@ The tests of the model bench compared their known answers within a tolerance
 of 1e-3 absolute, which no femtofarad or picosecond figure could miss. They
 now compare relative to the expected value.
 
+4.34 CPU budget of each bench on the drawn core
+-----------------------------------------------
+
+The clean-clone CI run at commit 8549ea3 took 4,596 CPU seconds and 1,148 s
+of wall time, with every filter bench on the extracted core. The CPU time of
+each bench is given below, from one ``signoff sim signoff/castor_gmc.toml
+BENCH --corner tt`` under ``/usr/bin/time`` (user plus system time, signoff's
+extraction included), and the number of runs that the CI makes of it. The
+steps and offset benches were run with two samples, so their figure a run is
+an estimate for one sample. The CI's share is the product, which at the slow
+corners runs higher than at tt. The budget column is what each bench may
+take in CI, so that the whole run stays within 7,200 CPU seconds with the
+calibration benches added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU s a run at tt
+     - Runs in CI
+     - CPU s in CI, estimate
+     - Budget in CI
+   * - ac
+     - 14.6
+     - 10 (5 corners, gm_bit_swap at 5)
+     - 150
+     - 250
+   * - steps
+     - about 7 a sample
+     - 60 samples
+     - 420
+     - 500
+   * - offset
+     - about 5 a sample
+     - 90 samples
+     - 450
+     - 500
+   * - filter
+     - 72.3
+     - 5
+     - 360
+     - 450
+   * - wake
+     - 53.5
+     - 6
+     - 320
+     - 400
+   * - hd3, power, pins
+     - 14.8, 9.3, 8.4
+     - 1 each
+     - 32
+     - 50
+   * - midrail, cm, pd
+     - 19.8, 8.9, 11.8
+     - 5 each
+     - 200
+     - 250
+   * - model
+     - 146.0
+     - 10 (5 corners, damping_ratio_swap at 5)
+     - 1,460
+     - 1,600
+   * - model_stats
+     - 298.8 (tt, with 60 mismatch samples)
+     - 5
+     - 1,100
+     - 1,200
+   * - castor_core and castor_integ sign-offs, builds, logic, flow and tests
+     -
+     -
+     - not measured apart
+     - 900
+
+The estimates of the benches add up to about 4,500 CPU seconds against the
+4,596 s of the whole run, which also holds the other items of the last row,
+so the estimates taken from tt run high. The budgets add up to 6,100 CPU
+seconds, which leaves about 1,100 s for the
+calibration benches (oscillation start from a defined kick at the extreme
+corners, the calibrated cutoff, and the calibration logic bench). The model
+bench takes the largest share, because its two-port deck holds the drawn
+core as well as every transconductor drawn alone, and the damping fault
+runs it again at every corner. A second 2-core machine was not available,
+so the wall time on 2 cores was not measured. At 4,596 CPU seconds it is at
+least 38 minutes there, within CI's 120.
+
 5 Review of the re-sized unit
 =============================
 
