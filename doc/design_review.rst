@@ -1560,9 +1560,8 @@ calibration benches (oscillation start from a defined kick at the extreme
 corners, the calibrated cutoff, and the calibration logic bench). The model
 bench takes the largest share, because its two-port deck holds the drawn
 core as well as every transconductor drawn alone, and the damping fault
-runs it again at every corner. A second 2-core machine was not available,
-so the wall time on 2 cores was not measured. At 4,596 CPU seconds it is at
-least 38 minutes there, within CI's 120.
+runs it again at every corner. The run was not repeated on 2 cores. At
+4,596 CPU seconds it needs at least 38 minutes there, within CI's 120.
 
 5 Review of the re-sized unit
 =============================
