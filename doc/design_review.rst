@@ -1237,13 +1237,32 @@ through the transmission gates' strips, and each gate net carried 18 fF to
 30 fF of wiring in the first drawing, 9 fF to 27 fF in the second,
 nearly independent of the cell's size.
 
+The failures met while drawing the core, each with its fix:
+
+- The buffer row's pins came out with an instance prefix after flattening
+  (castor_misc_0.EN4), so the row is drawn in the top cell.
+- INP and INN were dropped because their labels sat only on the Gin
+  instance's metal. A short piece of top-cell Metal4 now lies under each.
+- The kit's generator draws widths on a 10 nm grid, so the self pair's PMOS
+  finger came out at 0.54 um against 0.5328 um and the cross pair's NMOS at
+  0.18 um against 0.1743 um, which LVS refused. Such fingers are drawn one
+  grid step narrower with their diffusion grown 5 nm on the side away from
+  the gate contact, which keeps every width within 0.5%.
+- That 5 nm strip broke the poly end-cap rule (Gat.c, 504 places) and the
+  N-well enclosure (NW.c, 4 places), so poly and N-well are grown by the
+  same 5 nm.
+- With the tiles over the centre of each half row, the one-finger cell's
+  tile line landed over its finger and left a gate track under the Metal2
+  minimum area (M2.d). Short tracks are lengthened.
+- The 12-finger tile's input line came within 0.14 um of the core's VDD
+  strap (M3.b), so the core's half width went from 55 um to 57 um.
+
 4.31 Cutoff window on the drawn core
 ------------------------------------
 
 With the drawn core first extracted into the filter benches the top code
 could not reach the window at the slow corners. Each attempt below was run
-with
-``signoff sim`` on a configuration that lists castor_core with its layout,
+with ``signoff sim`` on a configuration that lists castor_core with its layout,
 at the corners named.
 
 .. list-table::
