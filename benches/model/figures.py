@@ -165,10 +165,10 @@ def two_port_tables(path_in, path_out):
     """Per-code tables of every block's lumped quantities, the input's gm and lag, and the rest of X and Y.
 
     The last column of each sweep is node X (input sweep) or Y (output
-    sweep) of the drawn core in place, driven with the other node held. The rest of a node is
-    what they hold beyond the blocks drawn alone, at 1 MHz: the mid-rail
-    generator's switches, the X trim, the wiring between the blocks, and the
-    ADC load for Y.
+    sweep) of the drawn core in place, driven with the other node held. The
+    rest of a node is what it holds beyond the blocks drawn alone, at 1 MHz:
+    the mid-rail generator's switches, the wiring between the blocks, and
+    the ADC load for Y.
     """
     rows = CODES * 3
     frequency, driven_in = read_sweep(path_in, 2 * len(BLOCKS) + 2, rows)
