@@ -31,8 +31,8 @@ vdi    vdi  0   dc 0 ac 0
 vdo    vdo  0   dc 0 ac 0
 
 * Every transconductor as drawn at its own width rather than scaled from the
-* unit, because gm of the 0.21 um unit finger is not proportional to its width
-* (the 1.38 damping cell draws 34 uS less than 1.38 units at tt).
+* unit, because gm of the 0.21 um unit finger is not proportional to its
+* width.
 xpu    ua ub uc ud un1 un2 vdi vdo cm twoport
 xgu    ua ub uc ud e4 e3 e2 e1 e0 vdd 0 castor_gin
 xpi    ia ib ic id in1 in2 vdi vdo cm twoport
