@@ -1057,12 +1057,14 @@ switch gates of every cell on the line: 667 fF on EN4, 494 fF on EN3,
 MID_EN (``signoff sim signoff/castor_gmc.toml pins --corner tt`` on the
 schematic levels of commit 399d98a). After the rename the schematic reads
 1.99 fF on every code pin and MID_EN and 2.26 fF on PRE, one buffer's input.
-The project row pin_cap holds the largest to 20 fF at tt, which leaves room
-for the pin wire of the drawn core.
+The project row pin_cap holds the largest to 20 fF at tt. On the drawn core,
+with each pin's wire, the clean-clone run of note 4.34 read 4.38 fF on EN4
+and 3.68 fF to 3.80 fF on the other pins.
 
 The buffers now add their delay to the wake-up. At ss_cold the schematic
 core (before it was drawn) settled 28.96 ns after the pd fall, against
-27.7 ns with the pins on the lines.
+27.7 ns with the pins on the lines, and the drawn core settles in 29.02 ns
+in the same run.
 
 4.28 Power budget for the third order
 -------------------------------------
