@@ -53,8 +53,8 @@ The macro's ports are listed below.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/castor_gmc.toml`, the CI
-run, with the whole analog core drawn and extracted (castor_core, parallel
+The figures below come from `signoff run signoff/castor_gmc.toml` in the
+clean-clone CI run at commit 8549ea3 (section 4), with the whole analog core drawn and extracted (castor_core, parallel
 fingers merged into one device each). Each figure is the worst over the five
 corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless its row names fewer.
 `tools/check_extracted.sh` confirms after the run that every run that
@@ -259,5 +259,5 @@ transient.
 | crossings/ | Configuration of the corner crossings, run by `make crossings` outside CI |
 | tools/ | Leaf-cell netlisting, LU.b distance, finger merging of extracted netlists and extraction checks |
 | records/ | Diagnostic configuration and decks of the HD3-by-block record, outside CI |
-| tests/ | Measurement, LU.b, extraction-check, flow-reader and model-bench tests, sequencer testbenches, planted faults |
+| tests/ | Measurement, LU.b, extraction-check, finger-merging, flow-reader and model-bench tests, sequencer testbenches, planted faults |
 | doc/ | Datasheet, design review and notes, crossing results, model records, plots and their scripts |
