@@ -54,20 +54,21 @@ $(BLOCK_GDS) &: layout/castor_blocks.tcl $(LAYOUT_LIB)
 # LVS schematics
 # ----------------------------------------------------------------------------
 
-$(INTEG_SPICE): $(INTEG_LEVELS)
+# Each LVS schematic is its levels in order, under one comment line
+define LVS_LEVELS
 	@mkdir -p $(@D)
-	( echo "* castor_integ levels for LVS, written by mk/layout.mk from $(INTEG_LEVELS)"; \
-	  for level in $(INTEG_LEVELS); do cat $$level; echo; done ) > $@
+	( echo "* $(basename $(@F)) levels for LVS, written by mk/layout.mk from $^"; \
+	  for level in $^; do cat $$level; echo; done ) > $@
+endef
+
+$(INTEG_SPICE): $(INTEG_LEVELS)
+	$(LVS_LEVELS)
 
 $(BLOCK_SPICE): $(BLOCK_LEVELS)
-	@mkdir -p $(@D)
-	( echo "* castor_blocks levels for LVS, written by mk/layout.mk from $(BLOCK_LEVELS)"; \
-	  for level in $(BLOCK_LEVELS); do cat $$level; echo; done ) > $@
+	$(LVS_LEVELS)
 
 $(CORE_SPICE): $(CORE_LEVELS)
-	@mkdir -p $(@D)
-	( echo "* castor_core levels for LVS, written by mk/layout.mk from $(CORE_LEVELS)"; \
-	  for level in $(CORE_LEVELS); do cat $$level; echo; done ) > $@
+	$(LVS_LEVELS)
 
 # ----------------------------------------------------------------------------
 # Pictures for the documents
