@@ -33,7 +33,9 @@ rsn    cm   inn 500
 vinjp  fbp  outp dc 0 ac 1
 vinjn  fbn  outn dc 0 ac 1
 
-xdut   inp inn outp outn fbp fbn vcm e4 e3 e2 e1 e0 pre mid vdd 0 castor_core
+xdut   inp inn outp outn fbp fbn vcm e4 e3 e2 e1 e0 pre mid cal calclk vdd 0 castor_core
+vcal   cal  0   0
+cclk   calclk 0   10f
 
 cadcp  outp 0   0.1p
 cadcn  outn 0   0.1p

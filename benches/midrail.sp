@@ -29,7 +29,8 @@ evcm   cm   0   vcm 0 1
 rsp    cm   inp 500
 rsn    cm   inn 500
 
-xdut   inp inn outp outn vcm e e e e e pre mid vdd 0 castor_gmc
+xdut   inp inn outp outn vcm e e e e e pre mid e calclk vdd 0 castor_gmc
+cclk   calclk 0   10f
 
 cadcp  outp 0   0.1p
 cadcn  outn 0   0.1p

@@ -19,7 +19,8 @@ vcmd   cm   0   {vdd/2}
 rsp    cm   inp 500
 rsn    cm   inn 500
 
-xdut   inp inn outp outn vcm low low low low low low low vdd 0 castor_gmc
+xdut   inp inn outp outn vcm low low low low low low low low calclk vdd 0 castor_gmc
+cclk   calclk 0   10f
 
 cadcp  outp 0   0.1p
 cadcn  outn 0   0.1p

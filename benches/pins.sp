@@ -1,6 +1,6 @@
 * Castor-GMC pins bench: input capacitance of the digital pins
 * ============================================================================
-* pins.sp   Capacitance of EN4 to EN0, PRE and MID_EN at code 15
+* pins.sp   Capacitance of EN4 to EN0, PRE, MID_EN and CAL at code 15
 * ============================================================================
 
 * KLU, since Sparse 1.3 reorders the matrix at every analysis
@@ -18,7 +18,7 @@ let code = 15
 
 * Each pin in turn carries 1 V of ac on its static level. The source's current
 * leads its voltage by 90 degrees, so the capacitance is -Im(i) / w.
-foreach pin ve4 ve3 ve2 ve1 ve0 vpre vmid
+foreach pin ve4 ve3 ve2 ve1 ve0 vpre vmid vcal
   alter $pin ac = 1
   ac lin 1 1e6 1e6
   let farad = -imag(i($pin)) / (2 * pi * 1e6)

@@ -84,3 +84,6 @@ rs1    ve1s  e1   1
 rs0    ve0s  e0   1
 rspre  vepres pre 1
 rsmid  vemids mid 1
+
+* normal mode
+vcal   cal    0   0

@@ -11,3 +11,4 @@ ve3    e3   0   0
 ve2    e2   0   0
 ve1    e1   0   0
 ve0    e0   0   0
+vcal   cal  0   0

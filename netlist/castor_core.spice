@@ -4,8 +4,13 @@
 * G1's inputs are pins of their own, so that a testbench can open the
 * common-mode loop there. Internal code lines carry a _buf suffix because
 * ngspice ignores case, and en4 would otherwise be the pin EN4.
+*
+* With CAL high the filter is its own oscillator for calibration: Gin is off,
+* GD's mode part takes its input from the other side, and the squarer drives
+* CAL_CLK. In every mode GD keeps 1.38 units of common-mode conductance at Y,
+* so the common-mode loop gain stays as in normal mode.
 
-.subckt castor_core INP INN OUTP OUTN FBP FBN VCM EN4 EN3 EN2 EN1 EN0 PRE MID_EN VDD VSS
+.subckt castor_core INP INN OUTP OUTN FBP FBN VCM EN4 EN3 EN2 EN1 EN0 PRE MID_EN CAL CAL_CLK VDD VSS
 
 * digital input buffers
 xb4     EN4    en4_buf    VDD VSS castor_buf
@@ -15,9 +20,17 @@ xb1     EN1    en1_buf    VDD VSS castor_buf
 xb0     EN0    en0_buf    VDD VSS castor_buf
 xbpre   PRE    pre_buf    VDD VSS castor_buf
 xbmid   MID_EN mid_en_buf VDD VSS castor_buf
+xbcal   CAL    cal_buf    VDD VSS castor_buf
+
+* Gin's code lines, low while calibrating
+xgt4    en4_buf cal_buf gin4_buf VDD VSS castor_gate
+xgt3    en3_buf cal_buf gin3_buf VDD VSS castor_gate
+xgt2    en2_buf cal_buf gin2_buf VDD VSS castor_gate
+xgt1    en1_buf cal_buf gin1_buf VDD VSS castor_gate
+xgt0    en0_buf cal_buf gin0_buf VDD VSS castor_gate
 
 * input transconductor
-xgin    INP INN XP XN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=1
+xgin    INP INN XP XN gin4_buf gin3_buf gin2_buf gin1_buf gin0_buf VDD VSS castor_gm ws=1
 
 * first integrator, fed back from the output with its sides crossed. Its
 * outputs are on X, which needs no MIM.
@@ -26,13 +39,20 @@ xint1   FBP FBN XN XP en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm 
 * second integrator
 xint2   XP XN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_integ
 
-* damping transconductor, input tied to output
-xgd     OUTP OUTN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=1.38
+* damping transconductor: a self-loaded part and a mode part whose input the
+* swap crosses while calibrating, so that the crossed part then outweighs the
+* self-loaded one by 0.14 units at every code
+xgds    OUTP OUTN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=0.62
+xswap   OUTP OUTN GDP GDN cal_buf VDD VSS castor_swap
+xgdm    GDP GDN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=0.76
 
 * common-mode control at X
 xcmfb   XP XN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_cmfb
 
 * mid-rail generator and precharge
 xmid    mid_en_buf pre_buf VCM XP XN OUTP OUTN VDD VSS castor_midrail
+
+* calibration clock, off unless calibrating
+xsq     OUTP OUTN cal_buf CAL_CLK VDD VSS castor_squarer
 
 .ends castor_core

@@ -69,7 +69,8 @@ eyp4   eyp4 cm  vdo 0 0.5
 eyn4   eyn4 cm  vdo 0 -0.5
 vyp    eyp4 cyp  0
 vyn    eyn4 cyn  0
-xcore  cip cin cyp cyn cvcm e4 e3 e2 e1 e0 0 mid vdd 0 castor_gmc
+xcore  cip cin cyp cyn cvcm e4 e3 e2 e1 e0 0 mid 0 calclk vdd 0 castor_gmc
+cclk   calclk 0   10f
 
 .csparam noise_code = {noise_code}
 .csparam block_noise = {block_noise}
