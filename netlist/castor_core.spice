@@ -41,11 +41,11 @@ xint2   XP XN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_i
 
 * damping transconductor: a self-loaded part and a mode part whose input the
 * swap crosses while calibrating, so that the crossed part then outweighs the
-* self-loaded one by 0.28 units at every code, which the losses at ff_hot
+* self-loaded one by 0.62 units at every code, which the losses at ss_cold
 * need (design notes, calibration method)
-xgds    OUTP OUTN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=0.55
+xgds    OUTP OUTN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=0.38
 xswap   OUTP OUTN GDP GDN cal_buf VDD VSS castor_swap
-xgdm    GDP GDN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=0.83
+xgdm    GDP GDN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=1.00
 
 * common-mode control at X
 xcmfb   XP XN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_cmfb
