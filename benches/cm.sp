@@ -1,6 +1,6 @@
 * Castor-GMC cm bench: common-mode loop gain opened at G1's inputs
 * ============================================================================
-* cm.sp   Common-mode loop gain at 1 MHz, every code
+* cm.sp   Common-mode loop gain at 1 MHz, every code, either mode
 * ============================================================================
 
 * KLU, since Sparse 1.3 reorders the matrix at every analysis
@@ -34,7 +34,10 @@ vinjp  fbp  outp dc 0 ac 1
 vinjn  fbn  outn dc 0 ac 1
 
 xdut   inp inn outp outn fbp fbn vcm e4 e3 e2 e1 e0 pre mid cal calclk vdd 0 castor_core
-vcal   cal  0   0
+
+* calibration mode with cal_mode = 1
+.param cal_mode = 0
+vcal   cal  0   {cal_mode * vdd}
 cclk   calclk 0   10f
 
 cadcp  outp 0   0.1p
