@@ -6,8 +6,8 @@
 
 source [file join [file dirname [info script]] castor_lib.tcl]
 
-dict for {block scale} $gm_scales {
-    gm_block castor_$block $scale {in_p INP in_n INN out_p OUTP out_n OUTN}
+foreach block {gin gd gc_self gc_cross} {
+    gm_block castor_$block [dict get $gm_scales $block] {in_p INP in_n INN out_p OUTP out_n OUTN}
     load castor_$block
     gds write castor_$block.gds
 }

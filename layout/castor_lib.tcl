@@ -17,10 +17,13 @@ set gm_cells {
 }
 
 # Transconductor widths as multiples of the integrator's, for the blocks
-# drawn in the core and on their own
+# drawn in the core and on their own. The core draws GD as its two parts,
+# while the model takes GD whole.
 set gm_scales {
     gin         1.0
     gd          1.38
+    gd_self     0.38
+    gd_mode     1.00
     gc_self     0.72
     gc_cross    0.83
 }
