@@ -12,7 +12,8 @@ source [file join [file dirname [info script]] castor_lib.tcl]
 # ----------------------------------------------------------------------------
 
 set input_scale    [dict get $gm_scales gin]
-set damping_scale  [dict get $gm_scales gd]
+set gd_self_scale  [dict get $gm_scales gd_self]
+set gd_mode_scale  [dict get $gm_scales gd_mode]
 set self_scale     [dict get $gm_scales gc_self]
 set cross_scale    [dict get $gm_scales gc_cross]
 set integ_mim      6.5
@@ -31,6 +32,74 @@ set buffer_devices {
     MP1    sg13_lv_pmos   AB     A     VDD     1.0    0.13    1
     MN2    sg13_lv_nmos   Y      AB    VSS     1.0    0.13    2
     MP2    sg13_lv_pmos   Y      AB    VDD     2.0    0.13    2
+}
+
+# Code line gate, one a code line
+#   name   model          drain  gate  source  width  length  fingers
+set gate_devices {
+    MMN    sg13_lv_nmos   MB     M     VSS     0.3    0.13    1
+    MMP    sg13_lv_pmos   MB     M     VDD     0.6    0.13    1
+    MNA    sg13_lv_nmos   YB     A     S1      1.0    0.13    1
+    MNB    sg13_lv_nmos   S1     MB    VSS     1.0    0.13    1
+    MPA    sg13_lv_pmos   YB     A     VDD     1.0    0.13    1
+    MPB    sg13_lv_pmos   YB     MB    VDD     1.0    0.13    1
+    MN2    sg13_lv_nmos   Y      YB    VSS     1.0    0.13    2
+    MP2    sg13_lv_pmos   Y      YB    VDD     2.0    0.13    2
+}
+
+# GD input swap and calibration squarer, split into tiles no taller than
+# the buffer row's largest
+set calibration_tiles {
+    swap_p {
+        MSN    sg13_lv_nmos   SB       cal_buf     VSS     0.5    0.13    1
+        MSP    sg13_lv_pmos   SB       cal_buf     VDD     1.0    0.13    1
+        MPN    sg13_lv_nmos   OUTP     SB          GDP     1.0    0.13    6
+        MPP    sg13_lv_pmos   OUTP     cal_buf     GDP     2.0    0.13    6
+        MXPN   sg13_lv_nmos   OUTN     cal_buf     GDP     1.0    0.13    6
+        MXPP   sg13_lv_pmos   OUTN     SB          GDP     2.0    0.13    6
+    }
+    swap_n {
+        MNN    sg13_lv_nmos   OUTN     SB          GDN     1.0    0.13    6
+        MNP    sg13_lv_pmos   OUTN     cal_buf     GDN     2.0    0.13    6
+        MXNN   sg13_lv_nmos   OUTP     cal_buf     GDN     1.0    0.13    6
+        MXNP   sg13_lv_pmos   OUTP     SB          GDN     2.0    0.13    6
+    }
+    first_stage {
+        MEN    sg13_lv_nmos   SQ_ENB   cal_buf     VSS     0.3    0.13    1
+        MEP    sg13_lv_pmos   SQ_ENB   cal_buf     VDD     0.6    0.13    1
+        MFN    sg13_lv_nmos   SQ_FOOT  cal_buf     VSS     1.0    0.13    1
+        MHP    sg13_lv_pmos   SQ_HEAD  SQ_ENB      VDD     1.0    0.13    2
+        MAN    sg13_lv_nmos   SQ_A     OUTP        SQ_FOOT 0.21   0.39    2
+        MAP    sg13_lv_pmos   SQ_A     OUTP        SQ_HEAD 0.74   0.39    2
+        MBN    sg13_lv_nmos   SQ_B     OUTN        SQ_FOOT 0.21   0.39    2
+        MBP    sg13_lv_pmos   SQ_B     OUTN        SQ_HEAD 0.74   0.39    2
+    }
+    restore {
+        MA2N   sg13_lv_nmos   SQ_A2    SQ_A        VSS     0.5    0.13    1
+        MA2P   sg13_lv_pmos   SQ_A2    SQ_A        VDD     1.0    0.13    1
+        MB2N   sg13_lv_nmos   SQ_B2    SQ_B        VSS     0.5    0.13    1
+        MB2P   sg13_lv_pmos   SQ_B2    SQ_B        VDD     1.0    0.13    1
+        MA3N   sg13_lv_nmos   SQ_A3    SQ_A2       VSS     0.5    0.13    1
+        MA3P   sg13_lv_pmos   SQ_A3    SQ_A2       VDD     1.0    0.13    1
+        MB3N   sg13_lv_nmos   SQ_B3    SQ_B2       VSS     0.5    0.13    1
+        MB3P   sg13_lv_pmos   SQ_B3    SQ_B2       VDD     1.0    0.13    1
+    }
+    latch_set {
+        MQNA   sg13_lv_nmos   SQ_Q     SQ_A3       SQ_S    1.0    0.13    1
+        MQNB   sg13_lv_nmos   SQ_S     SQ_QB       VSS     1.0    0.13    1
+        MQPA   sg13_lv_pmos   SQ_Q     SQ_A3       VDD     1.0    0.13    1
+        MQPB   sg13_lv_pmos   SQ_Q     SQ_QB       VDD     1.0    0.13    1
+        MON    sg13_lv_nmos   CAL_CLK  SQ_Q        VSS     1.0    0.13    1
+        MOP    sg13_lv_pmos   CAL_CLK  SQ_Q        VDD     1.0    0.13    2
+    }
+    latch_reset {
+        MRNA   sg13_lv_nmos   SQ_QB    SQ_B3       SQ_R    1.0    0.13    1
+        MRNB   sg13_lv_nmos   SQ_R     SQ_Q        VSS     1.0    0.13    1
+        MRPA   sg13_lv_pmos   SQ_QB    SQ_B3       VDD     1.0    0.13    1
+        MRPB   sg13_lv_pmos   SQ_QB    SQ_Q        VDD     1.0    0.13    1
+        MAK    sg13_lv_nmos   SQ_A     SQ_ENB      VSS     0.3    0.13    1
+        MBK    sg13_lv_nmos   SQ_B     SQ_ENB      VSS     0.3    0.13    1
+    }
 }
 
 # Precharge switches and mid-rail generator, one tile each, in their order
@@ -69,10 +138,16 @@ set midrail_tiles {
 
 # Vertical Metal5 lines through every block, P side at x < 0 and the N side
 # mirrored. Code lines sit on the axis, where each block's enable lines meet.
-set code_x  {en4_buf -1.0 en3_buf -0.5 en2_buf 0.0 en1_buf 0.5 en0_buf 1.0}
+set code_x   {en4_buf -1.0 en3_buf -0.5 en2_buf 0.0 en1_buf 0.5 en0_buf 1.0}
 set x_spine  -3.0
 set y_spine  -5.0
 set fb_spine -5.6
+set gd_spine -5.6
+
+# Gin's gated code lines run from the calibration row to Gin alone. They are
+# kept 4 um from the X spines, because a line beside X over the core's
+# height would add to C_X, which sets the cutoff.
+set gin_x    {gin4_buf -7.0 gin3_buf -7.5 gin2_buf -8.0 gin1_buf -8.5 gin0_buf -9.0}
 
 # ----------------------------------------------------------------------------
 # Transconductor blocks
@@ -81,15 +156,16 @@ set fb_spine -5.6
 # Nets name the block's own ports here and label nothing, because the
 # core's labels alone must name the flattened nets.
 set blocks [dict create]
-dict set blocks gin   [gm_block castor_gin $input_scale {in_p INP in_n INN out_p XP out_n XN} $trim_mim 0 $half_width]
-dict set blocks integ [gm_block castor_integ 1.0 {in_p INP in_n INN out_p OUTP out_n OUTN} $integ_mim 0 $half_width]
-dict set blocks int1  [gm_block castor_int1 1.0 {in_p INP in_n INN out_p OUTP out_n OUTN} $int1_mim 0 $half_width]
-dict set blocks gd    [gm_block castor_gd $damping_scale {in_p OUTP in_n OUTN out_p OUTP out_n OUTN} 0 0 $half_width]
-dict set blocks self  [gm_block castor_cmfb_self $self_scale {in_p XP in_n XN out_p XP out_n XN} 0 0 $half_width]
-dict set blocks cross [gm_block castor_cmfb_cross $cross_scale {in_p XP in_n XN out_p XN out_n XP} 0 0 $half_width]
+dict set blocks gin     [gm_block castor_gin $input_scale {in_p INP in_n INN out_p XP out_n XN} $trim_mim 0 $half_width]
+dict set blocks integ   [gm_block castor_integ 1.0 {in_p INP in_n INN out_p OUTP out_n OUTN} $integ_mim 0 $half_width]
+dict set blocks int1    [gm_block castor_int1 1.0 {in_p INP in_n INN out_p OUTP out_n OUTN} $int1_mim 0 $half_width]
+dict set blocks gd_self [gm_block castor_gd_self $gd_self_scale {in_p OUTP in_n OUTN out_p OUTP out_n OUTN} 0 0 $half_width]
+dict set blocks gd_mode [gm_block castor_gd_mode $gd_mode_scale {in_p GDP in_n GDN out_p OUTP out_n OUTN} 0 0 $half_width]
+dict set blocks self    [gm_block castor_cmfb_self $self_scale {in_p XP in_n XN out_p XP out_n XN} 0 0 $half_width]
+dict set blocks cross   [gm_block castor_cmfb_cross $cross_scale {in_p XP in_n XN out_p XN out_n XP} 0 0 $half_width]
 
 # ----------------------------------------------------------------------------
-# Buffers and mid-rail row
+# Device rows
 # ----------------------------------------------------------------------------
 
 set parts castor_core_parts
@@ -112,100 +188,142 @@ proc split_kind {devices kind} {
     return $result
 }
 
-set row_tiles {}
+# Height of a row from its base to its substrate tie rail
+proc row_height {row_tiles} {
+    set p_height 0
+    set n_height 0
+    foreach devices $row_tiles {
+        set p_height [expr {max($p_height, [tcl::mathop::+ 0 {*}[slice_heights [list [split_kind $devices p]]]])}]
+        set n_height [expr {max($n_height, [tcl::mathop::+ 0 {*}[slice_heights [list [split_kind $devices n]]]])}]
+    }
+    return [dict create p $p_height n $n_height top [expr {0.4 + 0.36 + 0.35 + $p_height + 1.0 + $n_height + 0.35}]]
+}
+
+# Tiles side by side from the left edge, PMOS over the N-well tie rail at
+# base + 0.4, NMOS under the substrate tie rail on top. A net in channels
+# leaves its tiles on a Metal4 channel, which reaches its spine where there
+# is one. Each net in pins is labelled once, on its first tile line.
+proc device_row {name row_tiles base channels spine_x pins} {
+    global half_width
+    set size   [row_height $row_tiles]
+    set well   [expr {$base + 0.4}]
+    set bottom [expr {$well + 0.36 + 0.35}]
+    set p_top  [expr {$bottom + [dict get $size p]}]
+    set n_base [expr {$p_top + 1.0}]
+    set top    [expr {$base + [dict get $size top]}]
+
+    # channel heights, one Metal4 line a net
+    set channel_y [dict create]
+    foreach net $channels index [lsearch -all $channels *] {
+        dict set channel_y $net [expr {$bottom + 1.0 + 0.5 * $index}]
+    }
+
+    set cursor [expr {-$half_width + 1.5}]
+    set channel_x [dict create]
+    set labelled {}
+    foreach devices $row_tiles {
+        set p_devices [split_kind $devices p]
+        set n_devices [split_kind $devices n]
+        set left  [dict get [tile_plan $devices 0] left]
+        set plan  [tile_plan $devices [expr {$cursor - $left}]]
+        set reach [draw_tile $plan $p_devices [slice_heights [list $p_devices]] $bottom \
+                                   $n_devices [slice_heights [list $n_devices]] $n_base]
+        dict for {net x} [dict get $plan line_x] {
+            set ys [dict get $reach $net]
+            if {$net eq "VSS"} {
+                lappend ys [expr {$top + 0.18}]
+                stack $x [expr {$top + 0.18}] 1 3 2
+            } elseif {$net eq "VDD"} {
+                lappend ys [expr {$well + 0.18}]
+                stack $x [expr {$well + 0.18}] 1 3 2
+            } elseif {[dict exists $channel_y $net]} {
+                lappend ys [dict get $channel_y $net]
+                via via3 $x [dict get $channel_y $net]
+                dict lappend channel_x $net $x
+            }
+            line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+            if {$net in $pins && $net ni $labelled} {
+                port_label $net metal3 $x [tcl::mathfunc::min {*}$ys]
+                lappend labelled $net
+            }
+        }
+        set cursor [expr {[dict get $plan right] + 1.0}]
+    }
+    if {$cursor > $half_width - 1.5} {error "castor_core: the $name row needs [expr {$cursor + 1.5}] um a side"}
+    puts [format "castor_core: %s row %.2f um high, tiles to x = %.2f um" $name [dict get $size top] [expr {$cursor - 1.0}]]
+
+    # channels, out to the spines where there is one
+    foreach net $channels {
+        set xs [dict get $channel_x $net]
+        if {[dict exists $spine_x $net]} {
+            lappend xs [dict get $spine_x $net]
+            via via4 [dict get $spine_x $net] [dict get $channel_y $net]
+        }
+        line4 [dict get $channel_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
+    tie_rail n [expr {-$half_width + 0.4}] [expr {$half_width - 0.4}] $well
+    tie_rail p [expr {-$half_width}] $half_width $top
+    rect nwell [expr {-$half_width}] $base $half_width [expr {$p_top + 0.1}]
+    return [dict create well $well top $top channel_y $channel_y channel_x $channel_x]
+}
+
+# ----------------------------------------------------------------------------
+# Buffer row: input buffers, precharge switches and mid-rail generator
+# ----------------------------------------------------------------------------
+
+set buffer_tiles {}
 foreach {pin net} {EN4 en4_buf EN3 en3_buf EN2 en2_buf EN1 en1_buf EN0 en0_buf PRE pre_buf MID_EN mid_en_buf} {
-    lappend row_tiles [table_devices $buffer_devices [list A $pin Y $net AB ${net}_b]]
+    lappend buffer_tiles [table_devices $buffer_devices [list A $pin Y $net AB ${net}_b]]
 }
-foreach {tile table} $midrail_tiles {lappend row_tiles [table_devices $table {}]}
+foreach {tile table} $midrail_tiles {lappend buffer_tiles [table_devices $table {}]}
 
-set p_stacks {}
-set n_stacks {}
-foreach devices $row_tiles {
-    lappend p_stacks [split_kind $devices p]
-    lappend n_stacks [split_kind $devices n]
+set buffer_row [device_row buffer $buffer_tiles 0 \
+    {en4_buf en3_buf en2_buf en1_buf en0_buf XP pre_buf OUTP mid_en_buf OUTN PREB VCM XN} \
+    [dict merge $code_x [dict create XP $x_spine XN [expr {-$x_spine}] OUTP $y_spine OUTN [expr {-$y_spine}]]] \
+    {EN4 EN3 EN2 EN1 EN0 PRE MID_EN VCM}]
+
+# ----------------------------------------------------------------------------
+# Calibration row: CAL buffer, code line gates, GD input swap and squarer
+# ----------------------------------------------------------------------------
+
+# Drawn under the buffer row, so that the X spines do not reach it. The swap
+# sits between the Y spines and the GD mode part's input spines.
+set calibration_row_tiles [list [table_devices $buffer_devices {A CAL Y cal_buf AB cal_buf_b}]]
+foreach bit {4 3 2 1 0} {
+    lappend calibration_row_tiles [table_devices $gate_devices \
+        [list A en${bit}_buf M cal_buf Y gin${bit}_buf MB gate${bit}_mb YB gate${bit}_yb S1 gate${bit}_s1]]
 }
-set p_height 0
-set n_height 0
-foreach stack $p_stacks {set p_height [expr {max($p_height, [tcl::mathop::+ 0 {*}[slice_heights [list $stack]]])}]}
-foreach stack $n_stacks {set n_height [expr {max($n_height, [tcl::mathop::+ 0 {*}[slice_heights [list $stack]]])}]}
+foreach {tile table} $calibration_tiles {lappend calibration_row_tiles [table_devices $table {}]}
 
-set row_well    0.4
-set row_bottom  [expr {$row_well + 0.36 + 0.35}]
-set row_p_top   [expr {$row_bottom + $p_height}]
-set row_n_base  [expr {$row_p_top + 1.0}]
-set row_top     [expr {$row_n_base + $n_height + 0.35}]
-
-# Channel heights for the nets that leave a tile, one Metal4 line each
-set channels {en4_buf en3_buf en2_buf en1_buf en0_buf XP pre_buf OUTP mid_en_buf OUTN PREB VCM XN}
-set channel_y [dict create]
-foreach net $channels index [lsearch -all $channels *] {
-    dict set channel_y $net [expr {$row_bottom + 1.0 + 0.5 * $index}]
-}
-set spine_x [dict merge $code_x [dict create XP $x_spine XN [expr {-$x_spine}] OUTP $y_spine OUTN [expr {-$y_spine}]]]
-
-set cursor [expr {-$half_width + 1.5}]
-set channel_x [dict create]
-set pins {EN4 EN3 EN2 EN1 EN0 PRE MID_EN}
-set vcm_labelled 0
-foreach devices $row_tiles p_devices $p_stacks n_devices $n_stacks {
-    set left  [dict get [tile_plan $devices 0] left]
-    set plan  [tile_plan $devices [expr {$cursor - $left}]]
-    set reach [draw_tile $plan $p_devices [slice_heights [list $p_devices]] $row_bottom \
-                               $n_devices [slice_heights [list $n_devices]] $row_n_base]
-    dict for {net x} [dict get $plan line_x] {
-        set ys [dict get $reach $net]
-        if {$net eq "VSS"} {
-            lappend ys [expr {$row_top + 0.18}]
-            stack $x [expr {$row_top + 0.18}] 1 3 2
-        } elseif {$net eq "VDD"} {
-            lappend ys [expr {$row_well + 0.18}]
-            stack $x [expr {$row_well + 0.18}] 1 3 2
-        } elseif {[dict exists $channel_y $net]} {
-            lappend ys [dict get $channel_y $net]
-            via via3 $x [dict get $channel_y $net]
-            dict lappend channel_x $net $x
-        }
-        line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-        if {$net in $pins || ($net eq "VCM" && !$vcm_labelled)} {
-            port_label $net metal3 $x [tcl::mathfunc::min {*}$ys]
-            if {$net eq "VCM"} {set vcm_labelled 1}
-        }
-    }
-    set cursor [expr {[dict get $plan right] + 1.0}]
-}
-if {$cursor > $half_width - 1.5} {error "castor_core: the buffer row needs [expr {$cursor + 1.5}] um a side"}
-
-# channels, out to the spines where there is one
-foreach net $channels {
-    set xs [dict get $channel_x $net]
-    if {[dict exists $spine_x $net]} {
-        lappend xs [dict get $spine_x $net]
-        via via4 [dict get $spine_x $net] [dict get $channel_y $net]
-    }
-    line4 [dict get $channel_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
-
-tie_rail n [expr {-$half_width + 0.4}] [expr {$half_width - 0.4}] $row_well
-tie_rail p [expr {-$half_width}] $half_width $row_top
-rect nwell [expr {-$half_width}] 0 $half_width [expr {$row_p_top + 0.1}]
+# The row's substrate tie rail keeps 1 um from the buffer row's N-well
+set calibration_base [expr {-1.0 - 0.36 - [dict get [row_height $calibration_row_tiles] top]}]
+set calibration_row [device_row calibration $calibration_row_tiles $calibration_base \
+    {en4_buf en3_buf en2_buf en1_buf en0_buf gin4_buf gin3_buf gin2_buf gin1_buf gin0_buf cal_buf SB
+     OUTP OUTN GDP GDN SQ_ENB SQ_A SQ_B SQ_A3 SQ_B3 SQ_Q SQ_QB} \
+    [dict merge $code_x $gin_x [dict create OUTP $y_spine OUTN [expr {-$y_spine}] GDP $gd_spine GDN [expr {-$gd_spine}]]] \
+    {CAL CAL_CLK}]
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Above the buffer row, bottom to top. int1 feeds X from the output, so its
-# outputs cross the axis, and the cross-coupled common-mode pair does the same.
+# Above the buffer row, bottom to top. GD's mode part is next to the row, so
+# its input spines from the swap are short. int1 feeds X from the output, so
+# its outputs cross the axis, and the cross-coupled common-mode pair does the
+# same.
 set floorplan {
-    gd     castor_gd          gd
-    int2   castor_integ       integ
-    int1   castor_int1        int1
-    cross  castor_cmfb_cross  cross
-    self   castor_cmfb_self   self
-    gin    castor_gin         gin
+    gd_mode  castor_gd_mode     gd_mode
+    gd_self  castor_gd_self     gd_self
+    int2     castor_integ       integ
+    int1     castor_int1        int1
+    cross    castor_cmfb_cross  cross
+    self     castor_cmfb_self   self
+    gin      castor_gin         gin
 }
 
 set base [dict create]
-set y $row_top
+set y [dict get $buffer_row top]
 foreach {instance cellname block} $floorplan {
     place $cellname 0 $y
     dict set base $instance $y
@@ -261,10 +379,14 @@ foreach side {p n} {
     reach X$other [output_to cross cross $side [expr {-$x_spine}] $track]
     reach X$other [output_to int1 int1 $side [expr {-$x_spine}] $track]
 
-    # X into int2, Y out of it and through GD
+    # X into int2, Y out of it and through both GD parts
     reach X$side [input_to int2 integ $side $x_spine]
     reach Y$side [output_to int2 integ $side $y_spine outp_y]
-    reach Y$side [input_to gd gd $side $y_spine] [output_to gd gd $side $y_spine outp_y]
+    reach Y$side [input_to gd_self gd_self $side $y_spine] [output_to gd_self gd_self $side $y_spine outp_y]
+    reach Y$side [output_to gd_mode gd_mode $side $y_spine outp_y]
+
+    # GD mode part's input from the swap
+    reach G$side [input_to gd_mode gd_mode $side $gd_spine]
 
     # feedback input of int1
     reach F$side [input_to int1 int1 $side $fb_spine]
@@ -280,9 +402,12 @@ foreach side {p n} net {INP INN} {
 }
 set mirror 0
 
-# spines down into the buffer row
-foreach side {p n} net {XP XN} {reach X$side [dict get $channel_y $net]}
-foreach side {p n} net {OUTP OUTN} {reach Y$side [dict get $channel_y $net]}
+# spines down into the rows
+foreach side {p n} net {XP XN} {reach X$side [dict get $buffer_row channel_y $net]}
+foreach side {p n} net {OUTP OUTN} {
+    reach Y$side [dict get $buffer_row channel_y $net] [dict get $calibration_row channel_y $net]
+}
+foreach side {p n} net {GDP GDN} {reach G$side [dict get $calibration_row channel_y $net]}
 
 # The feedback pins sit beside the output pins, at the top of int2, where
 # the macro ties each pair.
@@ -291,11 +416,14 @@ foreach side {p n} {reach F$side $pin_y; reach Y$side $pin_y}
 
 foreach {spine x net} [list Xp $x_spine XP Xn [expr {-$x_spine}] XN \
                             Yp $y_spine OUTP Yn [expr {-$y_spine}] OUTN \
-                            Fp $fb_spine FBP Fn [expr {-$fb_spine}] FBN] {
+                            Fp $fb_spine FBP Fn [expr {-$fb_spine}] FBN \
+                            Gp $gd_spine GDP Gn [expr {-$gd_spine}] GDN] {
     set ys [dict get $reach $spine]
     line5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     if {[string match F* $spine] || [string match Y* $spine]} {
         port_label $net metal5 $x $pin_y
+    } elseif {[string match G* $spine]} {
+        net_label $net metal5 $x [dict get $calibration_row channel_y $net]
     } else {
         net_label $net metal5 $x [expr {[dict get $base int2] + 1.0}]
     }
@@ -305,20 +433,36 @@ foreach {spine x net} [list Xp $x_spine XP Xn [expr {-$x_spine}] XN \
 # Code lines
 # ----------------------------------------------------------------------------
 
+# Every block but Gin, from the calibration row's gates up
 dict for {net x} $code_x {
     set enable [string toupper [lindex [split $net _] 0]]
-    set ys [list [dict get $channel_y $net]]
+    set ys [list [dict get $calibration_row channel_y $net]]
     foreach {instance cellname block} $floorplan {
+        if {$instance eq "gin"} continue
         set y [expr {[dict get $blocks $block enable_y $enable] + [dict get $base $instance]}]
         via via4 $x $y
         lappend ys $y
     }
     line5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    net_label $net metal5 $x [dict get $channel_y $net]
+    net_label $net metal5 $x [dict get $buffer_row channel_y $net]
 }
+
+# Gin's gated lines, on its enable lines drawn out from the axis to them
+dict for {net x} $gin_x {
+    set enable [string toupper [string map {gin en} [lindex [split $net _] 0]]]
+    set y [expr {[dict get $blocks gin enable_y $enable] + [dict get $base gin]}]
+    line4 $y $x 0
+    via via4 $x $y
+    set low [dict get $calibration_row channel_y $net]
+    line5 $x $low $y
+    net_label $net metal5 $x $low
+}
+
 foreach net {pre_buf mid_en_buf} {
-    net_label $net metal4 [expr {[lindex [dict get $channel_x $net] 0] + 0.25}] [dict get $channel_y $net]
+    net_label $net metal4 [expr {[lindex [dict get $buffer_row channel_x $net] 0] + 0.25}] [dict get $buffer_row channel_y $net]
 }
+net_label cal_buf metal4 [expr {[lindex [dict get $calibration_row channel_x cal_buf] 0] + 0.25}] \
+    [dict get $calibration_row channel_y cal_buf]
 
 # ----------------------------------------------------------------------------
 # Supplies
@@ -327,7 +471,7 @@ foreach net {pre_buf mid_en_buf} {
 # Well rails joined by Metal3 straps at both edges; the substrate rails are
 # shared where the blocks meet.
 set strap_x [expr {-$half_width + 0.8}]
-set wells [list [expr {$row_well + 0.18}]]
+set wells [list [expr {[dict get $calibration_row well] + 0.18}] [expr {[dict get $buffer_row well] + 0.18}]]
 foreach {instance cellname block} $floorplan {
     lappend wells [expr {[at $instance $block rail_well] + 0.18}]
 }
@@ -336,7 +480,16 @@ foreach x [list $strap_x [expr {-$strap_x}]] {
     line $x [lindex $wells 0] [lindex $wells end]
 }
 port_label VDD metal3 $strap_x [lindex $wells 0]
-port_label VSS metal1 0 [expr {$row_top + 0.06}]
+
+# The calibration row's substrate rail is apart from the others, so Metal5
+# straps outside the well straps join it to the buffer row's.
+set tie_x [expr {$half_width - 0.25}]
+set ties [list [expr {[dict get $calibration_row top] + 0.18}] [expr {[dict get $buffer_row top] + 0.18}]]
+foreach x [list -$tie_x $tie_x] {
+    foreach y $ties {stack $x $y 1 5 {2 3 4}}
+    line5 $x {*}$ties
+}
+port_label VSS metal1 0 [expr {[dict get $buffer_row top] + 0.06}]
 
 # ----------------------------------------------------------------------------
 # Flat copy and GDS
