@@ -145,9 +145,9 @@ set fb_spine -5.6
 set gd_spine -5.6
 
 # Gin's gated code lines run from the calibration row to Gin alone. They are
-# kept 4 um from the X spines, because a line beside X over the core's
-# height would add to C_X, which sets the cutoff.
-set gin_x    {gin4_buf -7.0 gin3_buf -7.5 gin2_buf -8.0 gin1_buf -8.5 gin0_buf -9.0}
+# kept 8 um from the X spines and 6 um from Y's, because a line beside X
+# over the core's height would add to C_X, which sets the cutoff.
+set gin_x    {gin4_buf -11.0 gin3_buf -11.5 gin2_buf -12.0 gin1_buf -12.5 gin0_buf -13.0}
 
 # ----------------------------------------------------------------------------
 # Transconductor blocks
@@ -288,7 +288,10 @@ set buffer_row [device_row buffer $buffer_tiles 0 \
 # ----------------------------------------------------------------------------
 
 # Drawn under the buffer row, so that the X spines do not reach it. The swap
-# sits between the Y spines and the GD mode part's input spines.
+# sits between the Y spines and the GD mode part's input spines. The Y
+# channels are the row's highest, to keep the Y spines short, and each has
+# its own GD input channel on one side, which follows it in normal mode, and
+# a quiet line between it and the other side.
 set calibration_row_tiles [list [table_devices $buffer_devices {A CAL Y cal_buf AB cal_buf_b}]]
 foreach bit {4 3 2 1 0} {
     lappend calibration_row_tiles [table_devices $gate_devices \
@@ -299,8 +302,8 @@ foreach {tile table} $calibration_tiles {lappend calibration_row_tiles [table_de
 # The row's substrate tie rail keeps 1 um from the buffer row's N-well
 set calibration_base [expr {-1.0 - 0.36 - [dict get [row_height $calibration_row_tiles] top]}]
 set calibration_row [device_row calibration $calibration_row_tiles $calibration_base \
-    {en4_buf en3_buf en2_buf en1_buf en0_buf gin4_buf gin3_buf gin2_buf gin1_buf gin0_buf cal_buf SB
-     OUTP OUTN GDP GDN SQ_ENB SQ_A SQ_B SQ_A3 SQ_B3 SQ_Q SQ_QB} \
+    {en4_buf en3_buf en2_buf en1_buf en0_buf gin4_buf gin3_buf gin2_buf gin1_buf gin0_buf
+     SQ_A3 SQ_B3 SQ_Q SQ_QB SQ_A SQ_B cal_buf SB GDP OUTP SQ_ENB OUTN GDN} \
     [dict merge $code_x $gin_x [dict create OUTP $y_spine OUTN [expr {-$y_spine}] GDP $gd_spine GDN [expr {-$gd_spine}]]] \
     {CAL CAL_CLK}]
 
