@@ -20,7 +20,7 @@ ratio and length, so the
 threshold sits at VCM} 590 -720 0 0 0.2 0.2 {}
 T {Holds A low while
 EN is low} 600 -110 0 0 0.2 0.2 {}
-T {Restore the edges,
+T {Two restoring stages,
 twice the NMOS width} 900 -720 0 0 0.2 0.2 {}
 T {NAND latch, set by A3 and
 reset by B3, squares OUTP
@@ -29,6 +29,7 @@ T {Drives the pin,
 twice the NMOS width} 1740 -720 0 0 0.2 0.2 {}
 T {Same sizes as the INP side} 590 80 0 0 0.2 0.2 {}
 T {Holds B low while EN is low} 600 690 0 0 0.2 0.2 {}
+T {Same sizes as the set half} 1350 80 0 0 0.2 0.2 {}
 N 0 -400 480 -400 {lab=INP}
 N 480 -550 480 -400 {lab=INP}
 N 480 -400 480 -250 {lab=INP}
