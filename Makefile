@@ -4,7 +4,7 @@
 
 export PDK := ihp-sg13g2
 
-CELLS        := castor_dta castor_buf castor_midrail castor_gate castor_swap castor_squarer
+CELLS        := castor_dta castor_buf castor_midrail castor_gate castor_squarer
 CELL_NETLIST := $(CELLS:%=build/cells/%.spice)
 CONFIG       := signoff/castor_gmc.toml
 INTEG_CONFIG := signoff/castor_integ.toml

@@ -5,6 +5,7 @@
 * e4 to e0, pre, mid and cal.
 
 .include netlist/castor_gm.spice
+.include netlist/castor_gmx.spice
 .include netlist/castor_integ.spice
 .include netlist/castor_cmfb.spice
 .include netlist/castor_core.spice

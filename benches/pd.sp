@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include netlist/castor_gm.spice
+.include netlist/castor_gmx.spice
 .include netlist/castor_integ.spice
 .include netlist/castor_cmfb.spice
 .include netlist/castor_core.spice

@@ -17,8 +17,8 @@ CORE_SPICE   := build/core/castor_core.spice
 BLOCK_SPICE  := build/blocks/castor_blocks.spice
 BLOCK_LEVELS := build/cells/castor_dta.spice netlist/castor_gm.spice netlist/castor_blocks.spice
 CORE_LEVELS  := build/cells/castor_dta.spice build/cells/castor_buf.spice build/cells/castor_midrail.spice \
-                build/cells/castor_gate.spice build/cells/castor_swap.spice build/cells/castor_squarer.spice \
-                netlist/castor_gm.spice netlist/castor_integ.spice netlist/castor_cmfb.spice netlist/castor_core.spice
+                build/cells/castor_gate.spice build/cells/castor_squarer.spice \
+                netlist/castor_gm.spice netlist/castor_gmx.spice netlist/castor_integ.spice netlist/castor_cmfb.spice netlist/castor_core.spice
 
 .PHONY: layout integ-spice layout-plot
 

@@ -6,9 +6,9 @@
 * ngspice ignores case, and en4 would otherwise be the pin EN4.
 *
 * With CAL high the filter is its own oscillator for calibration: Gin is off,
-* GD's mode part takes its input from the other side, and the squarer drives
-* CAL_CLK. In every mode GD keeps 1.38 units of common-mode conductance at Y,
-* so the common-mode loop gain stays as in normal mode.
+* GD takes its input from the other side, and the squarer drives CAL_CLK. GD
+* keeps its 1.38 units of common-mode conductance at Y in both modes, and the
+* calibration part adds 0.76, so the common-mode loop cannot latch.
 
 .subckt castor_core INP INN OUTP OUTN FBP FBN VCM EN4 EN3 EN2 EN1 EN0 PRE MID_EN CAL CAL_CLK VDD VSS
 
@@ -22,12 +22,19 @@ xbpre   PRE    pre_buf    VDD VSS castor_buf
 xbmid   MID_EN mid_en_buf VDD VSS castor_buf
 xbcal   CAL    cal_buf    VDD VSS castor_buf
 
-* Gin's code lines, low while calibrating
-xgt4    en4_buf cal_buf gin4_buf VDD VSS castor_gate
-xgt3    en3_buf cal_buf gin3_buf VDD VSS castor_gate
-xgt2    en2_buf cal_buf gin2_buf VDD VSS castor_gate
-xgt1    en1_buf cal_buf gin1_buf VDD VSS castor_gate
-xgt0    en0_buf cal_buf gin0_buf VDD VSS castor_gate
+* Gin's code lines, low while calibrating, and those of the crossed damping,
+* low unless calibrating. xcalb inverts cal_buf.
+xgt4    en4_buf cal_buf  gin4_buf VDD VSS castor_gate
+xgt3    en3_buf cal_buf  gin3_buf VDD VSS castor_gate
+xgt2    en2_buf cal_buf  gin2_buf VDD VSS castor_gate
+xgt1    en1_buf cal_buf  gin1_buf VDD VSS castor_gate
+xgt0    en0_buf cal_buf  gin0_buf VDD VSS castor_gate
+xcalb   VDD     cal_buf  calb_buf VDD VSS castor_gate
+xgx4    en4_buf calb_buf gdx4_buf VDD VSS castor_gate
+xgx3    en3_buf calb_buf gdx3_buf VDD VSS castor_gate
+xgx2    en2_buf calb_buf gdx2_buf VDD VSS castor_gate
+xgx1    en1_buf calb_buf gdx1_buf VDD VSS castor_gate
+xgx0    en0_buf calb_buf gdx0_buf VDD VSS castor_gate
 
 * input transconductor
 xgin    INP INN XP XN gin4_buf gin3_buf gin2_buf gin1_buf gin0_buf VDD VSS castor_gm ws=1
@@ -39,13 +46,13 @@ xint1   FBP FBN XN XP en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm 
 * second integrator
 xint2   XP XN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_integ
 
-* damping transconductor: a self-loaded part and a mode part whose input the
-* swap crosses while calibrating, so that the crossed part then outweighs the
-* self-loaded one by 0.62 units at every code, which the losses at ss_cold
-* need (design notes, calibration method)
-xgds    OUTP OUTN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=0.38
-xswap   OUTP OUTN GDP GDN cal_buf VDD VSS castor_swap
-xgdm    GDP GDN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=1.00
+* damping transconductor, input tied to output
+xgd     OUTP OUTN OUTP OUTN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_gm ws=1.38
+
+* Crossed damping, on only while calibrating. It outweighs GD by 0.62 units
+* at every code, which the losses at ss_cold and ff_hot need (design notes,
+* calibration method).
+xgdx    OUTN OUTP OUTP OUTN gdx4_buf gdx3_buf gdx2_buf gdx1_buf gdx0_buf VDD VSS castor_gmx ws=2.0
 
 * common-mode control at X
 xcmfb   XP XN en4_buf en3_buf en2_buf en1_buf en0_buf VDD VSS castor_cmfb
