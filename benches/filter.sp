@@ -17,6 +17,7 @@ vpds   pds  0   pwl(0 {vdd} {tpd-50p} {vdd} {tpd+50p} 0)
 rpd    pds  pd  50
 
 .include benches/sequencer.inc
+vreq   calreq 0 0
 
 * two tones of 100 mVpp differential each
 vpass  vin  vmid dc 0 ac 1 sin(0 50m 20meg)

@@ -1,11 +1,12 @@
 * ============================================================================
 * sequencer.inc   castor_seq through d_cosim, driving the macro pins
 * ============================================================================
-* Needs the nodes clk, rst_n and pd. Drives e4 to e0, pre and mid through
-* 200 ohm, and takes the code from the sources ve3 to ve0.
+* Needs the nodes clk, rst_n, pd and calreq. Drives e4 to e0, pre, mid and
+* cal through 200 ohm, takes the code from the sources ve3 to ve0 and the
+* calibration clock from calclk. Background runs are off.
 *
 * For the code search the pins are held through 1 ohm by ve4 to ve0, vepre
-* and vemid at the levels of a finished wake-up, so that .ac runs on the same
+* vemid and vecal at the levels of a finished wake-up, so that .ac runs on the same
 * circuit. sequencer_run.inc lifts those resistors to 1 Tohm before the
 * transient.
 
@@ -29,12 +30,12 @@
 .model sequencer  d_cosim    simulation = "$ROOT/build/rtl/castor_seq_cosim.so"
 +                            delay      = 50p
 
-ain  [clk rst_n pd code3 code2 code1 code0]
-+    [clk_d rst_n_d pd_d code3_d code2_d code1_d code0_d] to_digital
+ain  [clk rst_n pd code3 code2 code1 code0 bgen calreq calclk]
++    [clk_d rst_n_d pd_d code3_d code2_d code1_d code0_d bgen_d calreq_d osc_d] to_digital
 
 * d_cosim takes the first node of each list as the MSB of din and dout
-aseq [code3_d code2_d code1_d code0_d pd_d rst_n_d clk_d]
-+    [ready_d mid_d pre_d en4_d en3_d en2_d en1_d en0_d] sequencer
+aseq [code3_d code2_d code1_d code0_d pd_d rst_n_d clk_d bgen_d calreq_d osc_d]
++    [ready_d mid_d pre_d en4_d en3_d en2_d en1_d en0_d busy_d cal_d] sequencer
 
 aready  [ready_d] [ready] to_analog
 aen4    [en4_d]   [en4s]  to_analog
@@ -44,6 +45,7 @@ aen1    [en1_d]   [en1s]  to_analog
 aen0    [en0_d]   [en0s]  to_analog
 apre    [pre_d]   [pres]  to_analog
 amid    [mid_d]   [mids]  to_analog
+acal    [cal_d]   [cals]  to_analog
 
 * logic output impedance
 ren4   en4s e4  200
@@ -53,6 +55,7 @@ ren1   en1s e1  200
 ren0   en0s e0  200
 rpre   pres pre 200
 rmid   mids mid 200
+rcal   cals cal 200
 
 * ----------------------------------------------------------------------------
 * Clock, reset and code
@@ -65,6 +68,7 @@ ecode3 code3 0  ve3s 0 1
 ecode2 code2 0  ve2s 0 1
 ecode1 code1 0  ve1s 0 1
 ecode0 code0 0  ve0s 0 1
+vbgen  bgen  0  0
 
 * ----------------------------------------------------------------------------
 * Search drivers
@@ -84,6 +88,5 @@ rs1    ve1s  e1   1
 rs0    ve0s  e0   1
 rspre  vepres pre 1
 rsmid  vemids mid 1
-
-* normal mode
-vcal   cal    0   0
+vecal  vecals 0 0
+rscal  vecals cal 1

@@ -9,3 +9,4 @@ alter rs1   = 1e12
 alter rs0   = 1e12
 alter rspre = 1e12
 alter rsmid = 1e12
+alter rscal = 1e12

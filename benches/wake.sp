@@ -12,6 +12,14 @@
 .param tpd    = 8.2n
 .csparam tpd = {tpd}
 
+* A calibration request at treq starts a run in power-down, and a kick at
+* tkick starts its oscillation, since the devices are silent in transient.
+* The default times lie past the end of the run.
+.param treq  = 1
+.param tkick = 1
+vreq   calreq 0 pwl(0 0 {treq} 0 {treq+100p} {vdd} {treq+8n} {vdd} {treq+8.1n} 0)
+ikick  outn outp pulse(0 20u {tkick} 50p 50p 1n 1)
+
 vdd    vdd  0   {vdd}
 vpds   pds  0   pwl(0 {vdd} {tpd-50p} {vdd} {tpd+50p} 0)
 rpd    pds  pd  50
@@ -30,12 +38,13 @@ set noaskquit
 
 .include benches/sequencer_run.inc
 * 200 ps maximum step, over 30 steps a period at the 150 MHz cutoff
-save outp outn ready pre vcm xdut.xcore.xp xdut.xcore.xn
-tran 20p 100n 0 200p
+save outp outn ready pre vcm cal xdut.xcore.xp xdut.xcore.xn
+let run_end = tpd + 92e-9
+tran 20p $&run_end 0 200p
 let output = v(outp) - v(outn)
 let start = tpd
-let final_from = 90e-9
-let final_to = 100e-9
+let final_from = tpd + 82e-9
+let final_to = run_end
 .include benches/settle.inc
 meas tran readied when v(ready)=0.6 rise=1
 let ready_ns = (readied - start) * 1e9

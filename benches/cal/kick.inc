@@ -2,15 +2,18 @@
 * kick.inc   Oscillation from a differential kick, clock measures
 * ============================================================================
 * Control lines. Needs the vectors supply, code and run_end, the source
-* vcal and the node calclk; the deck holds the kick source. Prints
-* clock_edges, clock_mhz, amplitude_mv and start_ns.
+* vcal and vdd and the node calclk; the deck holds the kick source. Prints
+* clock_edges, clock_mhz, amplitude_mv, start_ns and supply_ua, the supply
+* current over the last five periods.
 
 .include benches/set_code.inc
 alter vcal dc = $&supply
 
-* 50 ps maximum step, over 50 steps a period at 353 MHz
-save outp outn calclk
-tran 50p $&run_end 0 50p
+* Maximum step from 100 ps at code 0 to 50 ps at code 15, over 70 steps a
+* period at every corner
+let longest = 100e-12 - 50e-12 * code / 15
+save outp outn calclk vdd#branch
+tran 20p $&run_end 0 $&longest
 let output = v(outp) - v(outn)
 
 * rising edges of the clock pin
@@ -33,12 +36,13 @@ end
 echo clock_edges = $&count
 
 * Steady from the first edge after which every period lies within 2% of
-* the mean of the last five. Without twelve edges the clock never steadied,
+* the mean of the last five. Without eight edges the clock never steadied,
 * and start_ns is printed as the run's length.
 let start_ns = run_end * 1e9
 let clock_mhz = 0
 let amplitude_mv = 0
-if count >= 12
+let supply_ua = 0
+if count >= 8
   let last = count - 1
   let first = last - 5
   let final = (times[last] - times[first]) / 5
@@ -60,7 +64,11 @@ if count >= 12
   meas tran high max output from=$&from to=$&to
   meas tran low min output from=$&from to=$&to
   let amplitude_mv = (high - low) / 2 * 1e3
+  meas tran drawn avg i(vdd) from=$&from to=$&to
+  let supply_ua = -drawn * 1e6
 end
 echo clock_mhz = $&clock_mhz
 echo amplitude_mv = $&amplitude_mv
 echo start_ns = $&start_ns
+echo supply_ua = $&supply_ua
+wrdata /work/scratch/dbg/osc.txt output v(calclk)

@@ -20,7 +20,8 @@ option noopiter
 let supply = @vdd[dc]
 let code = transient_code
 let kick_at = 2e-9
-let run_end = 80e-9
+* long enough for eight periods after the start at code 0 and ss_cold
+let run_end = 180e-9 - 5e-9 * code
 .include benches/cal/kick.inc
 .endc
 .end
