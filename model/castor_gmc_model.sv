@@ -49,7 +49,9 @@ module castor_gmc_model #(
     output real        vcm,
     input  logic [4:0] en,
     input  logic       pre,
-    input  logic       mid_en
+    input  logic       mid_en,
+    input  logic       cal,
+    output logic       cal_clk
 );
 
     // ------------------------------------------------------------------------
@@ -141,6 +143,56 @@ module castor_gmc_model #(
         cond_x = 2.0 * UNIT_G22[code] + SELF_G22[code] + CROSS_G22[code];
         cond_y = INTEG_G22[code] + DAMP_G22[code];
     end
+
+    // ------------------------------------------------------------------------
+    // Calibration oscillator
+    // ------------------------------------------------------------------------
+
+    // With cal high in a running filter the loop oscillates at OSC_FREQ of
+    // the code, and CAL_CLK is that oscillation squared. The clock starts
+    // OSC_START_NS after cal rises or the code changes and stops at once
+    // when cal falls. The output is then a sine of amplitude OSC_AMP that
+    // grows over the same start time. The loop equations, which hold for
+    // normal mode alone, are held at rest meanwhile.
+    logic    calibrating;
+    realtime osc_since = 0.0;
+
+    assign calibrating = mid_en && en[4] && !pre && cal && !$isunknown(en[3:0]);
+
+    initial cal_clk = 1'b0;
+
+    always @(calibrating or en[3:0]) begin
+        disable oscillator.oscillation;
+        cal_clk   = 1'b0;
+        osc_since = $realtime;
+    end
+
+    // Each edge is placed from the start time, so rounding to the time
+    // step does not build up over a counting window.
+    always begin : oscillator
+        begin : oscillation
+            real     half_period;
+            realtime next_edge;
+
+            wait (calibrating === 1'b1);
+            half_period = 0.5e9 / OSC_FREQ[en[3:0]];
+            next_edge   = osc_since + OSC_START_NS;
+            forever begin
+                #(next_edge - $realtime);
+                cal_clk   = ~cal_clk;
+                next_edge = next_edge + half_period;
+            end
+        end
+    end
+
+    function automatic real oscillation();
+        real elapsed;
+        real level;
+
+        elapsed = $realtime - osc_since;
+        level   = (elapsed < OSC_START_NS) ? elapsed / OSC_START_NS : 1.0;
+        return OSC_AMP * level * $sin(TWO_PI * OSC_FREQ[en[3:0]] * elapsed * 1.0e-9);
+    endfunction
 
     // ------------------------------------------------------------------------
     // Transconductor transfer, normalised to gm
@@ -300,7 +352,7 @@ module castor_gmc_model #(
         noise_x = 0.0;
         noise_y = 0.0;
 
-        if (!running) begin
+        if (!running || calibrating) begin
             rest();
         end else begin
             if (NOISE_ON)
@@ -328,8 +380,8 @@ module castor_gmc_model #(
         end
 
         vcm  = mid_en ? VDD / 2.0 : 0.0;
-        outp = vcm + (running ? (y + offset) / 2.0 : 0.0);
-        outn = vcm - (running ? (y + offset) / 2.0 : 0.0);
+        outp = vcm + (calibrating ? oscillation() / 2.0 : running ? (y + offset) / 2.0 : 0.0);
+        outn = vcm - (calibrating ? oscillation() / 2.0 : running ? (y + offset) / 2.0 : 0.0);
     end
 
 endmodule

@@ -11,16 +11,20 @@ real        vcm;
 logic [4:0] en;
 logic       pre;
 logic       mid_en;
+logic       cal = 1'b0;
+logic       cal_clk;
 
 castor_gmc_model #(.SEED(SEED), .NOISE_ON(NOISE_ON), .OFFSET_ON(NOISE_ON), .STEP_NS(STEP_NS)) dut (
-    .inp    (inp),
-    .inn    (inn),
-    .outp   (outp),
-    .outn   (outn),
-    .vcm    (vcm),
-    .en     (en),
-    .pre    (pre),
-    .mid_en (mid_en)
+    .inp     (inp),
+    .inn     (inn),
+    .outp    (outp),
+    .outn    (outn),
+    .vcm     (vcm),
+    .en      (en),
+    .pre     (pre),
+    .mid_en  (mid_en),
+    .cal     (cal),
+    .cal_clk (cal_clk)
 );
 
 // Precharge, then run at one code with no input

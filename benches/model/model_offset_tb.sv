@@ -21,6 +21,8 @@ module model_offset_tb #(
     logic [4:0] en;
     logic       pre;
     logic       mid_en;
+    logic       cal = 1'b0;
+    logic       cal_clk [INSTANCES];
 
     for (genvar index = 0; index < INSTANCES; index++) begin : instance_array
         castor_gmc_model #(.SEED(1000 + index), .NOISE_ON(1'b0), .STEP_NS(STEP_NS)) dut (
@@ -31,7 +33,9 @@ module model_offset_tb #(
             .vcm    (vcm[index]),
             .en     (en),
             .pre    (pre),
-            .mid_en (mid_en)
+            .mid_en (mid_en),
+            .cal    (cal),
+            .cal_clk(cal_clk[index])
         );
     end
 
