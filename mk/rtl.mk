@@ -16,7 +16,7 @@ RTL_DIR        := rtl
 RTL_TEST_DIR   := tests/rtl
 RTL_BUILD      := build/rtl
 
-RTL_SOURCES    := $(RTL_DIR)/castor_seq.sv
+RTL_SOURCES    := $(RTL_DIR)/castor_seq.sv $(RTL_DIR)/castor_cal.sv
 RTL_COSIM_TOP  := castor_seq_cosim
 RTL_COSIM_LIB  := $(RTL_BUILD)/$(RTL_COSIM_TOP).so
 RTL_COSIM_WORK := $(RTL_BUILD)/verilator

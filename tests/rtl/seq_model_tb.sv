@@ -42,6 +42,11 @@ module seq_model_tb;
     logic       pre;
     logic       mid_en;
     logic       ready;
+    logic       cal;
+    logic       cal_clk;
+    logic       cal_busy;
+    logic [3:0] cal_code;
+    logic       cal_valid;
 
     real inp;
     real inn;
@@ -49,30 +54,40 @@ module seq_model_tb;
     real outn;
     real vcm;
 
-    // Default parameters, so the bench sees the counts the product is built with
+    // Default parameters, so the bench sees the counts the product is built
+    // with. No calibration run is asked for, so the wake-up uses code.
     castor_seq dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .pd     (pd),
-        .code   (code),
-        .en     (en),
-        .pre    (pre),
-        .mid_en (mid_en),
-        .ready  (ready)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .pd        (pd),
+        .code      (code),
+        .osc       (cal_clk),
+        .cal_req   (1'b0),
+        .bg_en     (1'b0),
+        .en        (en),
+        .pre       (pre),
+        .mid_en    (mid_en),
+        .ready     (ready),
+        .cal       (cal),
+        .cal_busy  (cal_busy),
+        .cal_code  (cal_code),
+        .cal_valid (cal_valid)
     );
 
     castor_gmc_model #(
         .SEED    (MODEL_SEED),
         .STEP_NS (MODEL_STEP)
     ) model (
-        .inp    (inp),
-        .inn    (inn),
-        .outp   (outp),
-        .outn   (outn),
-        .vcm    (vcm),
-        .en     (en),
-        .pre    (pre),
-        .mid_en (mid_en)
+        .inp     (inp),
+        .inn     (inn),
+        .outp    (outp),
+        .outn    (outn),
+        .vcm     (vcm),
+        .en      (en),
+        .pre     (pre),
+        .mid_en  (mid_en),
+        .cal     (cal),
+        .cal_clk (cal_clk)
     );
 
     initial clk = 1'b0;
@@ -117,7 +132,7 @@ module seq_model_tb;
 
     assign outputs = {ready, mid_en, pre, en};
 
-    always @(outputs or pd) begin
+    always @(outputs or pd or cal or cal_busy) begin
         #(LOOK_DELAY);
         if (watching) begin
             if ($isunknown(outputs))
@@ -130,6 +145,8 @@ module seq_model_tb;
                 fail("pre high while mid_en is low");
             if (pd && outputs != 8'b0)
                 fail($sformatf("outputs %b not all low while pd is high", outputs));
+            if (cal !== 1'b0 || cal_busy !== 1'b0)
+                fail($sformatf("cal %b and cal_busy %b with no run asked for", cal, cal_busy));
         end
     end
 

@@ -5,4 +5,4 @@
 
 cd "$(dirname "$0")/../.." || exit 1
 exec sh tests/rtl/run_tb.sh seq_reset_tb unknown_outputs 120 \
-    tests/rtl/seq_reset_tb.sv rtl/castor_seq.sv
+    tests/rtl/seq_reset_tb.sv rtl/castor_seq.sv rtl/castor_cal.sv

@@ -30,19 +30,30 @@ module seq_smoke_tb;
     logic       pre;
     logic       mid_en;
     logic       ready;
+    logic       cal;
+    logic       cal_busy;
+    logic [3:0] cal_code;
+    logic       cal_valid;
 
     castor_seq #(
         .PRECHARGE_CYCLES (PRECHARGE_CYCLES),
         .SETTLE_CYCLES    (SETTLE_CYCLES)
     ) dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .pd     (pd),
-        .code   (code),
-        .en     (en),
-        .pre    (pre),
-        .mid_en (mid_en),
-        .ready  (ready)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .pd        (pd),
+        .code      (code),
+        .osc       (1'b0),
+        .cal_req   (1'b0),
+        .bg_en     (1'b0),
+        .en        (en),
+        .pre       (pre),
+        .mid_en    (mid_en),
+        .ready     (ready),
+        .cal       (cal),
+        .cal_busy  (cal_busy),
+        .cal_code  (cal_code),
+        .cal_valid (cal_valid)
     );
 
     initial clk = 1'b0;
