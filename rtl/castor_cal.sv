@@ -115,8 +115,8 @@ module castor_cal #(
 
     // The search ends on the highest code c whose count is at most TARGET.
     // The rejected trial of c's lowest clear bit is c + 1, and c itself is
-    // the last kept trial, so both are measured, except c = 0 with no bit
-    // kept, which gets a fifth trial of its own (bit_mask clear).
+    // the last kept trial, so both are measured. Where no bit is kept, c = 0
+    // gets a fifth trial of its own (bit_mask clear).
     logic [3:0] bit_mask;
     logic [3:0] kept;
     logic [3:0] kept_next;

@@ -1,5 +1,5 @@
 // ============================================================================
-// castor_seq.sv   Castor-GMC wake-up sequencer
+// castor_seq.sv   Castor-GMC wake-up and calibration sequencer
 // ============================================================================
 
 `timescale 1ns/1ps
