@@ -12,7 +12,7 @@ SEQ_TIMEOUT ?= timeout 900
 
 SEQ_BUILD   := build/rtl
 
-.PHONY: seq-bench seq-reset
+.PHONY: seq-bench seq-reset cal-bench
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -33,3 +33,6 @@ seq-bench:
 
 seq-reset:
 	$(call run_testbench,seq_reset,unknown_outputs)
+
+cal-bench:
+	$(call run_testbench,cal_bench,failures)
