@@ -29,7 +29,10 @@ module castor_cal #(
     localparam int LONGEST      = (WINDOW_CYCLES > SETTLE_CYCLES) ? WINDOW_CYCLES
                                                                   : SETTLE_CYCLES;
     localparam int CYCLE_WIDTH  = (LONGEST > 1) ? $clog2(LONGEST) : 1;
-    localparam int EDGE_WIDTH   = $clog2(WINDOW_CYCLES + 1) + 1;
+
+    // A rising edge needs a low sample before it, so a window holds at most
+    // half as many edges as cycles
+    localparam int EDGE_WIDTH   = $clog2(WINDOW_CYCLES / 2 + 2);
 
     localparam logic [CYCLE_WIDTH-1:0] SETTLE_LAST  = CYCLE_WIDTH'(SETTLE_CYCLES - 1);
     localparam logic [CYCLE_WIDTH-1:0] WINDOW_LAST  = CYCLE_WIDTH'(WINDOW_CYCLES - 1);
