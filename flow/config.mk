@@ -11,7 +11,7 @@ export DESIGN_NAME     = castor_seq
 export DESIGN_NICKNAME = castor_seq
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(CASTOR_ROOT)/rtl/castor_seq.sv
+export VERILOG_FILES      = $(CASTOR_ROOT)/rtl/castor_cal.sv $(CASTOR_ROOT)/rtl/castor_seq.sv
 export SDC_FILE           = $(CASTOR_FLOW)/castor_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -32,9 +32,10 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# The power ring needs a core of 100 um and 20 um around it
-export DIE_AREA      = 0 0 140 140
-export CORE_AREA     = 20 20 120 120
+# The power ring needs 20 um around the core. The calibration logic takes
+# about 13,000 um2 of cells, so the core is 180 um square.
+export DIE_AREA      = 0 0 220 220
+export CORE_AREA     = 20 20 200 200
 export PLACE_DENSITY = 0.5
 
 # The platform's tracks miss the cells' grid
