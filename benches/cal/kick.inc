@@ -71,4 +71,3 @@ echo clock_mhz = $&clock_mhz
 echo amplitude_mv = $&amplitude_mv
 echo start_ns = $&start_ns
 echo supply_ua = $&supply_ua
-wrdata /work/scratch/dbg/osc.txt output v(calclk)
