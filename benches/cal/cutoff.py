@@ -102,8 +102,10 @@ def main():
         raise CalibrationError('no model parameters for corner %s' % corner)
 
     # run folder, as the model bench sets it up
-    shutil.copy(header, os.path.join(folder, 'header.spice'))
-    shutil.copy(netlist, os.path.join(folder, 'cells.spice'))
+    for source, name in ((header, 'header.spice'), (netlist, 'cells.spice')):
+        target = os.path.join(folder, name)
+        if os.path.abspath(source) != os.path.abspath(target):
+            shutil.copy(source, target)
     osdi = os.path.join(kit, 'ihp-sg13g2', 'libs.tech', 'ngspice', 'osdi')
     with open(os.path.join(folder, '.spiceinit'), 'w') as spiceinit:
         spiceinit.write('set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n')
