@@ -12,8 +12,8 @@ source [file join [file dirname [info script]] castor_lib.tcl]
 # ----------------------------------------------------------------------------
 
 set input_scale    [dict get $gm_scales gin]
-set gd_self_scale  [dict get $gm_scales gd_self]
-set gd_mode_scale  [dict get $gm_scales gd_mode]
+set damping_scale  [dict get $gm_scales gd]
+set crossed_scale  [dict get $gm_scales gdx]
 set self_scale     [dict get $gm_scales gc_self]
 set cross_scale    [dict get $gm_scales gc_cross]
 set integ_mim      6.5
@@ -47,23 +47,9 @@ set gate_devices {
     MP2    sg13_lv_pmos   Y      YB    VDD     2.0    0.13    2
 }
 
-# GD input swap and calibration squarer, split into tiles no taller than
-# the buffer row's largest
-set calibration_tiles {
-    swap_p {
-        MSN    sg13_lv_nmos   SB       cal_buf     VSS     0.5    0.13    1
-        MSP    sg13_lv_pmos   SB       cal_buf     VDD     1.0    0.13    1
-        MPN    sg13_lv_nmos   OUTP     SB          GDP     1.0    0.13    6
-        MPP    sg13_lv_pmos   OUTP     cal_buf     GDP     2.0    0.13    6
-        MXPN   sg13_lv_nmos   OUTN     cal_buf     GDP     1.0    0.13    6
-        MXPP   sg13_lv_pmos   OUTN     SB          GDP     2.0    0.13    6
-    }
-    swap_n {
-        MNN    sg13_lv_nmos   OUTN     SB          GDN     1.0    0.13    6
-        MNP    sg13_lv_pmos   OUTN     cal_buf     GDN     2.0    0.13    6
-        MXNN   sg13_lv_nmos   OUTP     cal_buf     GDN     1.0    0.13    6
-        MXNP   sg13_lv_pmos   OUTP     SB          GDN     2.0    0.13    6
-    }
+# Calibration squarer, split into tiles no taller than the buffer row's
+# largest
+set squarer_tiles {
     first_stage {
         MEN    sg13_lv_nmos   SQ_ENB   cal_buf     VSS     0.3    0.13    1
         MEP    sg13_lv_pmos   SQ_ENB   cal_buf     VDD     0.6    0.13    1
@@ -142,12 +128,16 @@ set code_x   {en4_buf -1.0 en3_buf -0.5 en2_buf 0.0 en1_buf 0.5 en0_buf 1.0}
 set x_spine  -3.0
 set y_spine  -5.0
 set fb_spine -5.6
-set gd_spine -5.6
 
 # Gin's gated code lines run from the calibration row to Gin alone. They are
 # kept 8 um from the X spines and 6 um from Y's, because a line beside X
 # over the core's height would add to C_X, which sets the cutoff.
 set gin_x    {gin4_buf -11.0 gin3_buf -11.5 gin2_buf -12.0 gin1_buf -12.5 gin0_buf -13.0}
+
+# The crossed damping's code lines run from the calibration row to its
+# enable lines alone, between the code lines and the N side's Y spine, where
+# the X spines do not reach.
+set gdx_x    {gdx4_buf 1.5 gdx3_buf 2.0 gdx2_buf 2.5 gdx1_buf 3.0 gdx0_buf 3.5}
 
 # ----------------------------------------------------------------------------
 # Transconductor blocks
@@ -159,8 +149,8 @@ set blocks [dict create]
 dict set blocks gin     [gm_block castor_gin $input_scale {in_p INP in_n INN out_p XP out_n XN} $trim_mim 0 $half_width]
 dict set blocks integ   [gm_block castor_integ 1.0 {in_p INP in_n INN out_p OUTP out_n OUTN} $integ_mim 0 $half_width]
 dict set blocks int1    [gm_block castor_int1 1.0 {in_p INP in_n INN out_p OUTP out_n OUTN} $int1_mim 0 $half_width]
-dict set blocks gd_self [gm_block castor_gd_self $gd_self_scale {in_p OUTP in_n OUTN out_p OUTP out_n OUTN} 0 0 $half_width]
-dict set blocks gd_mode [gm_block castor_gd_mode $gd_mode_scale {in_p GDP in_n GDN out_p OUTP out_n OUTN} 0 0 $half_width]
+dict set blocks gd      [gm_block castor_gd $damping_scale {in_p OUTP in_n OUTN out_p OUTP out_n OUTN} 0 0 $half_width]
+dict set blocks gdx     [gm_block castor_gdx $crossed_scale {in_p OUTP in_n OUTN out_p OUTN out_n OUTP} 0 0 $half_width least]
 dict set blocks self    [gm_block castor_cmfb_self $self_scale {in_p XP in_n XN out_p XP out_n XN} 0 0 $half_width]
 dict set blocks cross   [gm_block castor_cmfb_cross $cross_scale {in_p XP in_n XN out_p XN out_n XP} 0 0 $half_width]
 
@@ -199,11 +189,12 @@ proc row_height {row_tiles} {
     return [dict create p $p_height n $n_height top [expr {0.4 + 0.36 + 0.35 + $p_height + 1.0 + $n_height + 0.35}]]
 }
 
-# Tiles side by side from the left edge, PMOS over the N-well tie rail at
-# base + 0.4, NMOS under the substrate tie rail on top. A net in channels
-# leaves its tiles on a Metal4 channel, which reaches its spine where there
-# is one. Each net in pins is labelled once, on its first tile line.
-proc device_row {name row_tiles base channels spine_x pins} {
+# Tiles side by side from the left edge, gap apart, PMOS over the N-well tie
+# rail at base + 0.4, NMOS under the substrate tie rail on top. A net in
+# channels leaves its tiles on a Metal4 channel, which reaches its spine
+# where there is one. Each net in pins is labelled once, on its first tile
+# line.
+proc device_row {name row_tiles base channels spine_x pins {gap 1.0}} {
     global half_width
     set size   [row_height $row_tiles]
     set well   [expr {$base + 0.4}]
@@ -247,10 +238,10 @@ proc device_row {name row_tiles base channels spine_x pins} {
                 lappend labelled $net
             }
         }
-        set cursor [expr {[dict get $plan right] + 1.0}]
+        set cursor [expr {[dict get $plan right] + $gap}]
     }
     if {$cursor > $half_width - 1.5} {error "castor_core: the $name row needs [expr {$cursor + 1.5}] um a side"}
-    puts [format "castor_core: %s row %.2f um high, tiles to x = %.2f um" $name [dict get $size top] [expr {$cursor - 1.0}]]
+    puts [format "castor_core: %s row %.2f um high, tiles to x = %.2f um" $name [dict get $size top] [expr {$cursor - $gap}]]
 
     # channels, out to the spines where there is one
     foreach net $channels {
@@ -284,48 +275,64 @@ set buffer_row [device_row buffer $buffer_tiles 0 \
     {EN4 EN3 EN2 EN1 EN0 PRE MID_EN VCM}]
 
 # ----------------------------------------------------------------------------
-# Calibration row: CAL buffer, code line gates, GD input swap and squarer
+# Crossed damping and calibration row, under the buffer row
 # ----------------------------------------------------------------------------
 
-# Drawn under the buffer row, so that the X spines do not reach it. The swap
-# sits between the Y spines and the GD mode part's input spines. The Y
-# channels are the row's highest, to keep the Y spines short, and each has
-# its own GD input channel on one side, which follows it in normal mode, and
-# a quiet line between it and the other side.
+# Both are drawn under the buffer row, so that the X spines do not reach
+# them. The crossed damping sits between the row and the calibration row,
+# along the stretch of the Y spines that reaches the squarer anyway, and its
+# code lines from the gates below are short. Its substrate tie rail keeps
+# 1 um from the buffer row's N-well.
+set base [dict create]
+dict set base gdx [expr {-1.0 - 0.36 - [dict get $blocks gdx height]}]
+place castor_gdx 0 [dict get $base gdx]
+
+# From the left: CAL buffer, the gates of Gin's code lines, cal_buf's
+# inverter (a gate with A tied high), one gate of the crossed damping's code
+# lines, the squarer and the other four gates. That one gate puts the
+# squarer's input stage on the axis, between the Y spines, so its Y channels
+# are short. The Y channels are the row's highest, to keep the Y spines
+# short, with a quiet line between them. The tiles stand only as far apart
+# as those of a transconductor, which the row needs to fit the core's width.
+proc gdx_gate {bit} {
+    table_devices $::gate_devices \
+        [list A en${bit}_buf M calb_buf Y gdx${bit}_buf MB gdx${bit}_mb YB gdx${bit}_yb S1 gdx${bit}_s1]
+}
+
 set calibration_row_tiles [list [table_devices $buffer_devices {A CAL Y cal_buf AB cal_buf_b}]]
 foreach bit {4 3 2 1 0} {
     lappend calibration_row_tiles [table_devices $gate_devices \
-        [list A en${bit}_buf M cal_buf Y gin${bit}_buf MB gate${bit}_mb YB gate${bit}_yb S1 gate${bit}_s1]]
+        [list A en${bit}_buf M cal_buf Y gin${bit}_buf MB gin${bit}_mb YB gin${bit}_yb S1 gin${bit}_s1]]
 }
-foreach {tile table} $calibration_tiles {lappend calibration_row_tiles [table_devices $table {}]}
+lappend calibration_row_tiles [table_devices $gate_devices \
+    {A VDD M cal_buf Y calb_buf MB calb_mb YB calb_yb S1 calb_s1}]
+lappend calibration_row_tiles [gdx_gate 0]
+foreach {tile table} $squarer_tiles {lappend calibration_row_tiles [table_devices $table {}]}
+foreach bit {1 2 3 4} {lappend calibration_row_tiles [gdx_gate $bit]}
 
-# The row's substrate tie rail keeps 1 um from the buffer row's N-well
-set calibration_base [expr {-1.0 - 0.36 - [dict get [row_height $calibration_row_tiles] top]}]
+set calibration_base [expr {[dict get $base gdx] - [dict get [row_height $calibration_row_tiles] top]}]
 set calibration_row [device_row calibration $calibration_row_tiles $calibration_base \
     {en4_buf en3_buf en2_buf en1_buf en0_buf gin4_buf gin3_buf gin2_buf gin1_buf gin0_buf
-     SQ_A3 SQ_B3 SQ_Q SQ_QB SQ_A SQ_B cal_buf SB GDP OUTP SQ_ENB OUTN GDN} \
-    [dict merge $code_x $gin_x [dict create OUTP $y_spine OUTN [expr {-$y_spine}] GDP $gd_spine GDN [expr {-$gd_spine}]]] \
-    {CAL CAL_CLK}]
+     gdx4_buf gdx3_buf gdx2_buf gdx1_buf gdx0_buf SQ_A3 SQ_B3 SQ_Q SQ_QB SQ_A SQ_B
+     cal_buf calb_buf OUTP SQ_ENB OUTN} \
+    [dict merge $code_x $gin_x $gdx_x [dict create OUTP $y_spine OUTN [expr {-$y_spine}]]] \
+    {CAL CAL_CLK} $tile_gap]
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Above the buffer row, bottom to top. GD's mode part is next to the row, so
-# its input spines from the swap are short. int1 feeds X from the output, so
-# its outputs cross the axis, and the cross-coupled common-mode pair does the
-# same.
+# Above the buffer row, bottom to top. int1 feeds X from the output, so its
+# outputs cross the axis, and the cross-coupled common-mode pair does the same.
 set floorplan {
-    gd_mode  castor_gd_mode     gd_mode
-    gd_self  castor_gd_self     gd_self
-    int2     castor_integ       integ
-    int1     castor_int1        int1
-    cross    castor_cmfb_cross  cross
-    self     castor_cmfb_self   self
-    gin      castor_gin         gin
+    gd     castor_gd          gd
+    int2   castor_integ       integ
+    int1   castor_int1        int1
+    cross  castor_cmfb_cross  cross
+    self   castor_cmfb_self   self
+    gin    castor_gin         gin
 }
 
-set base [dict create]
 set y [dict get $buffer_row top]
 foreach {instance cellname block} $floorplan {
     place $cellname 0 $y
@@ -382,14 +389,14 @@ foreach side {p n} {
     reach X$other [output_to cross cross $side [expr {-$x_spine}] $track]
     reach X$other [output_to int1 int1 $side [expr {-$x_spine}] $track]
 
-    # X into int2, Y out of it and through both GD parts
+    # X into int2, Y out of it and through GD
     reach X$side [input_to int2 integ $side $x_spine]
     reach Y$side [output_to int2 integ $side $y_spine outp_y]
-    reach Y$side [input_to gd_self gd_self $side $y_spine] [output_to gd_self gd_self $side $y_spine outp_y]
-    reach Y$side [output_to gd_mode gd_mode $side $y_spine outp_y]
+    reach Y$side [input_to gd gd $side $y_spine] [output_to gd gd $side $y_spine outp_y]
 
-    # GD mode part's input from the swap
-    reach G$side [input_to gd_mode gd_mode $side $gd_spine]
+    # Y through the crossed damping, whose outputs cross the axis
+    reach Y$side [input_to gdx gdx $side $y_spine]
+    reach Y$other [output_to gdx gdx $side [expr {-$y_spine}] $track]
 
     # feedback input of int1
     reach F$side [input_to int1 int1 $side $fb_spine]
@@ -410,7 +417,6 @@ foreach side {p n} net {XP XN} {reach X$side [dict get $buffer_row channel_y $ne
 foreach side {p n} net {OUTP OUTN} {
     reach Y$side [dict get $buffer_row channel_y $net] [dict get $calibration_row channel_y $net]
 }
-foreach side {p n} net {GDP GDN} {reach G$side [dict get $calibration_row channel_y $net]}
 
 # The feedback pins sit beside the output pins, at the top of int2, where
 # the macro ties each pair.
@@ -419,14 +425,11 @@ foreach side {p n} {reach F$side $pin_y; reach Y$side $pin_y}
 
 foreach {spine x net} [list Xp $x_spine XP Xn [expr {-$x_spine}] XN \
                             Yp $y_spine OUTP Yn [expr {-$y_spine}] OUTN \
-                            Fp $fb_spine FBP Fn [expr {-$fb_spine}] FBN \
-                            Gp $gd_spine GDP Gn [expr {-$gd_spine}] GDN] {
+                            Fp $fb_spine FBP Fn [expr {-$fb_spine}] FBN] {
     set ys [dict get $reach $spine]
     line5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     if {[string match F* $spine] || [string match Y* $spine]} {
         port_label $net metal5 $x $pin_y
-    } elseif {[string match G* $spine]} {
-        net_label $net metal5 $x [dict get $calibration_row channel_y $net]
     } else {
         net_label $net metal5 $x [expr {[dict get $base int2] + 1.0}]
     }
@@ -436,7 +439,8 @@ foreach {spine x net} [list Xp $x_spine XP Xn [expr {-$x_spine}] XN \
 # Code lines
 # ----------------------------------------------------------------------------
 
-# Every block but Gin, from the calibration row's gates up
+# From the calibration row's gates up to every block above the buffer row
+# but Gin
 dict for {net x} $code_x {
     set enable [string toupper [lindex [split $net _] 0]]
     set ys [list [dict get $calibration_row channel_y $net]]
@@ -461,11 +465,25 @@ dict for {net x} $gin_x {
     net_label $net metal5 $x $low
 }
 
+# The crossed damping's gated lines, up from the calibration row to its
+# enable lines alone
+dict for {net x} $gdx_x {
+    set enable [string toupper [string map {gdx en} [lindex [split $net _] 0]]]
+    set y [expr {[dict get $blocks gdx enable_y $enable] + [dict get $base gdx]}]
+    line4 $y $x 0
+    via via4 $x $y
+    set low [dict get $calibration_row channel_y $net]
+    line5 $x $low $y
+    net_label $net metal5 $x $low
+}
+
 foreach net {pre_buf mid_en_buf} {
     net_label $net metal4 [expr {[lindex [dict get $buffer_row channel_x $net] 0] + 0.25}] [dict get $buffer_row channel_y $net]
 }
-net_label cal_buf metal4 [expr {[lindex [dict get $calibration_row channel_x cal_buf] 0] + 0.25}] \
-    [dict get $calibration_row channel_y cal_buf]
+foreach net {cal_buf calb_buf} {
+    net_label $net metal4 [expr {[lindex [dict get $calibration_row channel_x $net] 0] + 0.25}] \
+        [dict get $calibration_row channel_y $net]
+}
 
 # ----------------------------------------------------------------------------
 # Supplies
@@ -474,7 +492,8 @@ net_label cal_buf metal4 [expr {[lindex [dict get $calibration_row channel_x cal
 # Well rails joined by Metal3 straps at both edges; the substrate rails are
 # shared where the blocks meet.
 set strap_x [expr {-$half_width + 0.8}]
-set wells [list [expr {[dict get $calibration_row well] + 0.18}] [expr {[dict get $buffer_row well] + 0.18}]]
+set wells [list [expr {[dict get $calibration_row well] + 0.18}] [expr {[at gdx gdx rail_well] + 0.18}] \
+               [expr {[dict get $buffer_row well] + 0.18}]]
 foreach {instance cellname block} $floorplan {
     lappend wells [expr {[at $instance $block rail_well] + 0.18}]
 }
@@ -484,13 +503,15 @@ foreach x [list $strap_x [expr {-$strap_x}]] {
 }
 port_label VDD metal3 $strap_x [lindex $wells 0]
 
-# The calibration row's substrate rail is apart from the others, so Metal5
-# straps outside the well straps join it to the buffer row's.
+# The crossed damping's top substrate rail is apart from the buffer row's,
+# so Metal5 straps outside the well straps join the rails under the buffer
+# row to its own.
 set tie_x [expr {$half_width - 0.25}]
-set ties [list [expr {[dict get $calibration_row top] + 0.18}] [expr {[dict get $buffer_row top] + 0.18}]]
+set ties [list [expr {[dict get $calibration_row top] + 0.18}] [expr {[at gdx gdx height] + 0.18}] \
+               [expr {[dict get $buffer_row top] + 0.18}]]
 foreach x [list -$tie_x $tie_x] {
     foreach y $ties {stack $x $y 1 5 {2 3 4}}
-    line5 $x {*}$ties
+    line5 $x [lindex $ties 0] [lindex $ties end]
 }
 port_label VSS metal1 0 [expr {[dict get $buffer_row top] + 0.06}]
 

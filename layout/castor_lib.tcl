@@ -17,13 +17,12 @@ set gm_cells {
 }
 
 # Transconductor widths as multiples of the integrator's, for the blocks
-# drawn in the core and on their own. The core draws GD as its two parts,
-# while the model takes GD whole.
+# drawn in the core and on their own. The crossed damping is drawn in the
+# core only.
 set gm_scales {
     gin         1.0
     gd          1.38
-    gd_self     0.38
-    gd_mode     1.00
+    gdx         2.0
     gc_self     0.72
     gc_cross    0.83
 }
@@ -45,6 +44,10 @@ set dummy_widths {
     1        2.45    {0.95 a finger and the fixed part}
 }
 
+# Least dummy that the kit draws, a finger. The crossed damping's cells are
+# off in normal mode, so each of its cells takes this one in place of its own.
+set least_dummy  0.15
+
 proc dummy_width {nf} {
     foreach {fingers width reason} $::dummy_widths {if {$fingers == $nf} {return $width}}
     error "dta_devices: no dummy width for a $nf-finger cell"
@@ -52,9 +55,9 @@ proc dummy_width {nf} {
 
 # castor_dta devices. A width with ws scales with the transconductor and is
 # per finger; the others are one fixed finger. lu is the unit length and
-# dummy the cell's own dummy width. Each tile stacks its PMOS and its NMOS in
-# this order from the signal rows up, so MTPN comes first to keep the GP line
-# short.
+# dummy the cell's own dummy width, or the least one. Each tile stacks its
+# PMOS and its NMOS in this order from the signal rows up, so MTPN comes
+# first to keep the GP line short.
 #   name   model          drain  gate  source  width       length  fingers
 set dta_devices {
     MN     sg13_lv_nmos   OUT    GN    VSS     {0.21 ws}   lu      nf
@@ -77,10 +80,12 @@ proc device {name model drain gate source w l fingers} {
         w [format %g [snap $w]] l $l fingers $fingers
 }
 
-proc dta_devices {ws nf} {
+proc dta_devices {ws nf {dummy own}} {
     set result {}
     foreach {name model drain gate source width length fingers} $::dta_devices {
-        if {[lindex $width 0] eq "dummy"} {lset width 0 [dummy_width $nf]}
+        if {[lindex $width 0] eq "dummy"} {
+            lset width 0 [expr {$dummy eq "least" ? $::least_dummy / $ws : [dummy_width $nf]}]
+        }
         if {[llength $width] == 2} {set width [expr {[lindex $width 0] * $ws}]}
         if {$length eq "lu"} {set length $::unit_length}
         set fingers [expr {$fingers eq "nf" ? $nf : $fingers}]
@@ -467,9 +472,9 @@ proc finger_x {pitch index} {expr {-($::slot_count - $index - 0.5) * $pitch - $:
 proc contact_x {pitch index} {expr {-($::slot_count - $index) * $pitch - $::axis_break}}
 
 # Draws cell name with its P side at x < 0 and the N side mirrored about
-# x = 0, rails from y = 0. half_width widens the rails to a shared edge.
-# Returns the points where the level above connects.
-proc gm_block {name ws nets {mim_size 0} {labels 1} {half_width 0}} {
+# x = 0, rails from y = 0. half_width widens the rails to a shared edge, and
+# dummy is own or least. Returns the points where the level above connects.
+proc gm_block {name ws nets {mim_size 0} {labels 1} {half_width 0} {dummy own}} {
     global mirror slot_count axis_break
     set ::parts ${name}_parts
     load $::parts
@@ -479,7 +484,7 @@ proc gm_block {name ws nets {mim_size 0} {labels 1} {half_width 0}} {
     set p_cells {}
     foreach entry $::gm_cells {
         lassign $entry nf enable
-        lappend p_cells [dict create name x$nf fingers $nf enable $enable devices [dta_devices $ws $nf]]
+        lappend p_cells [dict create name x$nf fingers $nf enable $enable devices [dta_devices $ws $nf $dummy]]
     }
     set enables {}
     foreach cell $p_cells {lappend enables [dict get $cell enable]}
