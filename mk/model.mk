@@ -11,6 +11,7 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model-test:
 	python3 tests/model/run.py
 	python3 tests/model/distortion_test.py
+	python3 tests/model/offset_test.py
 
 # ----------------------------------------------------------------------------
 # Model bench at every corner
@@ -46,8 +47,7 @@ model-records: model-runs
 
 DATASHEET_RUNS := build/datasheet
 
-# signoff sim exits 1 on a missed row, as the model offset row is, and still
-# leaves the run's files.
+# signoff sim exits 1 on a missed row and still leaves the run's files.
 
 datasheet-plots: all
 	rm -rf $(DATASHEET_RUNS)

@@ -5,8 +5,9 @@
 // Y, every quantity taken at the code on en[3:0]:
 //
 //   C_X dx/dt = gm_I f(g_1, -x) - gm_in f(g_in, x) - gm_S f(g_s, x) + gm_C f(g_c, -x)
-//               - G_X x - Cb_I dh_2/dt - Cb_S dh_s/dt - Cb_C dh_c/dt + i_X
-//   C_Y dy/dt = -gm_I f(g_2, y) - gm_D f(g_d, y) - G_Y y - Cb_I dh_1/dt - Cb_D dh_d/dt + i_Y
+//               - G_X x - Cb_I dh_2/dt - Cb_S dh_s/dt - Cb_C dh_c/dt + i_X + o_X
+//   C_Y dy/dt = -gm_I f(g_2, y) - gm_D f(g_d, y) - G_Y y - Cb_I dh_1/dt - Cb_D dh_d/dt
+//               + i_Y + o_Y
 //   f(v, d) = v - K3 v^3 + B21 v^2 d + B12 v d^2 + B3 d^3, with v a
 //               transconductor's differential gate and d its differential
 //               output, the cubic part held within the fitted 0.2 V and 0.3 V
@@ -14,7 +15,7 @@
 //               transconductor k, with u_in = vin + e_src, u_1 = y, u_2 = x,
 //               u_d = y, u_s = x, u_c = x
 //   tau11_k dh_k/dt = u_k - h_k, the lossy part of its input load
-//   OUTP - OUTN = y + offset
+//   OUTP - OUTN = y
 //
 // in = input transconductor with its 500 ohm source, I = the integrators
 // (G1 crossed from Y to X, G2 from X to Y, gm and input from castor_integ),
@@ -32,7 +33,10 @@
 // The Miller terms of G1 and G2 cancel between X and Y because one
 // integrator is crossed and the other is not. i_X and i_Y are the summed
 // output current noise of the transconductors at each node, white with a
-// flicker corner, and e_src is the source resistors' noise.
+// flicker corner, and e_src is the source resistors' noise. o_X and o_Y are
+// the summed output current offsets, one draw for each transconductor (Gin,
+// G1 and the common-mode pairs at X, G2 and GD at Y), so the output offset
+// is that of the node equations at DC.
 
 `timescale 1ns/1ps
 
@@ -59,7 +63,7 @@ module castor_gmc_model #(
     // castor_gmc_params.svh is written by the model bench for one corner and
     // found on the include path. It holds a table of 16 codes for each
     // two-port quantity and the scalars VDD, C_REST_X, C_REST_Y, the noise
-    // densities and corners, the cubic terms and OFFSET_SIGMA_MV.
+    // densities and corners, the cubic terms and the offset current sigmas.
     `include "castor_gmc_params.svh"
 
     localparam real STEP   = STEP_NS * 1.0e-9;
@@ -163,6 +167,42 @@ module castor_gmc_model #(
     endfunction
 
     // ------------------------------------------------------------------------
+    // Output current offset of each transconductor
+    // ------------------------------------------------------------------------
+
+    // Each transconductor draws once from a hash of SEED and its own number,
+    // not from the noise generator, so that its draw does not depend on the
+    // noise sequence or on the other transconductors.
+    function automatic int unsigned scramble(input int unsigned value);
+        value = (value ^ (value >> 16)) * 32'h7feb352d;
+        value = (value ^ (value >> 15)) * 32'h846ca68b;
+        return value ^ (value >> 16);
+    endfunction
+
+    function automatic real offset_draw(input int unsigned block);
+        int unsigned key;
+        real u1, u2;
+        key = scramble(SEED * 32'd2654435761 + block);
+        u1  = (real'(key >> 1) + 1.0) / 2147483649.0;
+        u2  = (real'(scramble(key) >> 1) + 1.0) / 2147483649.0;
+        return $sqrt(-2.0 * $ln(u1)) * $cos(TWO_PI * u2);
+    endfunction
+
+    // Gin, G1 and G2 take the unit's sigma
+    real offset_x;
+    real offset_y;
+
+    initial begin
+        offset_x = 0.0;
+        offset_y = 0.0;
+        if (OFFSET_ON) begin
+            offset_x = OFFSET_UNIT * offset_draw(1) + OFFSET_UNIT * offset_draw(2)
+                     + OFFSET_SELF * offset_draw(3) + OFFSET_CROSS * offset_draw(4);
+            offset_y = OFFSET_UNIT * offset_draw(5) + OFFSET_DAMP * offset_draw(6);
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Node equations
     // ------------------------------------------------------------------------
 
@@ -189,9 +229,9 @@ module castor_gmc_model #(
 
         dx = (gm_integ * transfer(g_1, -x) - gm_in * transfer(g_in, x)
               - gm_self * transfer(g_s, x) + gm_cross * transfer(g_c, -x) - cond_x * x
-              - cb_integ * dh_2 - cb_self * dh_s - cb_cross * dh_c + noise_x) / cap_x;
+              - cb_integ * dh_2 - cb_self * dh_s - cb_cross * dh_c + noise_x + offset_x) / cap_x;
         dy = (-gm_integ * transfer(g_2, y) - gm_damp * transfer(g_d, y) - cond_y * y
-              - cb_integ * dh_1 - cb_damp * dh_d + noise_y) / cap_y;
+              - cb_integ * dh_1 - cb_damp * dh_d + noise_y + offset_y) / cap_y;
     endtask
 
     // ------------------------------------------------------------------------
@@ -260,14 +300,6 @@ module castor_gmc_model #(
     endtask
 
     // ------------------------------------------------------------------------
-    // Output offset of this instance
-    // ------------------------------------------------------------------------
-
-    real offset;
-
-    initial offset = OFFSET_ON ? OFFSET_SIGMA_MV * 1.0e-3 * gauss() : 0.0;
-
-    // ------------------------------------------------------------------------
     // Two-integrator loop, second-order Runge-Kutta
     // ------------------------------------------------------------------------
 
@@ -328,8 +360,8 @@ module castor_gmc_model #(
         end
 
         vcm  = mid_en ? VDD / 2.0 : 0.0;
-        outp = vcm + (running ? (y + offset) / 2.0 : 0.0);
-        outn = vcm - (running ? (y + offset) / 2.0 : 0.0);
+        outp = vcm + (running ? y / 2.0 : 0.0);
+        outn = vcm - (running ? y / 2.0 : 0.0);
     end
 
 endmodule

@@ -246,7 +246,8 @@ def sigma(samples):
 
 
 SCALARS = ('VDD', 'C_REST_X', 'C_REST_Y', 'NOISE_X_WHITE', 'NOISE_X_CORNER', 'NOISE_Y_WHITE',
-           'NOISE_Y_CORNER', 'NOISE_SOURCE', 'K3', 'B21', 'B12', 'B3', 'OFFSET_SIGMA_MV')
+           'NOISE_Y_CORNER', 'NOISE_SOURCE', 'K3', 'B21', 'B12', 'B3', 'OFFSET_UNIT', 'OFFSET_DAMP',
+           'OFFSET_SELF', 'OFFSET_CROSS')
 
 
 def parameter_file(corner, scalars, tables):

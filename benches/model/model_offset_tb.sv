@@ -5,12 +5,13 @@
 `timescale 1ns/1ps
 
 module model_offset_tb #(
-    parameter int CODE = 0
+    parameter int CODE      = 0,
+    parameter int INSTANCES = 200
 );
 
-    localparam int  INSTANCES = 200;
     localparam int  AVERAGED  = 5;
     localparam real STEP_NS   = 0.02;
+    localparam real SETTLE_NS = 12.0;
 
     real        inp;
     real        inn;
@@ -39,15 +40,18 @@ module model_offset_tb #(
     // Input at VCM, outputs averaged after settling
     // ------------------------------------------------------------------------
 
+    // The offset currents start at the precharge release. The slowest pole,
+    // near 150 MHz, decays by e in about 1.5 ns, so 12 ns leaves under 0.1%
+    // of the offset unsettled.
     initial begin
         mid_en = 1'b1;
         pre    = 1'b1;
         en     = {1'b1, 4'(CODE)};
         inp    = 0.6;
         inn    = 0.6;
-        #(10.0);
+        #(1.0);
         pre = 1'b0;
-        #(2.0);
+        #(SETTLE_NS);
 
         foreach (average[index])
             average[index] = 0.0;

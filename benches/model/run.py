@@ -11,13 +11,26 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import distortion  # noqa: E402
 import figures  # noqa: E402
+import offsets  # noqa: E402
 
-OFFSET_SAMPLES = 30
+FILTER_SAMPLES = 60
 OFFSET_CORNERS = ('tt', 'ss_cold', 'ff_hot')
 HD3_CORNERS = ('tt',)
 SIMULATION_TIMEOUT = 900
 BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 500.0
+
+# Copies and seed of each width drawn alone. Decks of one structure and seed
+# draw the same normalised mismatch, so every width has a seed of its own,
+# apart from the filter samples' seeds 1 to 60. The counts follow each
+# width's share of the output offset's variance: the unit enters three
+# times, and GD's current is cancelled at Y by the loop.
+BLOCK_SAMPLES = (
+    ('castor_gin',      'UNIT',  100, 101),
+    ('castor_gd',       'DAMP',   20, 102),
+    ('castor_gc_self',  'SELF',   40, 103),
+    ('castor_gc_cross', 'CROSS',  40, 104),
+)
 
 root = os.getcwd()
 bench = os.path.join(root, 'benches', 'model')
@@ -50,13 +63,17 @@ def run(command, log_name, folder):
     return result.stdout
 
 
-def ngspice(deck, folder, log_name):
-    shutil.copy(os.path.join(bench, deck), folder)
+def simulate(deck, folder, log_name):
     text = run(['ngspice', '-b', deck], log_name, folder)
     for line in text.splitlines():
         if line.startswith(('Error', 'ERROR')) or 'simulation(s) aborted' in line:
             fail('%s: %s' % (deck, line))
     return text
+
+
+def ngspice(deck, folder, log_name):
+    shutil.copy(os.path.join(bench, deck), folder)
+    return simulate(deck, folder, log_name)
 
 
 def icarus(top, folder, parameters, log_name):
@@ -80,12 +97,13 @@ def code_in_use(folder):
     return cutoffs, code
 
 
-def write_parameters(folder, corner, vdd, temperature, full, offset_sigma_mv=0.0):
+def write_parameters(folder, corner, vdd, temperature, full, current_sigmas=None):
     """Two-port tables of every transconductor width, then the include.
 
-    Only a full set adds each width's noise and the cubic terms. The cutoff
-    and step runs leave them at zero: their model runs have noise off, and
-    at 10 mV and 100 mV the cubic terms move the output by under 0.1%.
+    Only a full set adds each width's noise, offset current and the cubic
+    terms. The cutoff and step runs leave them at zero: their model runs
+    have noise and offset off, and at 10 mV and 100 mV the cubic terms move
+    the output by under 0.1%.
     """
     with open(os.path.join(folder, 'twoport_noise.inc'), 'w') as include:
         include.write('.param block_noise = %d\n' % int(full))
@@ -111,12 +129,36 @@ def write_parameters(folder, corner, vdd, temperature, full, offset_sigma_mv=0.0
         'NOISE_Y_WHITE': white_y,
         'NOISE_Y_CORNER': corner_y,
         'NOISE_SOURCE': 2 * 4 * BOLTZMANN * (temperature + 273.15) * SOURCE_OHM,
-        'OFFSET_SIGMA_MV': offset_sigma_mv,
     }
+    for name in offsets.parameter_names():
+        scalars[name] = current_sigmas[name[len('OFFSET_'):]] if full else 0.0
     scalars.update(cubic)
     with open(os.path.join(folder, 'castor_gmc_params.svh'), 'w') as parameter_file:
         parameter_file.write(figures.parameter_file(corner, scalars, tables))
     return tables, scalars
+
+
+def block_offsets(folder, corner_header, code, netlist):
+    """Current offset sigma of each width drawn alone at the code in use, and its sample count.
+
+    With input and output held at VCM only the inverter fingers of the cells
+    that are on carry current, so the copies hold those fingers alone.
+    """
+    with open(netlist) as source:
+        text = source.read()
+    sigmas, counts = {}, {}
+    for cell, width, count, seed in BLOCK_SAMPLES:
+        fingers = offsets.output_fingers(offsets.subcircuit(text, cell), code)
+        header_name = 'header_%s.spice' % cell
+        with open(os.path.join(folder, header_name), 'w') as sample:
+            sample.write(figures.mismatch_header(corner_header, seed))
+        deck = 'offset_%s.sp' % cell
+        with open(os.path.join(folder, deck), 'w') as deck_file:
+            deck_file.write(offsets.copies_deck(cell, code, fingers, count, header_name))
+        currents = offsets.copy_currents(simulate(deck, folder, 'offset_%s.log' % cell), count)
+        sigmas[width] = figures.sigma(currents)
+        counts[width] = count
+    return sigmas, counts
 
 
 def offset_start(folder, corner_header):
@@ -133,13 +175,13 @@ def offset_start(folder, corner_header):
 
 def offset_samples(folder, corner_header, seeds):
     """Output offset of one transistor mismatch sample a seed, at the code in use."""
-    offsets = []
+    samples_mv = []
     for seed in seeds:
         with open(os.path.join(folder, 'header_mismatch.spice'), 'w') as sample:
             sample.write(figures.mismatch_header(corner_header, seed))
         text = ngspice('offset.sp', folder, 'offset_%d.log' % seed)
-        offsets.append(figures.single(text, 'offset_mv'))
-    return offsets
+        samples_mv.append(figures.single(text, 'offset_mv'))
+    return samples_mv
 
 
 # ----------------------------------------------------------------------------
@@ -206,17 +248,15 @@ try:
 
     else:
         # --------------------------------------------------------------------
-        # Offset: parameter from one set of seeds, judged on another
+        # Offset current of each width drawn alone, and the filter samples
         # --------------------------------------------------------------------
 
-        offset_sigma_mv = 0.0
+        current_sigmas, counts = block_offsets(folder, corner_header, code, netlist)
+        filter_offsets_mv = []
         if corner in OFFSET_CORNERS:
             offset_start(folder, corner_header)
-            made = offset_samples(folder, corner_header, range(1, OFFSET_SAMPLES + 1))
-            judged = offset_samples(folder, corner_header,
-                                    range(OFFSET_SAMPLES + 1, 2 * OFFSET_SAMPLES + 1))
-            offset_sigma_mv = figures.sigma(made)
-        write_parameters(folder, corner, vdd, temperature, True, offset_sigma_mv)
+            filter_offsets_mv = offset_samples(folder, corner_header, range(1, FILTER_SAMPLES + 1))
+        tables, scalars = write_parameters(folder, corner, vdd, temperature, True, current_sigmas)
 
         # --------------------------------------------------------------------
         # Noise in three bands against the transistors' .noise
@@ -250,17 +290,28 @@ try:
             printed.append('model_hd3_db = %.2f' % model_hd3)
             printed.append('hd3_error_db = %.2f' % (model_hd3 - transistor_hd3))
 
+        # --------------------------------------------------------------------
+        # Offset: the model's instances against the node equations and the
+        # filter samples
+        # --------------------------------------------------------------------
+
+        terms = offsets.node_terms(tables, code)
+        node_sigma, node_scatter = offsets.output_sigma(terms, current_sigmas, counts)
+        offset_text = icarus('model_offset_tb', folder, {'CODE': code}, 'model_offset.log')
+        model_offsets_mv = figures.values(offset_text, 'model_offset_mv')
+        if len(model_offsets_mv) < 100:
+            fail('model_offset_tb printed %d offsets' % len(model_offsets_mv))
+        model_sigma_mv = figures.sigma(model_offsets_mv)
+        for cell, width, count, seed in BLOCK_SAMPLES:
+            name = cell.replace('castor_', '')
+            printed.append('%s_current_sigma_ua = %.4f' % (name, current_sigmas[width] * 1e6))
+        printed.append('node_offset_3sigma_mv = %.3f' % (3e3 * node_sigma))
+        printed.append('node_offset_scatter_pct = %.2f' % (100 * node_scatter))
+        printed.append('model_offset_3sigma_mv = %.3f' % (3 * model_sigma_mv))
         if corner in OFFSET_CORNERS:
-            offset_text = icarus('model_offset_tb', folder, {'CODE': code}, 'model_offset.log')
-            model_offsets_mv = figures.values(offset_text, 'model_offset_mv')
-            if len(model_offsets_mv) < 100:
-                fail('model_offset_tb printed %d offsets' % len(model_offsets_mv))
-            model_sigma_mv = figures.sigma(model_offsets_mv)
-            judged_sigma_mv = figures.sigma(judged)
-            printed.append('transistor_offset_3sigma_mv = %.3f' % (3 * judged_sigma_mv))
-            printed.append('parameter_offset_3sigma_mv = %.3f' % (3 * offset_sigma_mv))
-            printed.append('model_offset_3sigma_mv = %.3f' % (3 * model_sigma_mv))
-            printed.append('offset_error_pct = %.3f' % figures.error_pct(model_sigma_mv, judged_sigma_mv))
+            filter_sigma_mv = figures.sigma(filter_offsets_mv)
+            printed.append('filter_offset_3sigma_mv = %.3f' % (3 * filter_sigma_mv))
+            printed.append('offset_error_pct = %.3f' % figures.error_pct(model_sigma_mv, filter_sigma_mv))
 except figures.BenchError as error:
     fail(str(error))
 

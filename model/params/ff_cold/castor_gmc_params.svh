@@ -15,7 +15,10 @@ localparam real K3              = 1.600421e-01;
 localparam real B21             = 7.744002e-02;
 localparam real B12             = -4.285249e-02;
 localparam real B3              = 6.509205e-03;
-localparam real OFFSET_SIGMA_MV = 0.000000e+00;
+localparam real OFFSET_UNIT     = 4.648827e-06;
+localparam real OFFSET_DAMP     = 4.508256e-06;
+localparam real OFFSET_SELF     = 3.921054e-06;
+localparam real OFFSET_CROSS    = 4.544546e-06;
 
 real UNIT_GM    [16] = '{1.466382e-03, 1.588579e-03, 1.710776e-03, 1.832972e-03, 1.955169e-03, 2.077366e-03, 2.199562e-03, 2.321759e-03, 2.443956e-03, 2.566152e-03, 2.688349e-03, 2.810546e-03, 2.932742e-03, 3.054939e-03, 3.177135e-03, 3.299332e-03};
 real UNIT_TAU   [16] = '{2.131257e-11, 2.267828e-11, 2.279323e-11, 2.373842e-11, 2.227331e-11, 2.319986e-11, 2.304510e-11, 2.372299e-11, 2.112344e-11, 2.193575e-11, 2.189998e-11, 2.251655e-11, 2.165552e-11, 2.227466e-11, 2.208238e-11, 2.256201e-11};

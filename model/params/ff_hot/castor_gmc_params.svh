@@ -15,7 +15,10 @@ localparam real K3              = 1.441313e-01;
 localparam real B21             = 1.121835e-01;
 localparam real B12             = -7.109771e-02;
 localparam real B3              = 1.431493e-02;
-localparam real OFFSET_SIGMA_MV = 5.631061e+00;
+localparam real OFFSET_UNIT     = 4.108329e-06;
+localparam real OFFSET_DAMP     = 3.487226e-06;
+localparam real OFFSET_SELF     = 4.060362e-06;
+localparam real OFFSET_CROSS    = 3.713693e-06;
 
 real UNIT_GM    [16] = '{1.246402e-03, 1.350263e-03, 1.454123e-03, 1.557984e-03, 1.661845e-03, 1.765705e-03, 1.869565e-03, 1.973425e-03, 2.077286e-03, 2.181146e-03, 2.285006e-03, 2.388866e-03, 2.492726e-03, 2.596586e-03, 2.700446e-03, 2.804306e-03};
 real UNIT_TAU   [16] = '{2.044127e-11, 2.162378e-11, 2.172409e-11, 2.254288e-11, 2.127895e-11, 2.208097e-11, 2.194874e-11, 2.253588e-11, 2.029692e-11, 2.099958e-11, 2.096938e-11, 2.150302e-11, 2.075963e-11, 2.129524e-11, 2.113043e-11, 2.154563e-11};

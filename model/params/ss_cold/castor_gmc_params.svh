@@ -15,7 +15,10 @@ localparam real K3              = -1.772417e-01;
 localparam real B21             = 1.126125e-01;
 localparam real B12             = -3.324957e-02;
 localparam real B3              = 2.676348e-03;
-localparam real OFFSET_SIGMA_MV = 3.964846e+00;
+localparam real OFFSET_UNIT     = 2.408769e-06;
+localparam real OFFSET_DAMP     = 2.181363e-06;
+localparam real OFFSET_SELF     = 2.100804e-06;
+localparam real OFFSET_CROSS    = 2.023685e-06;
 
 real UNIT_GM    [16] = '{6.208103e-04, 6.725333e-04, 7.242563e-04, 7.759789e-04, 8.277018e-04, 8.794241e-04, 9.311466e-04, 9.828686e-04, 1.034591e-03, 1.086313e-03, 1.138035e-03, 1.189757e-03, 1.241479e-03, 1.293201e-03, 1.344923e-03, 1.396645e-03};
 real UNIT_TAU   [16] = '{1.514693e-10, 1.645614e-10, 1.668393e-10, 1.760444e-10, 1.621144e-10, 1.710109e-10, 1.702387e-10, 1.768113e-10, 1.502839e-10, 1.580408e-10, 1.583363e-10, 1.642883e-10, 1.561423e-10, 1.620579e-10, 1.606304e-10, 1.652466e-10};

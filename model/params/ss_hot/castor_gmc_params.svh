@@ -15,7 +15,10 @@ localparam real K3              = -2.615109e-02;
 localparam real B21             = 9.468689e-02;
 localparam real B12             = -3.617639e-02;
 localparam real B3              = 3.938647e-03;
-localparam real OFFSET_SIGMA_MV = 0.000000e+00;
+localparam real OFFSET_UNIT     = 2.742944e-06;
+localparam real OFFSET_DAMP     = 2.307687e-06;
+localparam real OFFSET_SELF     = 2.316947e-06;
+localparam real OFFSET_CROSS    = 1.712030e-06;
 
 real UNIT_GM    [16] = '{6.169248e-04, 6.683176e-04, 7.197101e-04, 7.711022e-04, 8.224942e-04, 8.738858e-04, 9.252774e-04, 9.766686e-04, 1.028060e-03, 1.079451e-03, 1.130842e-03, 1.182233e-03, 1.233624e-03, 1.285014e-03, 1.336405e-03, 1.387796e-03};
 real UNIT_TAU   [16] = '{7.587642e-11, 8.226775e-11, 8.295205e-11, 8.739946e-11, 8.055953e-11, 8.490215e-11, 8.428318e-11, 8.747377e-11, 7.514876e-11, 7.895149e-11, 7.887441e-11, 8.177275e-11, 7.774437e-11, 8.064588e-11, 7.981949e-11, 8.207556e-11};

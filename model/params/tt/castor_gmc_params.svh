@@ -15,7 +15,10 @@ localparam real K3              = 9.352592e-02;
 localparam real B21             = 7.936189e-02;
 localparam real B12             = -3.595190e-02;
 localparam real B3              = 4.412822e-03;
-localparam real OFFSET_SIGMA_MV = 5.497257e+00;
+localparam real OFFSET_UNIT     = 3.351110e-06;
+localparam real OFFSET_DAMP     = 4.668693e-06;
+localparam real OFFSET_SELF     = 3.967527e-06;
+localparam real OFFSET_CROSS    = 3.366251e-06;
 
 real UNIT_GM    [16] = '{9.905538e-04, 1.073092e-03, 1.155630e-03, 1.238168e-03, 1.320706e-03, 1.403244e-03, 1.485781e-03, 1.568319e-03, 1.650857e-03, 1.733394e-03, 1.815932e-03, 1.898469e-03, 1.981006e-03, 2.063544e-03, 2.146081e-03, 2.228618e-03};
 real UNIT_TAU   [16] = '{3.795874e-11, 4.079254e-11, 4.104922e-11, 4.301428e-11, 3.998061e-11, 4.190488e-11, 4.159890e-11, 4.300901e-11, 3.760679e-11, 3.929322e-11, 3.923081e-11, 4.051270e-11, 3.872658e-11, 4.001275e-11, 3.962468e-11, 4.062241e-11};
