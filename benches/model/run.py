@@ -4,6 +4,7 @@
 # ============================================================================
 
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -49,7 +50,17 @@ def environment(name):
     return value
 
 
+# CPU seconds of each finished run, by log name
+cpu_seconds = {}
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(command, log_name, folder):
+    start = children_cpu()
     with open(os.path.join(folder, log_name), 'w') as log:
         try:
             result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
@@ -60,6 +71,7 @@ def run(command, log_name, folder):
         log.write(result.stdout)
     if result.returncode != 0:
         fail('%s exited %d, see %s' % (' '.join(command), result.returncode, log_name))
+    cpu_seconds[log_name] = children_cpu() - start
     return result.stdout
 
 
@@ -245,6 +257,17 @@ try:
             printed.append('model_cutoff_mhz = %.3f code %d' % (model_mhz[index], index))
             printed.append('cutoff_error_pct = %.3f code %d' % (errors[index], index))
         printed.append('step_error_pct = %.3f' % step_error)
+
+        # CPU of the step alone: ngspice's whole run against vvp's, without
+        # the model's compilation
+        transistor_cpu = cpu_seconds['step.log']
+        model_cpu = cpu_seconds['model_step.log']
+        if model_cpu <= 0:
+            fail('model step run took no measurable CPU time')
+        printed.append('transistor_step_cpu_s = %.2f' % transistor_cpu)
+        printed.append('model_step_cpu_s = %.3f' % model_cpu)
+        printed.append('model_step_build_cpu_s = %.3f' % cpu_seconds['model_step.log.build'])
+        printed.append('step_cpu_ratio = %.1f' % (transistor_cpu / model_cpu))
 
     else:
         # --------------------------------------------------------------------
