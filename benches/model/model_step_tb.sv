@@ -5,11 +5,11 @@
 `timescale 1ns/1ps
 
 module model_step_tb #(
-    parameter int    CODE   = 0,
-    parameter string RECORD = "model_step.txt"
+    parameter int    CODE    = 0,
+    parameter string RECORD  = "model_step.txt",
+    parameter real   STEP_NS = 0.01
 );
 
-    localparam real STEP_NS = 0.01;
     localparam real LEVEL   = 0.1;
     localparam real AT_NS   = 1.0;
     localparam real EDGE_NS = 0.05;
@@ -53,6 +53,7 @@ module model_step_tb #(
             $fwrite(file, "%.6e %.6e\n", time_ns * 1.0e-9, outp - outn);
         end
         $fclose(file);
+        $display("model_span_ns = %.3f", $realtime);
         $finish;
     end
 

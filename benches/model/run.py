@@ -114,8 +114,9 @@ def write_parameters(folder, corner, vdd, temperature, full, current_sigmas=None
 
     Only a full set adds each width's noise, offset current and the cubic
     terms. The cutoff and step runs leave them at zero: their model runs
-    have noise and offset off, and at 10 mV and 100 mV the cubic terms move
-    the output by under 0.1%.
+    have noise and offset off, and the cubic terms move the 10 mV response by
+    under 0.1%. They do move the final value of the 100 mV step, by 0.9% at
+    ss_cold, which the step figure keeps.
     """
     with open(os.path.join(folder, 'twoport_noise.inc'), 'w') as include:
         include.write('.param block_noise = %d\n' % int(full))

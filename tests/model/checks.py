@@ -17,10 +17,10 @@ def check(name, condition):
     print(('PASS ' if condition else 'FAIL ') + name)
 
 
-def raises(name, action):
+def raises(name, action, error=figures.BenchError):
     try:
         action()
-    except figures.BenchError:
+    except error:
         check(name, True)
         return
     check(name, False)
