@@ -18,6 +18,8 @@ import subprocess
 import sys
 import tempfile
 
+import numpy
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "model"))
 import figures  # noqa: E402
 
@@ -26,6 +28,7 @@ AGREEMENT_PCT = 4.0
 SPEED_CORNERS = ["tt", "ss_cold"]
 SPEED_STEPS_PS = [10, 20, 40]
 STEP_LIMIT_PCT = 3.0
+DIVERGED_V = 1.2
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BENCH = os.path.join(HERE, "..", "benches", "model")
@@ -165,7 +168,25 @@ def model_step(corner, code, step_ps, folder):
     cpu = children_cpu() - start
     if cpu <= 0:
         raise figures.BenchError(f"{corner} at {step_ps} ps: no measurable CPU time")
-    return figures.read_columns(record), figures.single(text, "model_span_ns"), cpu
+    return record, figures.single(text, "model_span_ns"), cpu
+
+
+def step_record(path):
+    """A model step record as (time, value), and whether the model ran away in it.
+
+    A record that holds inf or nan, or a differential output beyond the
+    supply, is a run that diverged. Any other unreadable record fails.
+    """
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise figures.BenchError(f"{path}: {error}")
+    if table.shape[1] != 2 or table.shape[0] < 10:
+        raise figures.BenchError(f"{path}: two columns of at least ten rows expected")
+    if not numpy.all(numpy.isfinite(table[:, 0])) or numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise figures.BenchError(f"{path}: time does not rise")
+    diverged = not numpy.all(numpy.isfinite(table[:, 1])) or numpy.max(numpy.abs(table[:, 1])) > DIVERGED_V
+    return (table[:, 0], table[:, 1]), bool(diverged)
 
 
 def speed_rows(runs):
@@ -176,8 +197,8 @@ def speed_rows(runs):
         transistor = figures.read_columns(os.path.join(runs, corner, "step.txt"))
         with tempfile.TemporaryDirectory() as folder:
             for step_ps in SPEED_STEPS_PS:
-                record, span_ns, cpu = model_step(corner, code, step_ps, folder)
-                error = figures.step_error_pct(transistor, record, figures.STEP_V)
+                path, span_ns, cpu = model_step(corner, code, step_ps, folder)
+                error = figures.step_error_pct(transistor, figures.read_columns(path), figures.STEP_V)
                 rows.append({"corner": corner, "code": code, "step_ps": step_ps, "error_pct": error,
                              "cpu_s": cpu, "span_ns": span_ns, "transistor_cpu_s": transistor_cpu,
                              "bench_error_pct": bench_error})
@@ -238,12 +259,71 @@ def speed_lines(rows):
     return lines
 
 
+def stability_rows():
+    """Worst RMS difference over the 16 codes of each longer step from the 10 ps step, at every corner.
+
+    Each entry is (error, code, codes at which the model diverged); the
+    error and its code are those of the codes that did not diverge.
+    """
+    rows = []
+    for corner in CORNERS:
+        worst = {step_ps: (0.0, 0, []) for step_ps in SPEED_STEPS_PS[1:]}
+        with tempfile.TemporaryDirectory() as folder:
+            for code in range(16):
+                reference, diverged = step_record(model_step(corner, code, SPEED_STEPS_PS[0], folder)[0])
+                if diverged:
+                    raise figures.BenchError(f"{corner} code {code}: the model diverges at 10 ps")
+                for step_ps in SPEED_STEPS_PS[1:]:
+                    record, diverged = step_record(model_step(corner, code, step_ps, folder)[0])
+                    error, at, lost = worst[step_ps]
+                    if diverged:
+                        lost.append(code)
+                    else:
+                        current = figures.step_error_pct(reference, record, figures.STEP_V)
+                        if current > error:
+                            worst[step_ps] = (current, code, lost)
+        rows.append((corner, worst))
+    return rows
+
+
+def stability_lines(rows):
+    if not rows:
+        raise figures.BenchError("no stability rows")
+    lines = [
+        "Longer steps at every corner and code",
+        "-------------------------------------",
+        "",
+        "The table below gives, for each longer step, the largest RMS difference of the",
+        "model's step from its own step at 10 ps over the codes at which the model",
+        "settles, with the code where it occurs, from the committed parameters of every",
+        "corner. The fast corners hold lags near 20 ps, and a step that the",
+        "second-order Runge-Kutta cannot follow makes the model diverge (an output",
+        "beyond the supply). The codes where it does are listed.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+    ] + [f"     - {step_ps} ps against 10 ps (%)" for step_ps in SPEED_STEPS_PS[1:]]
+    for corner, worst in rows:
+        lines.append(f"   * - {corner}")
+        for step_ps in SPEED_STEPS_PS[1:]:
+            error, code, lost = worst[step_ps]
+            cell = f"{error:.2f} (code {code})"
+            if len(lost) == 16:
+                cell = "diverges at every code"
+            elif lost:
+                cell += ", diverges at code" + ("s " if len(lost) > 1 else " ") + ", ".join(str(item) for item in lost)
+            lines.append(f"     - {cell}")
+    return lines + [""]
+
+
 def speed(arguments):
     if len(arguments) != 2:
         sys.exit("usage: model_records.py speed SPEED_RUNS OUT_FOLDER")
     runs, target = arguments
     try:
-        lines = speed_lines(speed_rows(runs))
+        lines = speed_lines(speed_rows(runs)) + stability_lines(stability_rows())
     except (OSError, figures.BenchError, subprocess.CalledProcessError) as error:
         sys.exit(f"model_records: {error}")
     os.makedirs(target, exist_ok=True)

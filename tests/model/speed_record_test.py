@@ -45,6 +45,43 @@ check('record miss marked', '     - 3.50 (miss)' in text and '     - 0.34 (miss)
 check('record bench figure', text.count('0.34% at tt') == 1)
 raises('record empty', lambda: model_records.speed_lines([]))
 
+stable = {20: (0.06, 3, []), 40: (0.5, 0, [])}
+unstable = {20: (0.07, 8, [12]), 40: (0.4, 2, [8, 12])}
+text = '\n'.join(model_records.stability_lines([('ff_cold', stable), ('ff_hot', unstable)]))
+check('stability rows', '   * - ff_cold\n     - 0.06 (code 3)\n     - 0.50 (code 0)' in text)
+check('stability divergence', '   * - ff_hot\n     - 0.07 (code 8), diverges at code 12\n'
+      '     - 0.40 (code 2), diverges at codes 8, 12' in text)
+text = '\n'.join(model_records.stability_lines([('ff_hot', {20: (0.0, 0, list(range(16))), 40: (0.0, 0, list(range(16)))})]))
+check('stability divergence everywhere', text.count('diverges at every code') == 2)
+raises('stability empty', lambda: model_records.stability_lines([]))
+
+# ----------------------------------------------------------------------------
+# Step records
+# ----------------------------------------------------------------------------
+
+with tempfile.TemporaryDirectory() as folder:
+    path = os.path.join(folder, 'step.txt')
+
+    def write(values):
+        with open(path, 'w') as record:
+            record.write(''.join('%g %s\n' % (index * 1e-11, value) for index, value in enumerate(values)))
+
+    write(['0.05'] * 20)
+    record, diverged = model_records.step_record(path)
+    check('record steady', not diverged and len(record[0]) == 20 and close(record[1][5], 0.05))
+    write(['0.05'] * 19 + ['inf'])
+    check('record infinite diverges', model_records.step_record(path)[1])
+    write(['0.05'] * 19 + ['nan'])
+    check('record nan diverges', model_records.step_record(path)[1])
+    write(['0.05'] * 10 + ['-5.0'] + ['0.05'] * 9)
+    check('record beyond the supply diverges', model_records.step_record(path)[1])
+    write(['0.05'] * 10 + ['0.0x5'] + ['0.05'] * 9)
+    raises('record garbled', lambda: model_records.step_record(path))
+    with open(path, 'w') as record:
+        record.write(''.join('%g 0.05\n' % (1e-9 - index * 1e-11) for index in range(20)))
+    raises('record time falling', lambda: model_records.step_record(path))
+    raises('record missing', lambda: model_records.step_record(os.path.join(folder, 'none.txt')))
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -58,8 +95,9 @@ with tempfile.TemporaryDirectory() as runs:
 
 # The committed tt parameters at 40 ps: 31 ns of record after 110 ns of wake-up
 with tempfile.TemporaryDirectory() as folder:
-    record, span_ns, cpu = model_records.model_step('tt', 5, 40, folder)
-    check('model step span', close(span_ns, 141.04, 1e-4) and len(record[0]) > 700)
+    path, span_ns, cpu = model_records.model_step('tt', 5, 40, folder)
+    record, diverged = model_records.step_record(path)
+    check('model step span', close(span_ns, 141.04, 1e-4) and len(record[0]) > 700 and not diverged)
     check('model step CPU', 0 < cpu < 30)
 
 finish()
