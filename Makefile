@@ -46,12 +46,12 @@ check: all
 	signoff run $(INTEG_CONFIG)
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
-	tools/check_extracted.sh build/signoff/castor_gmc/spec castor_core flow reset sequencer
+	tools/check_extracted.sh build/signoff/castor_gmc/spec castor_core flow reset sequencer calibration
 
 extracted-test:
 	sh tests/extracted/run.sh
 
-test: all rtl-test rtl-cosim-smoke measure-test lub-test extracted-test merge-test flow-test model-test records-test lub check
+test: all rtl-test rtl-cosim-smoke measure-test cal-test lub-test extracted-test merge-test flow-test model-test records-test lub check
 
 # ----------------------------------------------------------------------------
 # Main job: response at every code, tt

@@ -39,15 +39,20 @@ vcode0 code0 0  {vdd}
 .model sequencer  d_cosim    simulation = "build/rtl/castor_seq_cosim.so"
 +                            delay      = 50p
 
-ain  [clk rst_n pd code3 code2 code1 code0]
-+    [clk_d rst_n_d pd_d code3_d code2_d code1_d code0_d] to_digital
+ain  [clk rst_n pd code3 code2 code1 code0 bg_en cal_req osc]
++    [clk_d rst_n_d pd_d code3_d code2_d code1_d code0_d bg_en_d cal_req_d osc_d] to_digital
 
 * d_cosim takes the first node of each list as the MSB of din and dout
-aseq [code3_d code2_d code1_d code0_d pd_d rst_n_d clk_d]
-+    [ready_d mid_en_d pre_d en4_d en3_d en2_d en1_d en0_d] sequencer
+aseq [code3_d code2_d code1_d code0_d pd_d rst_n_d clk_d bg_en_d cal_req_d osc_d]
++    [ready_d mid_en_d pre_d en4_d en3_d en2_d en1_d en0_d cal_busy_d cal_d] sequencer
 
-aout [ready_d mid_en_d pre_d en4_d en3_d en2_d en1_d en0_d]
-+    [ready mid_en pre en4 en3 en2 en1 en0] to_analog
+aout [ready_d mid_en_d pre_d en4_d en3_d en2_d en1_d en0_d cal_busy_d cal_d]
++    [ready mid_en pre en4 en3 en2 en1 en0 cal_busy cal] to_analog
+
+* no calibration in this deck
+vbg    bg_en   0 0
+vreq   cal_req 0 0
+vosc   osc     0 0
 
 * ----------------------------------------------------------------------------
 * Run and checks

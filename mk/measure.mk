@@ -8,3 +8,10 @@ NGSPICE ?= ngspice
 
 measure-test:
 	NGSPICE=$(NGSPICE) sh tests/measure/run.sh
+
+# Calibration method and calibrated cutoff figures
+.PHONY: cal-test
+
+cal-test:
+	python3 tests/cal/method_test.py
+	python3 tests/cal/cutoff_test.py

@@ -179,6 +179,8 @@ module castor_gmc_model #(
             realtime next_edge;
 
             wait (calibrating === 1'b1);
+            if (OSC_FREQ[en[3:0]] <= 0.0)
+                $fatal(1, "castor_gmc_model: these parameters hold no calibration clock");
             half_period = 0.5e9 / OSC_FREQ[en[3:0]];
             next_edge   = osc_since + OSC_START_NS;
             forever begin

@@ -247,7 +247,7 @@ def sigma(samples):
 
 SCALARS = ('VDD', 'C_REST_X', 'C_REST_Y', 'NOISE_X_WHITE', 'NOISE_X_CORNER', 'NOISE_Y_WHITE',
            'NOISE_Y_CORNER', 'NOISE_SOURCE', 'K3', 'B21', 'B12', 'B3', 'OFFSET_UNIT', 'OFFSET_DAMP',
-           'OFFSET_SELF', 'OFFSET_CROSS')
+           'OFFSET_SELF', 'OFFSET_CROSS', 'OSC_START_NS', 'OSC_AMP')
 
 
 def parameter_file(corner, scalars, tables):
@@ -265,7 +265,7 @@ def parameter_file(corner, scalars, tables):
         lines.append('localparam real %-15s = %.6e;' % (name, scalars[name]))
     lines.append('')
     names = ['%s_%s' % (block.upper(), name) for block in BLOCKS for name in QUANTITIES]
-    for name in names + ['INPUT_GM', 'INPUT_TAU']:
+    for name in names + ['INPUT_GM', 'INPUT_TAU', 'OSC_FREQ']:
         table = tables.get(name)
         if table is None or len(table) != CODES:
             raise BenchError('table %s missing or not of 16 codes' % name)

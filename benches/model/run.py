@@ -14,6 +14,9 @@ import distortion  # noqa: E402
 import figures  # noqa: E402
 import offsets  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'cal'))
+import cutoff as calibration  # noqa: E402
+
 FILTER_SAMPLES = 60
 OFFSET_CORNERS = ('tt', 'ss_cold', 'ff_hot')
 HD3_CORNERS = ('tt',)
@@ -84,7 +87,12 @@ def simulate(deck, folder, log_name):
 
 
 def ngspice(deck, folder, log_name):
-    shutil.copy(os.path.join(bench, deck), folder)
+    """A deck of the model bench by name, or of another bench by its path from the root."""
+    if os.sep in deck:
+        shutil.copy(os.path.join(root, deck), folder)
+        deck = os.path.basename(deck)
+    else:
+        shutil.copy(os.path.join(bench, deck), folder)
     return simulate(deck, folder, log_name)
 
 
@@ -109,11 +117,31 @@ def code_in_use(folder):
     return cutoffs, code
 
 
+def oscillation(folder):
+    """Calibration clock of every code, its start and its amplitude, from the transistors.
+
+    The clock is the zero of Y's susceptance in calibration mode at each
+    code, scaled by the steady clock of a transient at one code; the start
+    time and amplitude are that transient's, from a 20 uA, 1 ns kick.
+    """
+    with open(os.path.join(folder, 'transient_code.inc'), 'w') as include:
+        include.write('.param transient_code = %d\n' % calibration.TRANSIENT_CODE)
+    small = figures.per_code(ngspice('benches/cal/oscillation.sp', folder, 'oscillation.log'),
+                             'oscillation_mhz')
+    text = ngspice('benches/cal/transient.sp', folder, 'transient.log')
+    table, _ = calibration.oscillation_table(small, calibration.TRANSIENT_CODE,
+                                             figures.single(text, 'clock_mhz'))
+    scalars = {'OSC_START_NS': figures.single(text, 'start_ns'),
+               'OSC_AMP': figures.single(text, 'amplitude_mv') * 1e-3}
+    return scalars, [value * 1e6 for value in table]
+
+
 def write_parameters(folder, corner, vdd, temperature, full, current_sigmas=None):
     """Two-port tables of every transconductor width, then the include.
 
-    Only a full set adds each width's noise, offset current and the cubic
-    terms. The cutoff and step runs leave them at zero: their model runs
+    Only a full set adds each width's noise, offset current, the cubic
+    terms and the calibration clock. The cutoff and step runs leave them at
+    zero, and the model refuses calibration with no clock: their model runs
     have noise and offset off, and the cubic terms move the 10 mV response by
     under 0.1%. They do move the final value of the 100 mV step, by 0.9% at
     ss_cold, which the step figure keeps.
@@ -146,6 +174,9 @@ def write_parameters(folder, corner, vdd, temperature, full, current_sigmas=None
     for name in offsets.parameter_names():
         scalars[name] = current_sigmas[name[len('OFFSET_'):]] if full else 0.0
     scalars.update(cubic)
+    clock, tables['OSC_FREQ'] = oscillation(folder) if full else (
+        {'OSC_START_NS': 0.0, 'OSC_AMP': 0.0}, [0.0] * figures.CODES)
+    scalars.update(clock)
     with open(os.path.join(folder, 'castor_gmc_params.svh'), 'w') as parameter_file:
         parameter_file.write(figures.parameter_file(corner, scalars, tables))
     return tables, scalars

@@ -126,7 +126,8 @@ def tables_for(gm=1e-3, self_gm=1.2e-3, cross_gm=0.8e-3, damp_gm=0.95e-3, g22=25
               for name, value in values.items()}
     tables.update({'INTEG_GM': [gm] * 16, 'UNIT_GM': [gm] * 16, 'SELF_GM': [self_gm] * 16,
                    'CROSS_GM': [cross_gm] * 16, 'DAMP_GM': [damp_gm] * 16,
-                   'INPUT_GM': [1e-3] * 16, 'INPUT_TAU': [200e-12] * 16})
+                   'INPUT_GM': [1e-3] * 16, 'INPUT_TAU': [200e-12] * 16,
+                   'OSC_FREQ': [1e8] * 16})
     return tables
 
 

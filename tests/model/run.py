@@ -108,7 +108,9 @@ with tempfile.TemporaryDirectory() as folder:
     with open(path_in, 'a') as garbled:
         garbled.write('1e6 x\n')
     raises('tables garbled', lambda: figures.two_port_tables(path_in, path_out))
+    tables['OSC_FREQ'] = [1e8 + 1e7 * code for code in range(16)]
     text = figures.parameter_file('tt', dict((name, 1.0) for name in figures.SCALARS), tables)
+    check('parameter file clock', "real OSC_FREQ   [16] = '{1.000000e+08, 1.100000e+08" in text)
     check('parameter file scalar', 'localparam real C_REST_X        = 1.000000e+00;' in text)
     row = [line for line in text.splitlines() if line.startswith("real DAMP_GM    [16] = '{")]
     check('parameter file table', len(row) == 1 and close(float(row[0].split('{')[1].split(',')[0]), 1e-3, 1e-3))
