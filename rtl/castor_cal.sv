@@ -4,11 +4,15 @@
 
 `timescale 1ns/1ps
 
+// TARGET is 131 counts, a 128 MHz oscillation, at the centre of the ratio of
+// the oscillation to the cutoff over the corners (0.824 to 0.887 near
+// 150 MHz, design notes, calibration method), so that one count serves
+// every corner and temperature.
 module castor_cal #(
     parameter int DIVIDE        = 8,
     parameter int WINDOW_CYCLES = 2048,
     parameter int SETTLE_CYCLES = 64,
-    parameter int TARGET        = 154
+    parameter int TARGET        = 131
 ) (
     input  logic       clk,
     input  logic       rst_n,

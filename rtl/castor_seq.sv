@@ -10,7 +10,7 @@ module castor_seq #(
     parameter int CAL_DIVIDE         = 8,
     parameter int CAL_WINDOW_CYCLES  = 2048,
     parameter int CAL_SETTLE_CYCLES  = 64,
-    parameter int CAL_TARGET         = 154,
+    parameter int CAL_TARGET         = 131,
     parameter int BG_INTERVAL_CYCLES = 25_000_000
 ) (
     input  logic       clk,

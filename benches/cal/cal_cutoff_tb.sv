@@ -7,7 +7,7 @@
 module cal_cutoff_tb;
 
     logic       clk     = 1'b0;
-    logic       rst_n   = 1'b0;
+    logic       rst_n   = 1'b1;
     logic       start   = 1'b0;
     logic       osc;
     logic       busy;
@@ -49,7 +49,9 @@ module cal_cutoff_tb;
         .best    (best)
     );
 
+    // The reset falls after time zero, so that the clears see an edge
     initial begin
+        #1 rst_n = 1'b0;
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
         @(negedge clk);
