@@ -70,5 +70,17 @@ let x_diff_mv = x_diff_at * 1e3
 let x_common_mv = x_common_at * 1e3
 echo x_diff_mv = $&x_diff_mv
 echo x_common_mv = $&x_common_mv
+
+* The calibration pin and the output's swing over the 20 ns before the pd
+* fall, printed for the record: with a run aborted they show the run's phase
+let before = tpd - 20e-9
+if before > 0
+  meas tran cal_before find v(cal) at=tpd
+  meas tran swing_high max output from=$&before to=tpd
+  meas tran swing_low min output from=$&before to=tpd
+  let run_swing_mv = (swing_high - swing_low) / 2 * 1e3
+  echo cal_at_pd_v = $&cal_before
+  echo run_swing_mv = $&run_swing_mv
+end
 .endc
 .end

@@ -49,6 +49,11 @@ def parameter_file(template, table_mhz):
     return text
 
 
+def search_end(line):
+    """True for ngspice's report of the failed measure that ends the clock's edge search."""
+    return line.startswith('Error: measure  edge ')
+
+
 def picked(text):
     codes = figures.values(text, 'cal_code')
     if len(codes) != 1 or codes[0] != int(codes[0]) or not 0 <= codes[0] <= 15:
@@ -83,9 +88,8 @@ def ngspice(deck, folder):
     name = os.path.basename(deck)
     text = run(['ngspice', '-b', name], name.replace('.sp', '.log'), folder)
     for line in text.splitlines():
-        if line.startswith(('Error', 'ERROR')) or 'simulation(s) aborted' in line:
-            if 'measure  edge' not in line:
-                raise CalibrationError('%s: %s' % (name, line))
+        if (line.startswith(('Error', 'ERROR')) and not search_end(line)) or 'simulation(s) aborted' in line:
+            raise CalibrationError('%s: %s' % (name, line))
     return text
 
 

@@ -81,7 +81,8 @@ def run(command, log_name, folder):
 def simulate(deck, folder, log_name):
     text = run(['ngspice', '-b', deck], log_name, folder)
     for line in text.splitlines():
-        if line.startswith(('Error', 'ERROR')) or 'simulation(s) aborted' in line:
+        if (line.startswith(('Error', 'ERROR')) and not calibration.search_end(line)) \
+                or 'simulation(s) aborted' in line:
             fail('%s: %s' % (deck, line))
     return text
 

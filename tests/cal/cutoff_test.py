@@ -41,6 +41,13 @@ def main():
     for text in ('', 'cal_code = 16\n', 'cal_code = 3\ncal_code = 4\n', 'cal_code = x\n'):
         fails(cutoff.picked, text)
 
+    # only the edge search's last measure may fail
+    if not cutoff.search_end('Error: measure  edge  when(WHEN) : out of interval'):
+        raise SystemExit('search_end: the edge search end not recognised')
+    for line in ('Error: measure  high  max(TRIG) : bad syntax', 'Error: no such vector edge'):
+        if cutoff.search_end(line):
+            raise SystemExit('search_end took %r' % line)
+
     # error of the picked code's cutoff, signed
     cutoffs = [150.0 * (1 + 0.02 * (code - 8)) for code in range(16)]
     if abs(cutoff.cutoff_error_pct(cutoffs, 10) - 4.0) > 1e-9 or abs(cutoff.cutoff_error_pct(cutoffs, 5) + 6.0) > 1e-9:
