@@ -60,7 +60,9 @@ module cal_cutoff_tb;
         start = 1'b0;
         fork
             begin
-                wait (finish === 1'b1);
+                // busy falls on the edge that takes the last decision
+                wait (busy === 1'b1);
+                wait (busy === 1'b0);
                 @(negedge clk);
                 $display("cal_code = %0d", best);
             end
