@@ -1661,7 +1661,8 @@ The second and third landings were read again as a design review, with a
 clean-clone run, a PRBS burst through the transistors and through the model,
 and crossing runs. The findings below are those that this work closes, each
 with its fix and the row or test that covers it. The plan findings on the
-calibration mode and the drawn core are left to that work.
+drawn core are left to that work, and findings 7 to 9, on the calibration
+mode, are closed by it (notes 4.37 to 4.39).
 
 .. list-table::
    :header-rows: 1
@@ -1726,6 +1727,34 @@ calibration mode and the drawn core are left to that work.
        as before, device for device.
      - Every castor_gmc row and the LVS of castor_integ in CI;
        ``make schematic-plots`` draws doc/castor_*_sch.png.
+   * - 7
+     - Calibration with GD switched off would latch X and Y at opposite
+       rails: the common-mode loop gain would rise from 0.42 to about 6.
+     - Serious
+     - GD stays on and self-loaded in calibration, and the crossed damping
+       castor_gmx that makes the loop oscillate adds its own common-mode
+       conductance, 3.38 units in all at Y. The common-mode loop gain in
+       calibration is 0.17 at ss_cold (note 4.38).
+     - Project row cal_cm_loop (cm bench in calibration mode, every
+       corner); rows cal_start and cal_amplitude.
+   * - 8
+     - A 250 MHz counter cannot count the oscillator, which spans about
+       60 MHz to 270 MHz on the drawn core and aliases above 125 MHz.
+     - Serious
+     - castor_cal divides by 8 in the oscillator's own domain, synchronises
+       the divided clock in two flops and counts it over 2048 clock cycles
+       (note 4.39).
+     - Project row cal_bench (calibration bench, with the oscillator at
+       340 MHz, above the clock); the flow with the oscillator clock
+       constrained at 353 MHz.
+   * - 9
+     - Per-corner target counts would make every simulated calibration pass
+       by construction.
+     - Serious
+     - One target count, 131, for every corner, at the centre of the ratio
+       of the oscillation to the cutoff (note 4.37).
+     - Project row cal_cutoff, the -3 dB frequency of the picked code on
+       transistors at every corner.
    * - 10
      - An excess phase taken from one block alone overshoots: a lag on G1,
        G2 and GD from G2 in place made the model 6% to 19% fast at ss_cold.
@@ -1738,8 +1767,8 @@ calibration mode and the drawn core are left to that work.
 =========================================================
 
 The model stage was read again as a design review. The findings below are
-those that the drawing of the whole core answers, each with what was done
-and the row or test that covers it.
+those that the drawing of the whole core and the calibration mode answer,
+each with what was done and the row or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -1773,6 +1802,45 @@ and the row or test that covers it.
        corner.
      - castor_core's row core_cutoff (its own sign-off) and every
        castor_gmc row on the extracted core.
+   * - 3
+     - The offset row could not decide its own limit: two 30-sample
+       sigmas scatter by about 19%.
+     - Moderate
+     - The model's offset comes from each transconductor width drawn
+       alone, one current a block at its node, and is judged against all
+       60 filter samples (note 4.35).
+     - Row model_offset at tt, ss_cold and ff_hot.
+   * - 4
+     - The calibration oscillator would not start at ff_hot with one unit
+       of excess.
+     - Serious
+     - The model's equations with the plan's 0.14 units showed no start at
+       ff_hot, and the transistors needed more than the equations. The
+       crossed damping outweighs GD by 0.62 units at every code (note
+       4.37, three recorded attempts).
+     - Rows cal_start and cal_amplitude at codes 0 and 15 at ss_hot and
+       ff_hot; the fault cal_cross_own_side reruns cal_start at every
+       corner.
+   * - 5
+     - A target set at tt puts the calibrated cutoff out of the window at
+       ss_cold.
+     - Serious
+     - The method was worked through the model's equations first and then
+       on the transistors. On the drawn core the ratio of the oscillation
+       to the cutoff near 150 MHz spans 0.824 to 0.887, and one target at
+       its centre keeps every corner's calibrated cutoff within the window
+       (note 4.37).
+     - Row cal_cutoff at every corner; the crossings (doc/crossings.rst).
+   * - 6
+     - Background runs in power-down could not start, or could not be
+       aborted by the pd fall of a burst.
+     - Serious
+     - The sequencer powers the filter for a run while pd is high, and a
+       pd fall clears the run asynchronously and restores GD, Gin and the
+       last good code, so the wake-up proceeds as from power-down (note
+       4.39).
+     - Row cal_bench (a pd fall in every phase of a run, READY within
+       60 ns); project row wake_settle_run on transistors at ss_cold.
    * - 7
      - The core drawn whole doubles the devices of every filter bench and
        the CI outgrows its CPU budget.
@@ -1791,3 +1859,16 @@ and the row or test that covers it.
        4.28). The attempts re-centred on X before gm, and the shorter unit
        that closed the window draws 2.72 mW in all (note 4.31).
      - Row power_top; note 4.31.
+   * - 9
+     - Block offset samples seeded alike would err together.
+     - Moderate
+     - Each width has a seed of its own (101 to 104) and enough copies that
+       the predicted sigma's own scatter is 5.3% to 5.5% (note 4.35).
+     - Row model_offset.
+   * - 10
+     - The charge per calibration run was taken at tt.
+     - Moderate
+     - The charge and the leakage are taken at ff_hot on the drawn core,
+       and the background interval follows from them (note 4.39).
+     - The datasheet's calibration section, from the cal_start and pd
+       benches at ff_hot in the sign-off run.

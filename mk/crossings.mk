@@ -6,7 +6,7 @@ CROSSINGS_CONFIG  := crossings/castor_gmc_crossings.toml
 CROSSINGS_DIR     := build/crossings
 CROSSINGS_JOBS    ?= 3
 CROSSINGS_CORNERS := ss_cold ss_cold_1v26 ff_hot_1v14 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
-CROSSINGS_BENCHES := ac cm midrail pd wake
+CROSSINGS_BENCHES := ac cm midrail pd wake cal_cutoff
 CROSSINGS_LOGS    := $(foreach corner,$(CROSSINGS_CORNERS),\
                          $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_DIR)/$(corner)/$(bench).log))
 
