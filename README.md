@@ -5,8 +5,11 @@ filter for IHP SG13G2 at 1.2 V. It sits ahead of the sampling ADC of a
 burst-mode optical receiver. A 4-bit code sets every transconductor to
 g_H + A g0 (quantum-transconductance DTA cells, g_H = 12 g0), so the cutoff
 scales with the code while Q and passband gain stay fixed. The code that
-puts the cutoff nearest 150 MHz is chosen at each corner. A wake-up
-sequencer brings the filter out of power-down within the preamble.
+puts the cutoff nearest 150 MHz is chosen at each corner, and a calibration
+mode lets the macro find that code itself: the filter becomes its own
+oscillator and castor_cal counts its clock against the 250 MHz clock. A
+wake-up sequencer brings the filter out of power-down within the preamble,
+and runs the calibration between bursts.
 
 ## 1 Block diagram
 
@@ -18,18 +21,27 @@ The filter is a two-integrator loop with Nauta common-mode control at X.
           +------+   |    | castor_integ|   |      |
         C, castor_cmfb    +-------------+  +----+  |
       (self + cross GC)                    | GD |<-+  input tied to output
-                     ^    +-------------+  +----+
+                     ^    +-------------+  +----+  |
+                     |                     |GDX |<-+  crossed, calibration only
+                     |                     +----+  |
+                     |                   castor_squarer -> CAL_CLK
+                     |    +-------------+             |
                      +----| G1 + C      |<----------+  sides crossed
                           | castor_integ|
                           +-------------+
  castor_midrail: VCM, precharge of X and Y (PRE), power-down (MID_EN)
- castor_buf x 7: EN[4:0], PRE, MID_EN -> en4_buf .. en0_buf, pre_buf, mid_en_buf
- castor_seq (SystemVerilog): pd, clk, code -> EN[4:0], PRE, MID_EN, READY
+ castor_buf x 8: EN[4:0], PRE, MID_EN, CAL -> en4_buf .. en0_buf, pre_buf, mid_en_buf, cal_buf
+ castor_gate x 11: Gin's code lines (low while calibrating), GDX's (high only then)
+ castor_seq with castor_cal (SystemVerilog): pd, clk, code, CAL_CLK ->
+     EN[4:0], PRE, MID_EN, CAL, READY, calibrated code
 ```
 
 castor_core holds every analog block above, and castor_gmc ties G1's inputs
 (FBP, FBN) to the outputs. Each digital pin drives one castor_buf, which
-drives the switch gates of every cell on its line.
+drives the switch gates of every cell on its line. With CAL high Gin is off,
+the crossed damping transconductor GDX (castor_gmx, 2.0 units) outweighs GD
+(1.38) by 0.62 units at every code, so the loop oscillates near its cutoff,
+and the squarer drives CAL_CLK.
 
 Each transconductor is five castor_dta cells per side (12, 8, 4, 2 and 1 unit
 fingers). A disabled cell opens its input transmission gates, pulls the NMOS
@@ -50,6 +62,8 @@ The macro's ports are listed below.
 | EN[4:0] | input | Cell enables: EN[4] the g_H cells, EN[3:0] the code |
 | PRE | input | X and Y tied to VCM while high |
 | MID_EN | input | Mid-rail generator on |
+| CAL | input | Calibration mode: Gin off, GDX on, the filter oscillates |
+| CAL_CLK | output | The oscillation squared, rail to rail; low when CAL is low |
 
 ## 3 Results
 
@@ -217,9 +231,11 @@ Longer runs are make targets outside CI. Their results are committed.
 | `make model-records` | Model bench at every corner | doc/records/cutoff_steps.rst and cutoff_corners.png |
 | `make datasheet-plots` | wake and statistics benches at tt | doc/wake.png and doc/noise.png |
 | `make hd3-blocks` | HD3 at tt with one block at a time replaced by a linear equivalent (diagnosis only; the committed record was made before the core was drawn and was not rerun) | doc/records/hd3_blocks.rst |
-| `make schematic-plots` | xschem's SVG export of the three leaf cells | doc/castor_dta_sch.png, doc/castor_buf_sch.png, doc/castor_midrail_sch.png |
+| `make schematic-plots` | xschem's SVG export of the five leaf cells | doc/castor_dta_sch.png, doc/castor_buf_sch.png, doc/castor_midrail_sch.png, doc/castor_gate_sch.png, doc/castor_squarer_sch.png |
+| `make model-speed` | Model bench at tt and ss_cold, then the model's step at 10 ps, 20 ps and 40 ps | doc/records/model_speed.rst |
+| `python3 doc/cal_method.py PARAMS OUT [SOURCE]` | The calibration method from the model's node equations | doc/records/cal_method.rst |
 | `make crossings` | Shortest benches at the corner crossings | build/crossings, summarised in doc/crossings.rst |
-| `make flow`, `make seq-bench`, `make seq-reset` | The sequencer's flow and testbenches alone | build/flow, build/rtl |
+| `make flow`, `make seq-bench`, `make seq-reset`, `make cal-bench` | The sequencer's flow and testbenches alone | build/flow, build/rtl |
 
 ## 5 Tools
 
@@ -233,7 +249,7 @@ PDK_ROOT.
 | xschem | Netlists the leaf cells and exports their pictures |
 | rsvg-convert | Turns xschem's SVG export into the schematic pictures (Debian librsvg2-bin and fonts-dejavu-core, outside CI) |
 | Verilator | Builds the sequencer for ngspice d_cosim (through vlnggen) |
-| Icarus Verilog | Sequencer smoke, reset and self-checking tests, the model bench |
+| Icarus Verilog | Sequencer smoke, reset and self-checking tests, the calibration bench, the model bench and the calibrated cutoff bench |
 | OpenROAD, Yosys | The kit's stock flow for the sequencer (OpenROAD flow scripts under FLOW_HOME) |
 | Magic | Draws castor_core, castor_integ and the transconductor blocks from layout/ with the kit's device generators |
 | KLayout, Netgen | Run by signoff for DRC and LVS; KLayout's Python module (in $PYTHON_EXE) for the LU.b script and the layout picture |
@@ -249,9 +265,9 @@ transient.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf-cell schematics and symbols, drawn with wires, each size explained beside its device |
-| netlist/ | Hand-written SPICE levels: castor_gm, castor_integ, castor_cmfb, castor_core, castor_gmc, and the transconductor blocks drawn alone |
+| netlist/ | Hand-written SPICE levels: castor_gm, castor_gmx, castor_integ, castor_cmfb, castor_core, castor_gmc, and the transconductor blocks drawn alone |
 | layout/ | Magic Tcl scripts that draw castor_core, castor_integ and each transconductor width alone, on shared drawing procedures |
-| rtl/ | Wake-up sequencer and its d_cosim wrapper |
+| rtl/ | Wake-up sequencer, calibration logic and their d_cosim wrapper |
 | model/ | Real-number model and its parameter files for each corner |
 | flow/ | Stock OpenROAD flow run of the sequencer, its SDC and report reader |
 | benches/ | ngspice benches and their measurement includes |
