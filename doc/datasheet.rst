@@ -14,6 +14,9 @@ code while Q (0.707) and the passband gain (one) stay fixed, and the code
 nearest 150 MHz holds the cutoff within 7% of 150 MHz at every corner. The
 filter is powered down between bursts, and a wake-up sequencer on the
 250 MHz clock brings it back with the output settled well inside 60 ns.
+Between bursts the macro can also calibrate itself: the filter becomes its
+own oscillator, and the sequencer's calibration logic counts the
+oscillation against the clock and keeps the code nearest one fixed target.
 
 The filter is a two-integrator loop. Node X carries the input
 transconductor, the first integrator and the Nauta common-mode control, and
@@ -56,6 +59,15 @@ The macro's ports are listed below.
    * - MID_EN
      - input
      - Mid-rail generator on
+   * - CAL
+     - input
+     - Calibration mode: Gin off, the crossed damping transconductor on, the
+       filter oscillates near its cutoff
+   * - CAL_CLK
+     - output
+     - The oscillation squared, rail to rail while CAL is high, low and
+       drawing no current otherwise; for the calibration logic next to the
+       macro
 
 Each digital pin drives one castor_buf, which drives the switch gates of
 every cell on its line. The input capacitance of each pin is given below,
@@ -113,12 +125,30 @@ below.
    * - code[3:0]
      - input
      - Tuning code, static during a wake-up
-   * - en[4:0], pre, mid_en
+   * - osc
+     - input
+     - From CAL_CLK
+   * - cal_req
+     - input
+     - A rising edge while pd is high starts a calibration run; refused
+       while pd is low
+   * - bg_en
+     - input
+     - Background runs while pd is high, one every BG_INTERVAL_CYCLES of
+       power-down
+   * - en[4:0], pre, mid_en, cal
      - output
-     - To EN[4:0], PRE and MID_EN of the macro
+     - To EN[4:0], PRE, MID_EN and CAL of the macro
    * - ready
      - output
      - High once the counted settle has passed
+   * - cal_busy
+     - output
+     - High from the start of a run until its code is committed
+   * - cal_code[3:0], cal_valid
+     - output
+     - The last calibrated code, and high once one has been committed; the
+       code on EN is cal_code once cal_valid is high, and code before
 
 3 Operating conditions
 ======================
@@ -513,7 +543,129 @@ below.
      - 0 ns min
      - 0.111 ns (fast)
 
-10 Layout
+10 Calibration
+==============
+
+In calibration mode (CAL high) Gin's cells are off, so the input cannot
+disturb the count, and a crossed damping transconductor of 2.0 units,
+castor_gmx, is switched on at the code on EN beside GD's 1.38 units. The
+net 0.62 units of negative conductance at Y make the two-integrator loop
+oscillate near its cutoff, and castor_squarer turns OUTP against OUTN into
+a rail-to-rail clock on CAL_CLK, from about 59 MHz (ss_hot, code 0) to
+269 MHz (ff_cold, code 15). GD stays on, so the common-mode conductance at
+Y rises and the common-mode loop cannot latch. In normal mode castor_gmx is
+off and carries the least dummy that can be drawn, and the squarer draws no
+current.
+
+castor_cal, inside castor_seq, divides CAL_CLK by 8 in its own clock domain,
+synchronises the divided clock in two flip-flops and counts its edges over
+2048 cycles of the 250 MHz clock after 64 cycles of settling at each trial.
+The count is the clock frequency times 1.024 us. A 4-bit successive
+approximation measures four trials (five when no bit is kept) and keeps the
+code whose count is nearest the fixed target of 131 (a 128 MHz clock), a
+tie going to the lower code. The chip knows neither its corner nor its
+temperature, so the one target sits at the centre of the ratio of the clock
+to the -3 dB frequency near 150 MHz over the corners (0.824 to 0.892).
+
+A run is started by a rising edge of cal_req while pd is high, or with
+bg_en high once every BG_INTERVAL_CYCLES of power-down. Its sequence is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Phase
+     - Cycles of clk
+     - Macro pins
+   * - Precharge
+     - 5
+     - MID_EN and PRE high, EN low
+   * - Each trial
+     - 64 + 2048
+     - CAL high, EN = {1, trial}
+   * - Restore
+     - 3
+     - CAL low, PRE high; then the code is committed and the filter powered
+       down
+   * - Whole run
+     - 8,456 (33.8 us) to 10,568 (42.3 us)
+     -
+
+A fall of pd, the start of a burst, aborts a run at once: CAL, EN and the
+run's PRE and MID_EN drop asynchronously, and the wake-up proceeds as from
+power-down with the last committed code. A request while pd is low is
+refused. The charge of a run and the leakage are taken at ff_hot on the
+drawn core. In calibration the macro draws 2.75 mA at code 0 and 5.37 mA at
+code 15 there (cal_start bench), so a run of five trials draws at most
+227 nC, and about 118 nC on ff_hot's own trials (codes 8, 4, 2 and 3, with
+the current interpolated between codes 0 and 15). The power-down current
+at ff_hot is 1.82 uA (pd bench), which leaves 1.18 uA of the 3 uA limit, so
+at most 5.2 runs a second keep the average within it. BG_INTERVAL_CYCLES is
+50,000,000 (200 ms of power-down), which gives at most
+1.82 uA + 5 x 0.227 uC/s = 2.95 uA.
+
+The figures below come from the calibrated cutoff bench (the oscillation at
+every code from .ac and a transient at code 8, the search in Icarus around
+the model's oscillator with those frequencies, and the picked code's -3 dB
+frequency from .ac, extracted core) in the runs of this release (README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 18 16 18
+
+   * - Corner
+     - Picked code
+     - CAL_CLK (MHz)
+     - Clock over -3 dB
+     - -3 dB (MHz)
+     - Error (limit 7%)
+   * - tt
+     - 6
+     - 129.90
+     - 0.835
+     - 155.65
+     - +3.77%
+   * - ss_cold
+     - 13
+     - 127.34
+     - 0.892
+     - 142.78
+     - -4.81%
+   * - ss_hot
+     - 15
+     - 123.47
+     - 0.838
+     - 147.43
+     - -1.72%
+   * - ff_cold
+     - 0
+     - 127.87
+     - 0.827
+     - 154.67
+     - +3.12%
+   * - ff_hot
+     - 2
+     - 125.71
+     - 0.824
+     - 152.65
+     - +1.76%
+
+At the crossings the calibrated cutoff lies within 5.52% of 150 MHz (ff_hot
+at 1.14 V, doc/crossings.rst). From a 20 uA, 1 ns differential kick the
+clock is steady within 2% after 42.4 ns at ss_hot and 39.5 ns at ff_hot at
+code 0, and 21.4 ns and 19.5 ns at code 15, with 508 mV to 632 mV of
+differential peak amplitude at the squarer (limits 60 ns and 200 mV). In
+silicon the oscillation starts from noise, which takes about 2.6 times as
+long as from the kick, still well inside the 64-cycle (256 ns) settle. The
+common-mode loop gain in calibration is 0.17 at ss_cold (limit 0.7).
+
+The model's calibration mode (section 8) runs castor_cal's search in
+seconds: its CAL_CLK toggles at each code's frequency of the corner's table,
+taken from the transistors by the statistics bench, and starts OSC_START_NS
+after CAL rises or the code changes.
+
+11 Layout
 =========
 
 castor_core, the whole analog core, is drawn by layout/castor_core.tcl in
@@ -586,7 +738,7 @@ and the precharge switches of X and Y.
 
 .. image:: castor_midrail_sch.png
 
-11 Unmet and open items
+12 Unmet and open items
 =======================
 
 The items below are open in this release. Each stands in signoff/pending.

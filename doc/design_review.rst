@@ -608,6 +608,8 @@ model that knew the true sigma would sit at the limit. The row is kept at
 tried, because choosing seeds until the row passes would show nothing. More samples on both sides would tighten it (120 each give
 about 9%), at 4 s a sample.
 
+Note 4.35 replaces this scheme.
+
 4.22 Noise by prediction
 ------------------------
 
@@ -1583,6 +1585,222 @@ bench takes the largest share, because its two-port deck holds the drawn
 core as well as every transconductor drawn alone, and the damping fault
 runs it again at every corner. The run was not repeated on 2 cores. At
 4,596 CPU seconds it needs at least 38 minutes there, within CI's 120.
+
+4.35 Offset from the block benches
+----------------------------------
+
+The model no longer carries the sigma of filter samples. Each transconductor
+width that the core uses (castor_gin 1.0, castor_gd 1.38, castor_gc_self 0.72
+and castor_gc_cross 0.83, each drawn alone and extracted) is held with input
+and output at VCM at the code in use, and the sigma of its differential
+output current over mismatch samples of that block alone is the model's
+OFFSET_UNIT, OFFSET_DAMP, OFFSET_SELF or OFFSET_CROSS. The model draws one
+current for each of its six transconductors (Gin, G1 and the two
+common-mode pairs at X, G2 and GD at Y) from a hash of SEED and the
+transconductor's number, and the output offset follows from the node
+equations at DC, y = (G_res i_Y - gm i_X) / (gm^2 + G_res G_Y). At tt the
+gains are -691 V/A at X and 15 V/A at Y.
+
+A whole extracted block costs about 0.85 s a copy to parse, since ngspice
+takes about 2.6 ms a kit device, so 200 copies a width would take about
+700 s a corner. With input and output at VCM only the inverter fingers of
+the cells that are on carry current, so each copy holds those fingers as
+extracted (48 at code 0, 68 at code 5, 108 at code 15), found from the
+netlist's structure with checks that fail on anything else. Scratch runs of
+10 copies showed the cut deck and the whole block giving the same currents
+to six digits (castor_gin code 5 at tt, castor_gc_cross code 15 at ss_hot),
+and the rest of the block moving the current by under 0.2 nA at tt and
+13 nA at ff_hot code 0, against sigmas of 3.4 uA and 4.5 uA. The kit draws
+each instance on its own (neighbouring copies correlate at 0.05 in 400),
+and the bench fails if two copies print the same current. One deck a width
+runs under one .op with KLU, with its own seed: 101 for castor_gin, 102 for
+castor_gd, 103 for castor_gc_self and 104 for castor_gc_cross. The copies
+follow each width's share of the output variance (100, 20, 40 and 40), which
+puts the predicted sigma's own scatter at 5.3% to 5.5%.
+
+The filter samples that judge the model simulate castor_core with parallel
+fingers merged, whose absolute width and length draws the kit takes once a
+merged device. 400 copies of each width finger by finger (seeds 201 to 204)
+against 1,000 merged (seeds 211 to 214) gave merged sigmas 1.12, 1.13, 1.03
+and 1.04 times the finger-by-finger ones, each to about 4%, so 13.66 mV of
+output offset (3 sigma) finger by finger against 14.77 mV merged at tt,
+while the 60 merged filter samples gave 14.70 mV. The judged set therefore
+lies about 8% above a model that follows the drawn fingers, which the model
+keeps, and that accounts for most of the 11% to 12% at ss_cold and ff_hot.
+The noise figures moved by another draw of the generator, because the
+offset no longer takes the noise generator's first draw.
+
+On the core with calibration mode the statistics bench gives 1.09% at tt,
+20.9% at ss_cold and 0.41% at ff_hot: the model's sigmas are unchanged
+(14.95 mV, 10.23 mV and 15.18 mV at 3 sigma), and the filter samples give
+15.12 mV, 12.94 mV and 15.11 mV. The added devices shift the kit's draw
+sequence, so the 60 samples are another draw, and at ss_cold it sits 12%
+above the 11.59 mV of the draw before. With the merged fingers' 8% and the
+judged sigma's own scatter of about 9%, the row misses at ss_cold by
+0.9 points and stays in signoff/pending. This is the third recorded attempt
+on the row: the 30-sample scheme (26.0% at tt), the block samples on the
+core before calibration mode (met at all three corners) and this run. No
+seed was changed to pass it.
+
+4.36 Model speed
+----------------
+
+The model bench prints the CPU seconds of the transistors' step and the
+model's on the agreement record: 8.03 s against 0.318 s at tt, a ratio of
+25.3, and 23.3 at ss_cold, in the runs of this work. The step testbench
+spends 110 ns on the wake-up before its 31 ns record, so the ratio
+understates the model's speed on a long record. ``make model-speed`` records
+the model's error and CPU time at integration steps of 10 ps, 20 ps and
+40 ps (doc/records/model_speed.rst). At 20 ps the step stays within 0.08% of
+the 10 ps step at every corner and code at half the CPU. At 40 ps it stays
+within 0.25% except at ff_hot, where code 0 gives 0.50% and code 8 diverges,
+because the shortest lags at the fast corners are about 20 ps.
+
+The bench's step figure runs without the cubic terms, which move the
+step's final value by 0.9% at ss_cold, so its 0.89% there is worse than the
+record's 0.16% with the full parameters.
+
+4.37 Calibration method
+-----------------------
+
+The method was worked through the model's node equations first
+(``doc/cal_method.py``, record doc/records/cal_method.rst): GD split into a
+self-loaded part and a crossed part behind a swap, both on the code, the
+crossed part heavier by 0.14 units as the plan had it. At each corner and
+code the frequency where Y's susceptance in calibration is zero is the
+small-signal oscillation, and the conductance there its start margin. The
+ratio of that frequency to the -3 dB frequency came out at 1.030 to 1.054 at
+tt, 0.975 to 1.010 at ss_cold, 1.025 to 1.036 at ss_hot, 1.032 to 1.110 at
+ff_cold and 1.020 to 1.078 at ff_hot. One target at the centre of the ratios
+of the codes within 10% of 150 MHz (155 counts) gave calibrated cutoffs from
+-4.25% (ff_hot) to +3.13% (ff_cold), and a bound of ratio, half step and
+resolution of 4.3% to 6.7%, so the method fitted the window with the
+equations. They also showed no start at ff_hot: the conductance at the zero
+of susceptance stays 0.16 g0 to 0.32 g0 short at every code, so the excess
+went to 0.28 units (0.83 g0 at ff_hot code 0) and then, as the transistors
+showed, further.
+
+Three attempts followed on transistors before the circuit was fixed.
+
+1. GD split 0.55 and 0.83, the crossed part behind a swap of 6 um and
+   12 um switches (schematic core). At ss_cold code 0 the conductance at
+   the zero of susceptance stayed positive (+22 uS), and code 15 far more
+   (+239 uS), so the losses there are about twice those of the equations.
+   Losses rise with frequency, through the lossy gate loads behind the
+   input switches.
+2. GD split 0.38 and 1.00 (excess 0.62), on the first drawing of the
+   calibration core. Code 15 at ss_cold still did not start (+93 uS). The
+   same netlist with the swap's switches four times wider gave -333 uS and
+   moved code 15's oscillation by 12%: at ss_cold the swap's switches sit
+   at mid-rail with little overdrive, and their lag took the crossed part's
+   gain. The split could not be drawn either: a castor_gm below ws 0.714 has
+   NMOS fingers under the kit's 0.15 um.
+3. GD whole behind the swap (excess 1.38, schematic). The loop ran rail to
+   rail as a relaxation oscillator at tt code 0, far from gm/C.
+
+The circuit kept puts no switch in the signal path. GD stays one
+self-loaded block of 1.38, and a crossed damping transconductor castor_gmx
+of 2.0 units, on code lines of its own that are high only while
+calibrating, outweighs it by 0.62 units at every code. Its cells switch
+with their own input gates, as every transconductor's do, and carry the
+least dummy that can be drawn (0.15 um a finger), so that in normal mode it
+adds its drains and its open input gates to Y, not the 0.4 pF a side of
+full dummies. An experiment on the drawn core before calibration (the
+crossed block added in the netlist, off) moved the cutoff by +0.1% to +1.4%
+and left 0.02 dB of peaking at ss_cold.
+
+On the drawn core the oscillation at code 0 and code 15 now starts at every
+corner, the weakest conductance at the zero of susceptance being -159 uS
+(ss_hot), and grows from the kick to a steady clock in 13 ns to 42 ns with
+500 mV to 690 mV of differential amplitude at the squarer. The ratio of the
+clock to the -3 dB frequency, from .ac and a transient at code 8, is 0.822
+to 0.845 at tt, 0.886 to 0.953 at ss_cold, 0.838 to 0.882 at ss_hot, 0.826
+to 0.842 at ff_cold and 0.822 to 0.827 at ff_hot. The oscillation runs below
+gm/C because the crossed block's gates load Y while it runs. Near 150 MHz
+the ratio lies between 0.824 (ff_hot) and 0.887 (ss_cold), and the target of
+131 counts (a 128 MHz clock) sits at its centre, 0.856. ss_cold stands out
+because its transient clock runs 11.6% above the small-signal zero, against
+-6.6% to +0.7% elsewhere: the large swing speeds the slow, cold inverters.
+With one target, half the step near the picked code and the count's
+resolution, the bound is 3.7% + 1.8% + 0.3% = 5.8% at ss_cold, and the
+calibrated cutoffs themselves are given by the cal_cutoff row.
+
+4.38 Calibration circuit in the drawn core
+------------------------------------------
+
+The macro gains an input pin CAL, buffered by a castor_buf into cal_buf,
+and an output pin CAL_CLK. Eleven castor_gate cells (Y = A and not M, a
+NAND of A and the inverted M and the input buffer's output stage) make
+Gin's code lines gin4_buf to gin0_buf, low while calibrating so that the
+input cannot disturb the count, calb_buf (A tied to VDD), and the crossed
+damping's lines gdx4_buf to gdx0_buf, high only while calibrating. Gin off
+takes its gm from X but leaves its output capacitance, so X's capacitance
+barely moves between the modes; the calibration's error is taken with it,
+since every figure of the calibration is measured in calibration mode.
+castor_squarer takes OUTP and OUTN into two inverters of the transconductor's
+own ratio and length, whose threshold sits at VCM, behind a header and foot
+that cut their current when cal_buf is low, with pull-downs that hold their
+outputs low then. Two inverter stages restore the edges, a NAND latch set by
+one side and reset by the other squares OUTP against OUTN, and an inverter
+drives CAL_CLK. Off, it draws no current and CAL_CLK is low.
+
+The drawing (layout/castor_core.tcl) puts a calibration row (the CAL
+buffer, the eleven gates and the squarer) and castor_gmx under the buffer
+row, so that X's wiring is exactly that of the core before: XP and XN carry
+376.8 fF and 371.8 fF against 376.6 fF and 371.8 fF. Y carries 297.6 fF and
+298.3 fF against 159.2 fF and 158.3 fF, 127 fF of it castor_gmx's own
+(108.4 fF on an input and 19.0 fF on an output, drawn alone), the rest the
+longer Y spines and the squarer's channels. The core measures 114.0 um by
+377.1 um (43,018 um2) with 5,432 fF of wiring, against 114.0 um by
+302.25 um and 4,000 fF before.
+
+Two drawing failures are recorded. The first calibration row needed
+60.34 um a side against 55.5 um, and its 16 tiles now sit 0.5 um apart, as
+the transconductor blocks' tiles do. A GD split into two castor_gm blocks
+(note 4.37) could not be drawn: below ws 0.714 the unit NMOS finger is
+under the kit's 0.15 um (rule Act.a, 60 errors), so the split was replaced
+by the crossed damping block.
+
+4.39 Calibration logic and sequence
+-----------------------------------
+
+castor_cal (rtl/castor_cal.sv) divides CAL_CLK by 8 in its own domain,
+synchronises the divided clock in two flops (the only crossing), and counts
+its rising edges over a window of 2048 clock cycles after a settle of 64
+cycles at each trial. The count is the clock frequency times 1.024 us, so
+one count is 0.76% at the 128 MHz target. A 4-bit successive approximation
+keeps a bit where the count is at most the target. The result c is the last
+kept trial, and c + 1 is always among the rejected trials, so both sides of
+the nearest choice are measured; where no bit is kept, code 0 gets a fifth
+trial. Among the trials the one whose count is nearest the target is kept,
+and a tie goes to the lower code.
+
+castor_seq runs the calibration only while pd is high. A rising edge of
+cal_req then starts a run, and with bg_en high the sequencer starts one
+every BG_INTERVAL_CYCLES of power-down. A request during a burst is refused
+and not held over. A run precharges for 5 cycles with the mid-rail
+generator on, raises cal with en = {1, trial} for each trial, restores for
+3 cycles with cal low and PRE high, commits the code and powers down. The
+code on EN is the last committed one, or the code input before the first.
+A fall of pd clears the run asynchronously through rst_n and pd (a timing
+exception, like the wake-up's clear), so cal and the run's EN, PRE and
+MID_EN drop at once and the wake-up starts as from power-down with the last
+good code. The code is committed by a flop outside that clear, so an
+aborted run leaves it whole.
+
+The calibration bench (tests/rtl/cal_bench.sh, 848 checks) runs castor_cal
+against every corner's table of the model at the full counts, with each code
+the answer once and the target a quarter step off centre so that both sides
+of the nearest choice are used, an oscillator at 340 MHz above the clock
+(348 counts against 348.16 expected), and two exact ties. Around the model
+at tt it runs a whole calibration, a request during a burst, a request held
+through the end of a burst, the background interval to the cycle, and a pd
+fall in the precharge, in each trial's settle and count and in the restore,
+with READY 36 ns to 40 ns after each fall and the last good code on EN. The
+planted fault cal_last_trial (the search keeps its last trial) gives 43
+failures. The flow takes castor_cal inside castor_seq, with CAL_CLK's clock
+at 2.83 ns (353 MHz) in an asynchronous group with clk, on a core of 180 um
+square.
 
 5 Review of the re-sized unit
 =============================

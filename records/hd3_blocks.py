@@ -30,7 +30,8 @@ SIGNAL_NETS = ('inp', 'inn', 'xp', 'xn', 'outp', 'outn', 'vcm')
 # Core pins to the testbench nets, as castor_gmc ties them
 CORE_PINS = {'inp': 'inp', 'inn': 'inn', 'outp': 'outp', 'outn': 'outn', 'fbp': 'outp',
              'fbn': 'outn', 'vcm': 'vcm', 'en4': 'e4', 'en3': 'e3', 'en2': 'e2', 'en1': 'e1',
-             'en0': 'e0', 'pre': 'pre', 'mid_en': 'mid', 'vdd': 'vdd', 'vss': '0'}
+             'en0': 'e0', 'pre': 'pre', 'mid_en': 'mid', 'cal': '0', 'cal_clk': 'calclk',
+             'vdd': 'vdd', 'vss': '0'}
 
 BLOCKS = {
     'gin': 'xgin',
