@@ -384,8 +384,8 @@ The wake-up transient at tt is plotted below with pd falling at 8.2 ns
 ===================
 
 model/castor_gmc_model.sv has real ports INP, INN, OUTP, OUTN and VCM and
-logic ports EN[4:0], PRE and MID_EN, and holds both outputs at VCM until
-MID_EN and EN[4] are high and PRE is low. It solves the differential
+logic ports EN[4:0], PRE, MID_EN, CAL and CAL_CLK, and holds both outputs at
+VCM until MID_EN and EN[4] are high and PRE is low. It solves the differential
 half-circuit of nodes X and Y with a second-order Runge-Kutta step of 10 ps.
 Each transconductor enters with its own two-port at its own width: gm acting
 on its input through a lag, a lossy part of its input capacitance behind a
@@ -406,7 +406,8 @@ path. The files in model/params/ are copies of the statistics bench's own
    * - NOISE_ON, OFFSET_ON
      - Noise sources and output offset on (default) or off
    * - STEP_NS
-     - Integration step, 0.01 ns
+     - Integration step, 0.01 ns. Longer steps are recorded in
+       doc/records/model_speed.rst
    * - UNIT_*, INTEG_*, DAMP_*, SELF_*, CROSS_*
      - Tables of 16 codes for the transconductors drawn alone at widths 1,
        1.38, 0.72 and 0.83 and for the drawn castor_integ, each extracted:
@@ -427,12 +428,23 @@ path. The files in model/params/ are copies of the statistics bench's own
      - Cubic terms of i = gm (v - K3 v^3 + B21 v^2 d + B12 v d^2 + B3 d^3),
        from the input transconductor's sweep against its gate v and output
        d at the code in use, on every transconductor
-   * - OFFSET_SIGMA_MV
-     - Sigma of the output offset from 30 transistor mismatch samples (tt,
-       ss_cold and ff_hot; zero at ss_hot and ff_cold, where no mismatch
-       run is made)
+   * - OFFSET_UNIT, OFFSET_DAMP, OFFSET_SELF, OFFSET_CROSS
+     - Sigma of the differential output current offset (A) of each
+       transconductor drawn alone at widths 1, 1.38, 0.72 and 0.83, at the
+       code in use at the corner, with input and output held at VCM. Gin,
+       G1 and G2 take OFFSET_UNIT
+   * - OSC_FREQ, OSC_START_NS, OSC_AMP
+     - Calibration mode: the clock frequency of each code (the zero of Y's
+       susceptance in calibration from .ac, scaled by the clock of a
+       transient at code 8), and that transient's time from a kick to a
+       steady clock and its differential amplitude
 
-A link simulation compiles the model with ``-I model/params/CORNER``. Two
+With CAL high in a running filter the model's loop rests, CAL_CLK toggles
+at OSC_FREQ of the code from OSC_START_NS after CAL rises or the code
+changes, and the output is a sine of OSC_AMP. The model bench's own
+parameter files carry no clock, and the model stops with an error if
+calibration is asked of them. A link simulation compiles the model with
+``-I model/params/CORNER``. Two
 command benches of the sign-off compare it with the transistors at each
 corner. The model bench (``benches/model/run.py agreement``) measures the
 transistors' cutoff at every code and a 100 mV step at the code in use, and
@@ -493,16 +505,30 @@ The noise figure is the worst of three bands (1 MHz to 10 MHz, 10 MHz to
 100 MHz and 100 MHz to 1 GHz) of a 10 us record of the model against the
 filter's .noise. It shows that the summed block noise and its flicker corner
 predict the filter's noise shape. It does not show the noise of a clocked
-or large-signal operation, which ngspice cannot simulate. The offset figure
-compares the model's sigma, which comes from samples of seeds 1 to 30, with
-samples of seeds 31 to 60. It shows whether a 30-sample sigma predicts
-another 30 samples, and its own scatter is about 19% (design review, note
-4.21), so the miss at tt is listed as an open item. The HD3
+or large-signal operation, which ngspice cannot simulate. Each
+transconductor of the model draws one output current offset at its node,
+from the sigma of its width drawn alone under mismatch at the code in use,
+so the output offset is that of the node equations at DC. The offset figure
+compares the sigma of 200 model instances with all 60 transistor mismatch
+samples of the filter. The filter samples simulate castor_core with
+parallel fingers merged, whose width and length draws the kit takes once
+for each merged device, so they lie about 8% above a model that follows the
+drawn fingers (design review, note 4.35), and the miss at ss_cold is listed
+as an open item. The HD3
 figure is the model's HD3 less the transistors' at 300 mVpp and 30 MHz. A
 planted fault (the core's damping transconductor sized 1.83 instead of
 1.38 times the integrators, in schematic and layout) is caught by the cutoff
 row, because the model takes the damping transconductor drawn alone at its
 design width.
+
+The model runs the 100 mV step about 25 times faster than the transistors
+at 10 ps (0.32 s against 8.0 s of CPU at tt, printed on the model bench's
+record). Its error and CPU time at 10, 20 and 40 ps are recorded in
+doc/records/model_speed.rst (``make model-speed``). At 20 ps the step stays
+within 0.08% of the 10 ps step at every corner and code, at half the CPU.
+At 40 ps it stays within 0.25% except at ff_hot, where it reaches 0.50% at
+code 0 and diverges at code 8, so 20 ps is the longest step for every
+corner.
 
 The model's HD3 against amplitude, frequency and code is recorded in
 doc/records/hd3.rst (``make model-records``), and the diagnosis of which
@@ -674,7 +700,9 @@ layout/castor_integ.tcl shares. Every transconductor has the unit fingers of
 both sides in common-centroid rows between end dummies, with its switch
 tiles over the centre of each half row, and the two sides are mirrored
 about one axis. The blocks are stacked along that axis (from the bottom: the
-buffer and mid-rail row, GD, int2, int1, the common-mode pairs and Gin),
+calibration row with the CAL buffer, the code line gates and the squarer,
+the crossed damping transconductor castor_gmx, the buffer and mid-rail row,
+GD, int2, int1, the common-mode pairs and Gin),
 with the code lines on the axis and X and Y on spines beside it. X has no
 MIM of its own: its capacitance is that of the three transconductor inputs
 and two outputs on it and the wiring, while Y carries castor_integ's MIM and
@@ -709,11 +737,11 @@ figures below from ``signoff run signoff/castor_core.toml`` and
      - 8.38% (ss_hot)
    * - Area
      -
-     - 34,475 um2 (114.0 um x 302.25 um)
+     - 43,018 um2 (114.0 um x 377.1 um)
      - 4,968 um2
    * - Wiring capacitance
      -
-     - 4,000 fF
+     - 5,432 fF
      - 579 fF
    * - Largest N+ distance to a substrate tie (``make lub``)
      - 20 um max
@@ -722,7 +750,7 @@ figures below from ``signoff run signoff/castor_core.toml`` and
 
 .. image:: castor_core.png
 
-The three leaf cells are xschem schematics, drawn below as xschem exports
+The five leaf cells are xschem schematics, drawn below as xschem exports
 them (``make schematic-plots``, xschem's SVG export through rsvg-convert).
 castor_dta is one DTA cell: the input transmission gates, the inverter pair,
 the gate-side off switches, the dummy gate loads and the enable inverter.
@@ -738,6 +766,15 @@ and the precharge switches of X and Y.
 
 .. image:: castor_midrail_sch.png
 
+castor_gate gates one code line by the mode (Y = A and not M), for Gin's
+lines and, with M inverted, the crossed damping's.
+
+.. image:: castor_gate_sch.png
+
+castor_squarer squares OUTP against OUTN into CAL_CLK in calibration mode.
+
+.. image:: castor_squarer_sch.png
+
 12 Unmet and open items
 =======================
 
@@ -750,7 +787,8 @@ The items below are open in this release. Each stands in signoff/pending.
    * - Item
      - Reason
    * - Model offset
-     - 32.5% at tt and 35.1% at ff_hot against 20%, 10.7% at ss_cold. The
-       model's sigma from seeds 1 to 30 is 1.35 times that of seeds 31 to 60
-       at every corner, within the scatter of two 30-sample estimates
-       (design review, note 4.21).
+     - 20.9% at ss_cold against 20%, 1.1% at tt and 0.4% at ff_hot. The
+       model follows the drawn fingers, while the 60 filter samples that
+       judge it simulate merged fingers, about 8% more offset, and a
+       60-sample sigma scatters by about 9%. The row stays open after three
+       recorded attempts (design review, notes 4.21 and 4.35).
