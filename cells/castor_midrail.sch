@@ -13,7 +13,7 @@ T {Enable inverter} 175 -190 0 0 0.2 0.2 {}
 T {Twice the NMOS width} 175 168 0 0 0.2 0.2 {}
 T {Precharge inverter,
 drives four PMOS
-switch gates} 175 285 0 0 0.2 0.2 {}
+switches and MHC} 175 285 0 0 0.2 0.2 {}
 T {Under 10 mV drop
 at 0.4 mA} 435 -292 0 0 0.2 0.2 {}
 T {Same unit ratio, so
@@ -35,6 +35,18 @@ T {Same sizes as the
 XP switch} 975 88 0 0 0.2 0.2 {}
 T {Same sizes as the
 XP switch} 975 288 0 0 0.2 0.2 {}
+T {Half of MHP. Gate
+PREB, so the boost
+runs only while PRE
+is high} 1180 -300 0 0 0.2 0.2 {}
+T {Half of MP, same
+ratio as MN, so
+VCM holds} 1180 -140 0 0 0.2 0.2 {}
+T {Half of MN. 40 more
+units while X and Y
+precharge, for the
+load added on Y} 1180 80 0 0 0.2 0.2 {}
+T {Half of MFN, gate PRE} 1180 262 0 0 0.2 0.2 {}
 N 0 -440 160 -440 {lab=VDD}
 N 160 -440 170 -440 {lab=VDD}
 N 170 -440 420 -440 {lab=VDD}
@@ -161,6 +173,33 @@ N 650 230 670 230 {lab=VSS}
 N 880 300 890 300 {lab=VDD}
 N 890 300 890 370 {lab=VDD}
 N 890 370 910 370 {lab=VDD}
+N 1420 -440 1420 -360 {lab=VDD}
+N 1420 -330 1430 -330 {lab=VDD}
+N 1430 -440 1430 -330 {lab=VDD}
+N 1420 -440 1430 -440 {lab=VDD}
+N 1420 -300 1420 -200 {lab=HEAD2}
+N 1420 -170 1430 -170 {lab=VDD}
+N 1430 -230 1430 -170 {lab=VDD}
+N 1430 -230 1450 -230 {lab=VDD}
+N 1420 -140 1420 -100 {lab=VCM}
+N 1420 -100 1420 0 {lab=VCM}
+N 1420 0 1420 100 {lab=VCM}
+N 1420 100 1420 140 {lab=VCM}
+N 1360 -170 1380 -170 {lab=VCM}
+N 1360 -170 1360 -100 {lab=VCM}
+N 1360 -100 1420 -100 {lab=VCM}
+N 1360 170 1380 170 {lab=VCM}
+N 1360 100 1360 170 {lab=VCM}
+N 1360 100 1420 100 {lab=VCM}
+N 1300 0 1420 0 {lab=VCM}
+N 1420 200 1420 300 {lab=FOOT2}
+N 1420 170 1430 170 {lab=VSS}
+N 1430 170 1430 230 {lab=VSS}
+N 1430 230 1450 230 {lab=VSS}
+N 1420 330 1430 330 {lab=VSS}
+N 1430 330 1430 440 {lab=VSS}
+N 1420 360 1420 440 {lab=VSS}
+N 1420 440 1430 440 {lab=VSS}
 C {ipin.sym} 0 -230 0 0 {name=p1 lab=MID_EN}
 C {ipin.sym} 0 250 0 0 {name=p2 lab=PRE}
 C {iopin.sym} 1100 0 0 0 {name=p3 lab=VCM}
@@ -198,6 +237,38 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 330 0 0 {name=MFN
 l=0.13u
 w=14u
 ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -170 0 0 {name=MPC
+l=0.5u
+w=29.6u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 170 0 0 {name=MNC
+l=0.5u
+w=8.4u
+ng=40
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -330 0 0 {name=MHC
+l=0.13u
+w=20u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 330 0 0 {name=MFC
+l=0.13u
+w=7u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -323,3 +394,12 @@ C {lab_pin.sym} 650 230 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 910 370 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 300 0 1 {name=l22 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 840 300 0 0 {name=l23 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 1420 -440 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 -330 0 0 {name=l27 sig_type=std_logic lab=PREB}
+C {lab_wire.sym} 1420 -250 0 0 {name=l28 sig_type=std_logic lab=HEAD2}
+C {lab_pin.sym} 1450 -230 2 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 0 0 0 {name=l30 sig_type=std_logic lab=VCM}
+C {lab_wire.sym} 1420 250 0 0 {name=l31 sig_type=std_logic lab=FOOT2}
+C {lab_pin.sym} 1450 230 2 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 330 0 0 {name=l33 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1420 440 0 0 {name=l34 sig_type=std_logic lab=VSS}
