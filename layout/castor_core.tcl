@@ -91,6 +91,11 @@ set squarer_tiles {
 # Precharge switches and mid-rail generator, one tile each, in their order
 # from the axis. The 80-finger inverter is drawn as two slices of 40 to keep
 # the tile narrow. XP and XN, and OUTP and OUTN, get lines apart.
+#
+# The boost inverter stacks in the generator tile, while its header and foot
+# take a tile of their own at the row's end and reach it on the HEAD2 and
+# FOOT2 channels. A 40-finger tile of its own would not fit the row, and all
+# four in the generator tile would make the row 8.5 um taller.
 set midrail_tiles {
     precharge_x {
         MXPP   sg13_lv_pmos   XP       PREB        VCM     1.5    0.13    4
@@ -109,12 +114,18 @@ set midrail_tiles {
     generator {
         MPA    sg13_lv_pmos   VCM      VCM         HEAD    0.74   0.5     40
         MPB    sg13_lv_pmos   VCM      VCM         HEAD    0.74   0.5     40
+        MPC    sg13_lv_pmos   VCM      VCM         HEAD2   0.74   0.5     40
         MHP    sg13_lv_pmos   HEAD     MID_ENB     VDD     2.5    0.13    16
         MIP    sg13_lv_pmos   MID_ENB  mid_en_buf  VDD     0.6    0.13    1
         MNA    sg13_lv_nmos   VCM      VCM         FOOT    0.21   0.5     40
         MNB    sg13_lv_nmos   VCM      VCM         FOOT    0.21   0.5     40
+        MNC    sg13_lv_nmos   VCM      VCM         FOOT2   0.21   0.5     40
         MFN    sg13_lv_nmos   FOOT     mid_en_buf  VSS     1.75   0.13    8
         MIN    sg13_lv_nmos   MID_ENB  mid_en_buf  VSS     0.3    0.13    1
+    }
+    boost {
+        MHC    sg13_lv_pmos   HEAD2    PREB        VDD     2.5    0.13    8
+        MFC    sg13_lv_nmos   FOOT2    pre_buf     VSS     1.75   0.13    4
     }
 }
 
@@ -270,7 +281,7 @@ foreach {pin net} {EN4 en4_buf EN3 en3_buf EN2 en2_buf EN1 en1_buf EN0 en0_buf P
 foreach {tile table} $midrail_tiles {lappend buffer_tiles [table_devices $table {}]}
 
 set buffer_row [device_row buffer $buffer_tiles 0 \
-    {en4_buf en3_buf en2_buf en1_buf en0_buf XP pre_buf OUTP mid_en_buf OUTN PREB VCM XN} \
+    {en4_buf en3_buf en2_buf en1_buf en0_buf XP pre_buf OUTP mid_en_buf OUTN PREB VCM XN HEAD2 FOOT2} \
     [dict merge $code_x [dict create XP $x_spine XN [expr {-$x_spine}] OUTP $y_spine OUTN [expr {-$y_spine}]]] \
     {EN4 EN3 EN2 EN1 EN0 PRE MID_EN VCM}]
 
