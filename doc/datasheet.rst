@@ -626,10 +626,10 @@ drawn core. In calibration the macro draws 2.75 mA at code 0 and 5.37 mA at
 code 15 there (cal_start bench), so a run of five trials draws at most
 227 nC, and about 118 nC on ff_hot's own trials (codes 8, 4, 2 and 3, with
 the current interpolated between codes 0 and 15). The power-down current
-at ff_hot is 1.82 uA (pd bench), which leaves 1.18 uA of the 3 uA limit, so
-at most 5.2 runs a second keep the average within it. BG_INTERVAL_CYCLES is
-50,000,000 (200 ms of power-down), which gives at most
-1.82 uA + 5 x 0.227 uC/s = 2.95 uA.
+at ff_hot is 1.83 uA (pd bench), which leaves 1.17 uA of the 3 uA limit, so
+at most 5.1 runs a second keep the average within it. BG_INTERVAL_CYCLES is
+62,500,000 (250 ms of power-down), which gives at most
+1.83 uA + 4 x 0.227 uC/s = 2.74 uA.
 
 The figures below come from the calibrated cutoff bench (the oscillation at
 every code from .ac and a transient at code 8, the search in Icarus around

@@ -4,8 +4,8 @@
 
 `timescale 1ns/1ps
 
-// BG_INTERVAL_CYCLES is 200 ms of power-down between background runs: a run
-// takes at most 227 nC at ff_hot, and the leakage there leaves 1.18 uA of
+// BG_INTERVAL_CYCLES is 250 ms of power-down between background runs: a run
+// takes at most 227 nC at ff_hot, and the leakage there leaves 1.17 uA of
 // the power-down current's 3 uA (datasheet, calibration).
 module castor_seq #(
     parameter int PRECHARGE_CYCLES   = 3,
@@ -14,7 +14,7 @@ module castor_seq #(
     parameter int CAL_WINDOW_CYCLES  = 2048,
     parameter int CAL_SETTLE_CYCLES  = 64,
     parameter int CAL_TARGET         = 131,
-    parameter int BG_INTERVAL_CYCLES = 50_000_000
+    parameter int BG_INTERVAL_CYCLES = 62_500_000
 ) (
     input  logic       clk,
     input  logic       rst_n,

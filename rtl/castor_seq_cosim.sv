@@ -21,7 +21,7 @@ module castor_seq_cosim #(
     parameter int CAL_WINDOW_CYCLES  = 2048,
     parameter int CAL_SETTLE_CYCLES  = 64,
     parameter int CAL_TARGET         = 131,
-    parameter int BG_INTERVAL_CYCLES = 50_000_000
+    parameter int BG_INTERVAL_CYCLES = 62_500_000
 ) (
     input  wire [9:0] din,
     output wire [9:0] dout
