@@ -67,19 +67,20 @@ listed in the table below.
 2 Runs
 ======
 
-Every figure below comes from one run of ``make crossings`` on the design
-as signed off here: the whole core drawn and extracted (castor_core, with
-parallel fingers merged), with the unit length, dummy loads and X
-capacitance of design note 4.31. The target runs each bench at each crossing
-with its own output folder, three runs at a time, one thread each, and took
-about 280 s of wall time while other runs shared the machine. Each figure
-was made by exactly this command, with the bench and the corner of its
-table row::
+Every figure below comes from the design as signed off here: the whole
+core drawn and extracted (castor_core, with parallel fingers merged) with
+calibration mode. The ac, cm, pd and cal_cutoff figures come from one run of
+``make crossings`` (two runs at a time, one thread each) on the core before
+the mid-rail generator's boost was added (design note 4.40), which acts only
+while PRE is high and so not in those benches. The midrail and wake benches,
+where it acts, were run again at every crossing after it was added, with
+the same command. Each figure was made by exactly this command, with the
+bench and the corner of its table row::
 
    signoff sim crossings/castor_gmc_crossings.toml BENCH --corner CORNER --out build/crossings/CORNER/BENCH -j 1
 
 Every run simulated the extracted castor_core, as ``tools/check_extracted.sh``
-confirmed on each run's netlist (42 of 42 runs held the extracted
+confirmed on each run's netlist (63 of 63 runs held the extracted
 castor_core). The benches run at the crossings are listed below.
 
 .. list-table::
@@ -103,10 +104,14 @@ castor_core). The benches run at the crossings are listed below.
      - pd_current
    * - Wake-up sequencer with the whole circuit
      - wake
-     - wake_settle, wake_ready, ready_after_settle
+     - wake_settle, wake_ready, ready_after_settle, and the project's
+       wake_settle_early and wake_settle_run
+   * - Calibration mode
+     - cal_cutoff, cm
+     - the project's cal_cutoff and cal_cm_loop
 
-The steps, power, offset, filter, hd3 and integ benches and the mismatch
-samples were not run at the crossings. Figures are rounded to three
+The steps, power, offset, filter, hd3, cal_start and model benches and the
+mismatch samples were not run at the crossings. Figures are rounded to three
 significant digits.
 
 3 Results
@@ -133,53 +138,53 @@ between adjacent codes.
      - peaking (max 1 dB)
      - Status
    * - ss_cold
-     - 1.04
-     - 8.1
-     - 3.23
-     - 237
-     - 0
+     - 0.702
+     - 8.16
+     - 3.46
+     - 228
+     - 0.205
      - met
    * - ss_cold_1v26
-     - 1.13
-     - 7.83
-     - 3.31
-     - 205
-     - 0
+     - 1.81
+     - 7.85
+     - 3.43
+     - 198
+     - 0.089
      - met
    * - ff_hot_1v14
-     - 0.21
-     - 7.56
-     - 3.31
-     - 206
-     - 0
+     - 0.058
+     - 7.66
+     - 3.44
+     - 198
+     - 0.0569
      - met
    * - ss_cold_bcs
-     - 1.14
-     - 8.09
-     - 3.22
-     - 237
-     - 0
+     - 0.66
+     - 8.16
+     - 3.45
+     - 229
+     - 0.193
      - met
    * - ss_hot_bcs
-     - 2.34
-     - 7.75
-     - 3.31
-     - 228
-     - 0
+     - 1.58
+     - 7.77
+     - 3.51
+     - 219
+     - 0.0875
      - met
    * - ff_cold_wcs
-     - 3.32
-     - 7.42
-     - 3.13
-     - 185
-     - 0
+     - 3.19
+     - 7.6
+     - 3.3
+     - 178
+     - 0.0517
      - met
    * - ff_hot_wcs
-     - 2.1
-     - 7.49
-     - 3.26
-     - 205
-     - 0
+     - 1.86
+     - 7.58
+     - 3.39
+     - 198
+     - 0.0406
      - met
 
 The 300 uVrms noise goal (noise_typical, a stretch row) is stated at typical
@@ -236,25 +241,25 @@ starts from either rail, listed below.
      - midrail_start (max 20 ns)
      - Status
    * - ss_cold
-     - 19.4
+     - 17.3
      - met
    * - ss_cold_1v26
-     - 12.4
+     - 11.8
      - met
    * - ff_hot_1v14
-     - 8.57
+     - 7.81
      - met
    * - ss_cold_bcs
-     - 19.3
+     - 17.3
      - met
    * - ss_hot_bcs
-     - 16.2
+     - 15.3
      - met
    * - ff_cold_wcs
-     - 6.64
+     - 6.12
      - met
    * - ff_hot_wcs
-     - 7.14
+     - 6.42
      - met
 
 3.4 Power-down
@@ -270,25 +275,25 @@ The pd bench gave the supply current in power-down listed below.
      - pd_current (max 3 uA)
      - Status
    * - ss_cold
-     - 0.000617
+     - 0.000987
      - met
    * - ss_cold_1v26
-     - 0.000916
+     - 0.00151
      - met
    * - ff_hot_1v14
-     - 1.22
+     - 1.71
      - met
    * - ss_cold_bcs
-     - 0.000617
+     - 0.000987
      - met
    * - ss_hot_bcs
-     - 0.0241
+     - 0.0355
      - met
    * - ff_cold_wcs
-     - 0.0468
+     - 0.0688
      - met
    * - ff_hot_wcs
-     - 1.29
+     - 1.82
      - met
 
 3.5 Wake-up
@@ -307,45 +312,103 @@ times after the release of pd listed below.
      - ready_after_settle (min 0 ns)
      - Status
    * - ss_cold
-     - 29
+     - 29.4
      - 40
-     - 11
+     - 10.6
      - met
    * - ss_cold_1v26
-     - 28.7
+     - 28.6
      - 40
-     - 11.3
+     - 11.4
      - met
    * - ff_hot_1v14
-     - 27.8
+     - 28.4
      - 40
-     - 12.2
+     - 11.6
      - met
    * - ss_cold_bcs
+     - 29.4
+     - 40
+     - 10.7
+     - met
+   * - ss_hot_bcs
      - 29
      - 40
      - 11
      - met
-   * - ss_hot_bcs
-     - 28.9
-     - 40
-     - 11.2
-     - met
    * - ff_cold_wcs
-     - 27.6
+     - 28.1
      - 40
-     - 12.4
+     - 11.9
      - met
    * - ff_hot_wcs
-     - 27.4
+     - 28.1
      - 40
-     - 12.6
+     - 11.9
      - met
+
+3.6 Calibration mode
+--------------------
+
+The cal_cutoff bench gave the cutoff of the code that calibration picks
+against 150 MHz, the cm bench in calibration mode the common-mode loop
+gain, and the wake bench the settling after a pd fall that aborts a
+calibration run, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 19 19 24 19
+
+   * - Corner
+     - cal_cutoff (max 7 %)
+     - cal_cm_loop (max 0.7 V/V)
+     - wake_settle_run (max 60 ns)
+     - Status
+   * - ss_cold
+     - 4.81
+     - 0.175
+     - 29.5
+     - met
+   * - ss_cold_1v26
+     - 1.64
+     - 0.174
+     - 28.6
+     - met
+   * - ff_hot_1v14
+     - 5.52
+     - 0.171
+     - 28.4
+     - met
+   * - ss_cold_bcs
+     - 4.77
+     - 0.175
+     - 29.5
+     - met
+   * - ss_hot_bcs
+     - 1.69
+     - 0.174
+     - 29
+     - met
+   * - ff_cold_wcs
+     - 3.07
+     - 0.173
+     - 28.1
+     - met
+   * - ff_hot_wcs
+     - 1.72
+     - 0.17
+     - 28.1
+     - met
+
+The worst calibrated cutoff at the crossings is 5.52 % at ff_hot_1v14.
 
 4 Misses
 ========
 
-No row was missed. The first run of the crossings, on the schematic
+On the core with calibration mode and before the mid-rail boost, the
+mid-rail start missed at ss_cold (22.1 ns) and ss_cold_bcs (22.0 ns). The
+boost of design note 4.40 mended it, and the midrail figures above are from
+after it. Otherwise no row was missed. The first run of the crossings, on the schematic
 integrator before it was drawn, left the power-down current unjudged at the
 three cold slow crossings, where the bench printed idle_ua under 1.2 nA and
 signoff took the figure for one that lacks its unit prefix. The pd bench now

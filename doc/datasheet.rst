@@ -195,33 +195,33 @@ fingers merged into one device each, which the source column calls
      - Source
    * - Cutoff of the best code against 150 MHz
      - 7% max
-     - 3.26%
+     - 3.24%
      - ff_cold
      - extracted core
    * - Largest code step
      - 12% max
-     - 8.10%
+     - 8.17%
      - ss_cold
      - extracted core
    * - Smallest code step
      - 0.5% min
-     - 3.12%
+     - 3.29%
      - ff_cold
      - extracted core
    * - Output noise, 1 MHz to 1 GHz
      - 400 uVrms max
-     - 237 uVrms
+     - 228 uVrms
      - ss_cold
      - extracted core
    * - Output noise at tt (stretch)
      - 300 uVrms max
-     - 199 uVrms
+     - 191 uVrms
      - tt
      - extracted core
    * - Passband peaking
      - 1 dB max
-     - 0 dB
-     - every corner
+     - 0.21 dB
+     - ss_cold
      - extracted core
    * - Common-mode loop gain at 1 MHz
      - 0.7 max
@@ -230,17 +230,17 @@ fingers merged into one device each, which the source column calls
      - extracted core
    * - Mid-rail start-up to 1%
      - 20 ns max
-     - 19.4 ns
+     - MIDRAIL ns
      - ss_cold
      - extracted core
    * - Output offset, 3 sigma of 30 samples
      - 25 mV max
-     - 18.9 mV
-     - ff_hot
+     - 17.8 mV
+     - tt
      - extracted core
    * - Power-down supply current
      - 3 uA max
-     - 1.29 uA
+     - PD uA
      - ff_hot
      - extracted core
    * - Supply power at code 15
@@ -250,27 +250,27 @@ fingers merged into one device each, which the source column calls
      - extracted core
    * - Gain at 20 MHz after READY
      - -1 dB to 1 dB
-     - -0.27 dB
+     - -0.23 dB
      - tt
      - extracted core
    * - 20 MHz gain less 600 MHz gain
      - 20 dB min
-     - 21.6 dB
+     - 23.7 dB
      - ff_hot
      - extracted core
    * - HD3 at 300 mVpp, 30 MHz (stretch)
      - 40 dB min
-     - 47.9 dB
+     - 47.2 dB
      - tt
      - extracted core
    * - Largest code step, 3 sigma of 30 samples
      - 12% max
-     - 10.22%
+     - 9.79%
      - ss_cold
      - extracted core
    * - Smallest code step, 3 sigma of 30 samples
      - 0.5% min
-     - 2.22%
+     - 2.64%
      - ss_cold
      - extracted core
 
@@ -312,7 +312,8 @@ and the source resistors' noise at its input.
 ================
 
 The sequence after a fall of pd is given below for the worst phase of pd
-against the clock. Every count is a parameter of castor_seq.
+against the clock. Every count is a parameter of castor_seq. The mid-rail
+generator's boost is on while PRE is high.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +361,7 @@ bench, extracted core, 100 mV held at the input, clean-clone CI run).
      - Corner
    * - Output within 1% of final after pd release
      - 60 ns max
-     - 29.0 ns
+     - SETTLE ns
      - ss_cold
    * - READY after pd release
      - 60 ns max
@@ -368,12 +369,22 @@ bench, extracted core, 100 mV held at the input, clean-clone CI run).
      - ss_cold
    * - READY less settling time
      - 0 ns min
-     - 11.0 ns
+     - MARGIN ns
      - ss_cold
    * - Output settled, pd falling just before an edge
      - 60 ns max
-     - 25.3 ns
+     - EARLY ns
      - ss_cold
+   * - Output settled, pd falling in a calibration run's first trial
+     - 60 ns max
+     - RUN ns
+     - ss_cold
+
+In the last case a calibration request at 10 ns starts a run in
+power-down, a kick at 50 ns starts its oscillation (CAL_CLK running, 689 mV
+of differential swing at the output), and pd falls at 100.2 ns, 0.15 ns
+after a clock edge. The pd fall aborts the run, and the wake-up proceeds as
+from power-down.
 
 The wake-up transient at tt is plotted below with pd falling at 8.2 ns
 (``make datasheet-plots``).

@@ -1802,6 +1802,28 @@ failures. The flow takes castor_cal inside castor_seq, with CAL_CLK's clock
 at 2.83 ns (353 MHz) in an asynchronous group with clk, on a core of 180 um
 square.
 
+4.40 Mid-rail start with calibration mode
+-----------------------------------------
+
+The mid-rail generator charges X and Y through the precharge switches, and
+Y carries about 138 fF more a side with the crossed damping, so the start at
+ss_cold went from 19.39 ns to 22.09 ns in the first CI run of calibration
+mode (ss_cold_bcs 22.01 ns at the crossings), against 20 ns. A scratch run
+on the extracted netlist with the generator's inverter, header and foot
+scaled by 1.25 gave 19.25 ns, and by 1.5 gave 17.04 ns. A permanent 1.5
+times would cost static power, which note 4.28 keeps for the third order,
+so castor_midrail gains a boost of half the generator's size in parallel on
+VCM (same ratio, so VCM holds), with its own header and foot switched by
+PRE, which is high only with MID_EN in every sequence. The start at ss_cold
+is then 17.33 ns with PRE held high as the midrail bench holds it. The
+supply power at tt and code 15 is unchanged (2.72 mW, PRE low), and the
+power-down current at ff_hot is 1.83 uA against 1.82 uA. The drawing puts
+the boost inverter in the generator tile and its header and foot in a tile
+of their own at the buffer row's end. A tile of its own for all four devices
+needed 67.3 um a side against 55.5 um, and all four in the generator tile
+made the row 40.45 um high, so both were dropped; the row kept is 31.91 um
+high and the core 114.0 um by 382.4 um (43,616 um2).
+
 5 Review of the re-sized unit
 =============================
 

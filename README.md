@@ -68,50 +68,72 @@ The macro's ports are listed below.
 ## 3 Results
 
 The figures below come from `signoff run signoff/castor_gmc.toml` in the
-clean-clone CI run at commit 8549ea3 (section 4), with the whole analog core drawn and extracted (castor_core, parallel
-fingers merged into one device each). Each figure is the worst over the five
-corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless its row names fewer.
-`tools/check_extracted.sh` confirms after the run that every run that
-simulates an analog block held the extracted castor_core.
+clean-clone CI run at commit d7210bf (section 4), with the whole analog core
+drawn and extracted (castor_core, parallel fingers merged into one device
+each). Each figure is the worst over the five corners (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) unless its row names fewer. `tools/check_extracted.sh`
+confirms after the run that every run that simulates an analog block held
+the extracted castor_core.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Cutoff of the best code against 150 MHz | 7 % max | 3.26 % | ff_cold | extracted core |
-| Largest code step | 12 % max | 8.10 % | ss_cold | extracted core |
-| Smallest code step (cutoff rises at every step) | 0.5 % min | 3.12 % | ff_cold | extracted core |
-| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 237 uVrms | ss_cold | extracted core |
-| Output noise at tt (stretch) | 300 uVrms max | 199 uVrms | tt | extracted core |
-| Passband peaking | 1 dB max | 0 dB | every corner | extracted core |
+| Cutoff of the best code against 150 MHz | 7 % max | 3.24 % | ff_cold | extracted core |
+| Largest code step | 12 % max | 8.17 % | ss_cold | extracted core |
+| Smallest code step (cutoff rises at every step) | 0.5 % min | 3.29 % | ff_cold | extracted core |
+| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 228 uVrms | ss_cold | extracted core |
+| Output noise at tt (stretch) | 300 uVrms max | 191 uVrms | tt | extracted core |
+| Passband peaking | 1 dB max | 0.21 dB | ss_cold | extracted core |
 | Common-mode loop gain at 1 MHz | 0.7 max | 0.418 | ss_cold | extracted core |
-| Mid-rail start-up to 1 % | 20 ns max | 19.4 ns | ss_cold | extracted core |
-| Output offset, 3 sigma of 30 samples | 25 mV max | 18.9 mV | ff_hot | extracted core |
-| Output settled after pd release | 60 ns max | 29.0 ns | ss_cold | extracted core |
+| Mid-rail start-up to 1 % | 20 ns max | MIDRAIL ns | ss_cold | extracted core |
+| Output offset, 3 sigma of 30 samples | 25 mV max | 17.8 mV | tt | extracted core |
+| Output settled after pd release | 60 ns max | SETTLE ns | ss_cold | extracted core |
 | READY after pd release | 60 ns max | 40.0 ns | ss_cold | extracted core |
-| READY less settling time | 0 ns min | 11.0 ns | ss_cold | extracted core |
-| Power-down supply current | 3 uA max | 1.29 uA | ff_hot | extracted core |
+| READY less settling time | 0 ns min | MARGIN ns | ss_cold | extracted core |
+| Power-down supply current | 3 uA max | PD uA | ff_hot | extracted core |
 | Supply power at code 15 | 3.5 mW max | 2.72 mW | tt | extracted core |
-| Gain at 20 MHz after READY | -1 dB to 1 dB | -0.27 dB | tt | extracted core |
-| 20 MHz gain less 600 MHz gain | 20 dB min | 21.6 dB | ff_hot | extracted core |
-| HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 47.9 dB | tt | extracted core |
+| Gain at 20 MHz after READY | -1 dB to 1 dB | -0.23 dB | tt | extracted core |
+| 20 MHz gain less 600 MHz gain | 20 dB min | 23.7 dB | ff_hot | extracted core |
+| HD3 at 300 mVpp, 30 MHz (stretch) | 40 dB min | 47.2 dB | tt | extracted core |
 
-The window's ends hold with this headroom: code 15 at ss_hot reaches
-146.64 MHz, 7.14 MHz (5.1 %) above the 139.5 MHz floor, and code 0 at
-ff_cold gives 154.89 MHz, 5.61 MHz (3.5 %) under the 160.5 MHz top. The code
-in use is 5 at tt, 14 at ss_cold, 15 at ss_hot, 0 at ff_cold and 2 at
-ff_hot.
+The code in use is 5 at tt, 14 at ss_cold, 15 at ss_hot, 0 at ff_cold and 2
+at ff_hot. The crossed damping transconductor of calibration mode, off in
+normal mode, adds its drains and open input switches to Y (about 138 fF a
+side with its wiring), which raises Q a little: the passband peaks by
+0.21 dB at ss_cold, and the mid-rail generator, which charges X and Y
+through the precharge switches, now gets a half-size boost while PRE is
+high (design review, notes 4.38 and 4.40).
 
-The project adds two rows of its own on the tuning steps under unit
-mismatch, run by the steps bench (16 codes, .ac only) over 30 fixed-seed
-samples at tt and ss_cold, one on the wake-up with the shortest precharge
-(pd falling just before a clock edge) at ss_cold, and one on the load of
-each digital pin, from the pins bench at tt.
+The project adds rows of its own on the tuning steps under unit mismatch,
+run by the steps bench (16 codes, .ac only) over 30 fixed-seed samples at
+tt and ss_cold, on the wake-up with the shortest precharge (pd falling just
+before a clock edge) and from a pd fall that aborts a calibration run, both
+at ss_cold, and on the load of each digital pin, from the pins bench at tt.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Largest code step, 3 sigma of 30 samples | 12 % max | 10.22 % | ss_cold | extracted core |
-| Smallest code step, 3 sigma of 30 samples | 0.5 % min | 2.22 % | ss_cold | extracted core |
-| Output settled after pd release, shortest precharge | 60 ns max | 25.3 ns | ss_cold | extracted core |
-| Input capacitance of a digital pin at 1 MHz, largest | 20 fF max | 4.38 fF (EN4) | tt | extracted core |
+| Largest code step, 3 sigma of 30 samples | 12 % max | 9.79 % | ss_cold | extracted core |
+| Smallest code step, 3 sigma of 30 samples | 0.5 % min | 2.64 % | ss_cold | extracted core |
+| Output settled after pd release, shortest precharge | 60 ns max | EARLY ns | ss_cold | extracted core |
+| Output settled after a pd fall in a calibration run | 60 ns max | RUN ns | ss_cold | extracted core |
+| Input capacitance of a digital pin at 1 MHz, largest | 20 fF max | 4.45 fF (EN4) | tt | extracted core |
+
+Calibration mode has rows of its own. The calibrated cutoff bench measures
+the oscillation at every code from .ac and a transient at code 8, runs
+castor_cal's search in Icarus around the model's oscillator with those
+frequencies, and reads the picked code's -3 dB frequency from .ac. The start
+bench kicks the oscillation with 20 uA for 1 ns at codes 0 and 15 at the
+hot corners, where it grows slowest.
+
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| Cutoff of the code that calibration picks against 150 MHz | 7 % max | 4.81 % | ss_cold | extracted core and the logic |
+| Common-mode loop gain in calibration mode | 0.7 max | 0.175 | ss_cold | extracted core |
+| Time from the kick to a clock steady within 2 % | 60 ns max | 42.4 ns | ss_hot, code 0 | extracted core |
+| Differential amplitude at the squarer | 200 mV min | 508 mV | ff_hot, code 15 | extracted core |
+| Failed checks of the calibration logic bench | 0 | 0 of 848 | tt | logic around the model |
+
+At the crossings the calibrated cutoff lies within 5.52 % of 150 MHz
+(doc/crossings.rst).
 
 The whole analog core, castor_core, is drawn and signed off on its own by
 `signoff run signoff/castor_core.toml`, and the drawn integrator by
@@ -122,10 +144,9 @@ extracted layouts, and both end SIGNOFF PASS.
 |---|---|---|---|
 | DRC, kit KLayout deck | 0 errors | 0 errors | 0 errors |
 | LVS against the schematic levels | match | match | match |
-| Cutoff of the best code, castor_core alone, worst corner | 7 % max | 3.26 % (ff_cold) | |
+| Cutoff of the best code, castor_core alone, worst corner | 7 % max | CORECUT % (ff_cold) | |
 | Unity-gain frequency step of castor_integ alone, worst corner | 12 % max | | 8.38 % (ss_hot) |
-| Area | | 34,475 um2 (114.0 um x 302.25 um) | 4,968 um2 |
-| Wiring capacitance | | 4,000 fF | 579 fF |
+| Area | | 43,616 um2 (114.0 um x 382.4 um) | 4,968 um2 |
 | Largest N+ distance to a substrate tie (`make lub`) | 20 um max | 15.8 um | 14.2 um |
 
 The kit's DRC deck flags an N+ area only where no part of it lies within
@@ -136,49 +157,54 @@ signoff runs, so the project writes no second checker for them.
 
 The real-number model is checked against the transistors at every corner by
 two command benches. The model bench measures the cutoff at all 16 codes and
-a 100 mV step at the code in use, and the statistics bench the noise in three
-bands, the offset sigma and, at tt, HD3. The model's parameters come from the
-two-ports, noise and transfer of the transconductors, each drawn alone at its
-own width and extracted, and the rest of nodes X and Y from the drawn core in
-place, so every figure is a prediction: none is compared with the run that
-made its parameter. The figures below come from the CI run named in section
-4 (extracted core for the transistor side). Only model_cutoff is a row of the
-specification; the others are the project's own. signoff's table calls the
-model rows "schematic", because the two-port deck biases the blocks drawn
-alone from a schematic mid-rail generator.
+a 100 mV step at the code in use, and prints the step's CPU time on both
+sides, and the statistics bench the noise in three bands, the offset sigma
+and, at tt, HD3, and takes the calibration clock of every code for the
+model. The model's parameters come from the two-ports, noise, transfer and
+current offset of the transconductors, each drawn alone at its own width and
+extracted, and the rest of nodes X and Y from the drawn core in place, so
+every figure is a prediction: none is compared with the run that made its
+parameter. Only model_cutoff is a row of the specification; the others are
+the project's own. signoff's table calls the model rows "schematic", because
+the two-port deck biases the blocks drawn alone from a schematic mid-rail
+generator.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Model cutoff against the transistors, worst of 16 codes | 4 % max | 0.92 % | ff_cold | model against extracted core |
-| Model step response, RMS difference, no time shift | 3 % max | 0.89 % | ss_cold | model against extracted core |
-| Model noise, worst of three bands, against .noise | 20 % max | 6.08 % | ss_cold | model against extracted core |
-| Model offset sigma against 30 samples of other seeds | 20 % max | 26.0 % (missed, pending) | tt | model against extracted core |
-| Model HD3 less the transistors', 300 mVpp, 30 MHz | -3 dB to 3 dB | 1.08 dB | tt | model against extracted core |
+| Model cutoff against the transistors, worst of 16 codes | 4 % max | 0.93 % | ff_cold | model against extracted core |
+| Model step response, RMS difference, no time shift | 3 % max | 0.93 % | ss_cold | model against extracted core |
+| Model noise, worst of three bands, against .noise | 20 % max | 7.74 % | ff_hot | model against extracted core |
+| Model offset sigma against all 60 filter samples | 20 % max | 20.9 % (missed, pending) | ss_cold | model against extracted core |
+| Model HD3 less the transistors', 300 mVpp, 30 MHz | -3 dB to 3 dB | 1.28 dB | tt | model against extracted core |
 
-The offset row misses at tt and stands in signoff/pending. The model carries
-the sigma of seeds 1 to 30 and is judged on seeds 31 to 60, and two
-30-sample sigmas scatter by about 19% at one standard deviation (design
-review, note 4.21).
+The offset row misses at ss_cold by 0.9 points and stands in
+signoff/pending after three recorded attempts. The model follows the drawn
+fingers, while the filter samples that judge it simulate merged fingers,
+about 8 % more offset, and a 60-sample sigma scatters by about 9 % (design
+review, note 4.35). The model runs the 100 mV step about 25 times faster
+than the transistors at a 10 ps step (0.32 s against 8.0 s of CPU at tt).
 
-The sequencer's rows run once, at tt. The figures come from the same
-sign-off run.
+The logic rows run once. The figures come from the same sign-off run.
 
 | Row | Limit | Figure |
 |---|---|---|
 | Failed checks of the self-checking bench around the model | 0 | 0 of 334 |
 | Unknown outputs after reset in Icarus | 0 | 0 (48 cases) |
-| Routing and DRC violations after the stock flow | 0 | 0 |
-| Setup slack, slow and fast corners, 5 % derate | 0 ns min | 1.391 ns |
-| Hold slack, slow and fast corners, 5 % derate | 0 ns min | 0.111 ns |
+| Routing and DRC violations after the stock flow (castor_seq with castor_cal) | 0 | 0 |
+| Setup slack, slow and fast corners, 5 % derate | 0 ns min | SETUP ns |
+| Hold slack, slow and fast corners, 5 % derate | 0 ns min | HOLD ns |
 
-Five planted faults are caught by the sign-off runs: gm_bit_swap (the 8-
+Seven planted faults are caught by the sign-off runs: gm_bit_swap (the 8-
 and 4-finger cells on each other's code bit in schematic and layout, caught
 by step_rise), damping_ratio_swap (the core's damping transconductor 1.83
 instead of 1.38 times the integrators in schematic and layout, caught by
-model_cutoff), seq_ready_early (READY one settle cycle early, caught by
-sequencer_bench), in signoff/castor_integ.toml integ_axis_contact (caught by
-LVS), and in signoff/castor_core.toml core_code_contact (a via from the
-en3_buf spine landing on GD's EN2 line, caught by LVS).
+model_cutoff), cal_cross_own_side (the crossed damping wired to its own
+side in schematic and layout, so nothing oscillates, caught by cal_start),
+seq_ready_early (READY one settle cycle early, caught by sequencer_bench),
+cal_last_trial (the search keeps its last trial, caught by cal_bench), in
+signoff/castor_integ.toml integ_axis_contact (caught by LVS), and in
+signoff/castor_core.toml core_code_contact (a via from the en3_buf spine
+landing on GD's EN2 line, caught by LVS).
 
 The datasheet is doc/datasheet.rst. The crossing runs outside CI are
 recorded in doc/crossings.rst, and the design review and design notes in
