@@ -82,25 +82,28 @@ time) on the extracted core of the sign-off run, pin wire included.
      - Capacitance
      - Limit (project)
    * - EN4
-     - 4.38 fF
+     - 4.84 fF
      - 20 fF max
    * - EN3
-     - 3.68 fF
+     - 3.93 fF
      - 20 fF max
    * - EN2
-     - 3.68 fF
+     - 3.93 fF
      - 20 fF max
    * - EN1
-     - 3.69 fF
+     - 3.94 fF
      - 20 fF max
    * - EN0
-     - 3.70 fF
+     - 3.95 fF
      - 20 fF max
    * - PRE
-     - 3.80 fF
+     - 4.04 fF
      - 20 fF max
    * - MID_EN
-     - 3.74 fF
+     - 3.99 fF
+     - 20 fF max
+   * - CAL
+     - 4.45 fF
      - 20 fF max
 
 The sequencer castor_seq drives EN, PRE and MID_EN. Its ports are listed
@@ -195,7 +198,7 @@ fingers merged into one device each, which the source column calls
      - Source
    * - Cutoff of the best code against 150 MHz
      - 7% max
-     - 3.24%
+     - 3.77%
      - ff_cold
      - extracted core
    * - Largest code step
@@ -205,17 +208,17 @@ fingers merged into one device each, which the source column calls
      - extracted core
    * - Smallest code step
      - 0.5% min
-     - 3.29%
+     - 3.28%
      - ff_cold
      - extracted core
    * - Output noise, 1 MHz to 1 GHz
      - 400 uVrms max
-     - 228 uVrms
+     - 229 uVrms
      - ss_cold
      - extracted core
    * - Output noise at tt (stretch)
      - 300 uVrms max
-     - 191 uVrms
+     - 192 uVrms
      - tt
      - extracted core
    * - Passband peaking
@@ -230,17 +233,17 @@ fingers merged into one device each, which the source column calls
      - extracted core
    * - Mid-rail start-up to 1%
      - 20 ns max
-     - MIDRAIL ns
+     - 17.3 ns
      - ss_cold
      - extracted core
    * - Output offset, 3 sigma of 30 samples
      - 25 mV max
-     - 17.8 mV
-     - tt
+     - 14.8 mV
+     - ff_hot
      - extracted core
    * - Power-down supply current
      - 3 uA max
-     - PD uA
+     - 1.83 uA
      - ff_hot
      - extracted core
    * - Supply power at code 15
@@ -265,12 +268,12 @@ fingers merged into one device each, which the source column calls
      - extracted core
    * - Largest code step, 3 sigma of 30 samples
      - 12% max
-     - 9.79%
+     - 10.17%
      - ss_cold
      - extracted core
    * - Smallest code step, 3 sigma of 30 samples
      - 0.5% min
-     - 2.64%
+     - 2.49%
      - ss_cold
      - extracted core
 
@@ -283,11 +286,11 @@ static controls.
 
 The cutoff at every code and corner is plotted below for the transistors and
 for the model. The grey band is the 139.5 MHz to 160.5 MHz window. The
-nominal tuning range is 2.1:1 (107.1 MHz to 227.2 MHz at tt), and the code
+nominal tuning range is 2.15:1 (107.3 MHz to 230.8 MHz at tt), and the code
 in use is 5 at tt, 14 at ss_cold, 15 at ss_hot, 0 at ff_cold and 2 at
-ff_hot. At the window's ends code 15 reaches 146.64 MHz at ss_hot, 5.1%
-above 139.5 MHz, and code 0 gives 154.89 MHz at ff_cold, 3.5% under
-160.5 MHz. The step table of every corner, each step against its ideal value,
+ff_hot. At the window's ends code 15 reaches 148.31 MHz at ss_hot, 6.3%
+above 139.5 MHz, and code 0 gives 155.50 MHz at ff_cold, 3.1% under
+160.5 MHz (model bench, clean-clone CI run). The step table of every corner, each step against its ideal value,
 is in doc/records/cutoff_steps.rst.
 
 .. image:: records/cutoff_corners.png
@@ -361,7 +364,7 @@ bench, extracted core, 100 mV held at the input, clean-clone CI run).
      - Corner
    * - Output within 1% of final after pd release
      - 60 ns max
-     - SETTLE ns
+     - 29.4 ns
      - ss_cold
    * - READY after pd release
      - 60 ns max
@@ -369,15 +372,15 @@ bench, extracted core, 100 mV held at the input, clean-clone CI run).
      - ss_cold
    * - READY less settling time
      - 0 ns min
-     - MARGIN ns
+     - 10.6 ns
      - ss_cold
    * - Output settled, pd falling just before an edge
      - 60 ns max
-     - EARLY ns
+     - 25.6 ns
      - ss_cold
    * - Output settled, pd falling in a calibration run's first trial
      - 60 ns max
-     - RUN ns
+     - 29.5 ns
      - ss_cold
 
 In the last case a calibration request at 10 ns starts a run in
@@ -477,38 +480,38 @@ extracted core on the transistor side).
      - HD3 difference (limit 3 dB)
      - Code in use
    * - tt
-     - 0.22%
-     - 0.34%
-     - 3.06%
-     - 26.0% (missed)
-     - 1.08 dB
+     - 0.45%
+     - 0.36%
+     - 5.10%
+     - 11.9%
+     - 1.29 dB
      - 5
    * - ss_cold
-     - 0.48%
-     - 0.89%
-     - 6.08%
-     - 1.5%
+     - 0.62%
+     - 0.94%
+     - 5.89%
+     - 7.5%
      - not run
      - 14
    * - ss_hot
-     - 0.22%
-     - 0.55%
-     - 3.37%
+     - 0.46%
+     - 0.58%
+     - 4.52%
      - not run
      - not run
      - 15
    * - ff_cold
-     - 0.92%
-     - 0.37%
-     - 3.12%
+     - 0.90%
+     - 0.38%
+     - 7.07%
      - not run
      - not run
      - 0
    * - ff_hot
-     - 0.63%
-     - 0.23%
-     - 3.95%
-     - 7.2%
+     - 0.74%
+     - 0.24%
+     - 7.74%
+     - 14.3%
      - not run
      - 2
 
@@ -524,17 +527,18 @@ compares the sigma of 200 model instances with all 60 transistor mismatch
 samples of the filter. The filter samples simulate castor_core with
 parallel fingers merged, whose width and length draws the kit takes once
 for each merged device, so they lie about 8% above a model that follows the
-drawn fingers (design review, note 4.35), and the miss at ss_cold is listed
-as an open item. The HD3
+drawn fingers (design review, note 4.35), so the row has less margin than
+its figures suggest. The HD3
 figure is the model's HD3 less the transistors' at 300 mVpp and 30 MHz. A
 planted fault (the core's damping transconductor sized 1.83 instead of
 1.38 times the integrators, in schematic and layout) is caught by the cutoff
 row, because the model takes the damping transconductor drawn alone at its
 design width.
 
-The model runs the 100 mV step about 25 times faster than the transistors
-at 10 ps (0.32 s against 8.0 s of CPU at tt, printed on the model bench's
-record). Its error and CPU time at 10, 20 and 40 ps are recorded in
+The model runs the 100 mV step 25 to 40 times faster than the transistors
+at 10 ps: 0.32 s against 8.0 s of CPU at tt in a run alone, and against
+13.1 s in the clean-clone CI run, where other runs shared the machine (the
+model bench prints both on its record). Its error and CPU time at 10, 20 and 40 ps are recorded in
 doc/records/model_speed.rst (``make model-speed``). At 20 ps the step stays
 within 0.08% of the 10 ps step at every corner and code, at half the CPU.
 At 40 ps it stays within 0.25% except at ff_hot, where it reaches 0.50% at
@@ -575,10 +579,10 @@ below.
      - 0
    * - Worst setup slack
      - 0 ns min
-     - 1.391 ns (slow)
+     - 0.065 ns (slow)
    * - Worst hold slack
      - 0 ns min
-     - 0.111 ns (fast)
+     - 0.123 ns (fast)
 
 10 Calibration
 ==============
@@ -588,8 +592,8 @@ disturb the count, and a crossed damping transconductor of 2.0 units,
 castor_gmx, is switched on at the code on EN beside GD's 1.38 units. The
 net 0.62 units of negative conductance at Y make the two-integrator loop
 oscillate near its cutoff, and castor_squarer turns OUTP against OUTN into
-a rail-to-rail clock on CAL_CLK, from about 59 MHz (ss_hot, code 0) to
-269 MHz (ff_cold, code 15). GD stays on, so the common-mode conductance at
+a rail-to-rail clock on CAL_CLK, from about 60 MHz (ss_hot, code 0) to
+270 MHz (ff_cold, code 15). GD stays on, so the common-mode conductance at
 Y rises and the common-mode loop cannot latch. In normal mode castor_gmx is
 off and carries the least dummy that can be drawn, and the squarer draws no
 current.
@@ -602,7 +606,7 @@ approximation measures four trials (five when no bit is kept) and keeps the
 code whose count is nearest the fixed target of 131 (a 128 MHz clock), a
 tie going to the lower code. The chip knows neither its corner nor its
 temperature, so the one target sits at the centre of the ratio of the clock
-to the -3 dB frequency near 150 MHz over the corners (0.824 to 0.892).
+to the -3 dB frequency near 150 MHz over the corners (0.82 to 0.89).
 
 A run is started by a rising edge of cal_req while pd is high, or with
 bg_en high once every BG_INTERVAL_CYCLES of power-down. Its sequence is
@@ -633,7 +637,7 @@ A fall of pd, the start of a burst, aborts a run at once: CAL, EN and the
 run's PRE and MID_EN drop asynchronously, and the wake-up proceeds as from
 power-down with the last committed code. A request while pd is low is
 refused. The charge of a run and the leakage are taken at ff_hot on the
-drawn core. In calibration the macro draws 2.75 mA at code 0 and 5.37 mA at
+drawn core. In calibration the macro draws 2.75 mA at code 0 and 5.36 mA at
 code 15 there (cal_start bench), so a run of five trials draws at most
 227 nC, and about 118 nC on ff_hot's own trials (codes 8, 4, 2 and 3, with
 the current interpolated between codes 0 and 15). The power-down current
@@ -645,7 +649,8 @@ at most 5.1 runs a second keep the average within it. BG_INTERVAL_CYCLES is
 The figures below come from the calibrated cutoff bench (the oscillation at
 every code from .ac and a transient at code 8, the search in Icarus around
 the model's oscillator with those frequencies, and the picked code's -3 dB
-frequency from .ac, extracted core) in the runs of this release (README).
+frequency from .ac, extracted core) in the clean-clone CI run of this
+release (README).
 
 .. list-table::
    :header-rows: 1
@@ -659,39 +664,39 @@ frequency from .ac, extracted core) in the runs of this release (README).
      - Error (limit 7%)
    * - tt
      - 6
-     - 129.90
-     - 0.835
-     - 155.65
-     - +3.77%
+     - 130.35
+     - 0.833
+     - 156.52
+     - +4.35%
    * - ss_cold
      - 13
-     - 127.34
-     - 0.892
-     - 142.78
-     - -4.81%
+     - 127.68
+     - 0.890
+     - 143.41
+     - -4.40%
    * - ss_hot
      - 15
-     - 123.47
-     - 0.838
-     - 147.43
-     - -1.72%
+     - 123.95
+     - 0.836
+     - 148.31
+     - -1.13%
    * - ff_cold
      - 0
-     - 127.87
-     - 0.827
-     - 154.67
-     - +3.12%
+     - 128.28
+     - 0.825
+     - 155.50
+     - +3.67%
    * - ff_hot
      - 2
-     - 125.71
-     - 0.824
-     - 152.65
-     - +1.76%
+     - 126.24
+     - 0.822
+     - 153.67
+     - +2.45%
 
 At the crossings the calibrated cutoff lies within 5.52% of 150 MHz (ff_hot
 at 1.14 V, doc/crossings.rst). From a 20 uA, 1 ns differential kick the
-clock is steady within 2% after 42.4 ns at ss_hot and 39.5 ns at ff_hot at
-code 0, and 21.4 ns and 19.5 ns at code 15, with 508 mV to 632 mV of
+clock is steady within 2% after 42.2 ns at ss_hot and 39.3 ns at ff_hot at
+code 0, and 21.4 ns and 19.4 ns at code 15, with 507 mV to 631 mV of
 differential peak amplitude at the squarer (limits 60 ns and 200 mV). In
 silicon the oscillation starts from noise, which takes about 2.6 times as
 long as from the kick, still well inside the 64-cycle (256 ns) settle. The
@@ -740,7 +745,7 @@ figures below from ``signoff run signoff/castor_core.toml`` and
      - match
    * - Cutoff of the best code, castor_core alone, worst corner
      - 7% max
-     - 3.26% (ff_cold)
+     - 3.77% (ff_cold)
      -
    * - Unity-gain frequency step, castor_integ alone, worst corner
      - 12% max
@@ -748,7 +753,7 @@ figures below from ``signoff run signoff/castor_core.toml`` and
      - 8.38% (ss_hot)
    * - Area
      -
-     - 43,018 um2 (114.0 um x 377.1 um)
+     - 43,616 um2 (114.0 um x 382.4 um)
      - 4,968 um2
    * - Wiring capacitance
      -
@@ -789,17 +794,6 @@ castor_squarer squares OUTP against OUTN into CAL_CLK in calibration mode.
 12 Unmet and open items
 =======================
 
-The items below are open in this release. Each stands in signoff/pending.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
-
-   * - Item
-     - Reason
-   * - Model offset
-     - 20.9% at ss_cold against 20%, 1.1% at tt and 0.4% at ff_hot. The
-       model follows the drawn fingers, while the 60 filter samples that
-       judge it simulate merged fingers, about 8% more offset, and a
-       60-sample sigma scatters by about 9%. The row stays open after three
-       recorded attempts (design review, notes 4.21 and 4.35).
+No item is open in this release, and signoff/pending is empty. The model
+offset row, which stood open before, is met at its three corners on this
+core (design review, note 4.35).

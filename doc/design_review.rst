@@ -1630,17 +1630,17 @@ keeps, and that accounts for most of the 11% to 12% at ss_cold and ff_hot.
 The noise figures moved by another draw of the generator, because the
 offset no longer takes the noise generator's first draw.
 
-On the core with calibration mode the statistics bench gives 1.09% at tt,
-20.9% at ss_cold and 0.41% at ff_hot: the model's sigmas are unchanged
-(14.95 mV, 10.23 mV and 15.18 mV at 3 sigma), and the filter samples give
-15.12 mV, 12.94 mV and 15.11 mV. The added devices shift the kit's draw
-sequence, so the 60 samples are another draw, and at ss_cold it sits 12%
-above the 11.59 mV of the draw before. With the merged fingers' 8% and the
-judged sigma's own scatter of about 9%, the row misses at ss_cold by
-0.9 points and stays in signoff/pending. This is the third recorded attempt
-on the row: the 30-sample scheme (26.0% at tt), the block samples on the
-core before calibration mode (met at all three corners) and this run. No
-seed was changed to pass it.
+On the core with calibration mode and before the mid-rail boost the
+statistics bench gave 1.09% at tt, 20.9% at ss_cold and 0.41% at ff_hot: the
+model's sigmas were 14.95 mV, 10.23 mV and 15.18 mV at 3 sigma, and the
+filter samples 15.12 mV, 12.94 mV and 15.11 mV. The added devices shift the
+kit's draw sequence, so the 60 samples are another draw each time the
+netlist changes. With the boost (note 4.40) the clean-clone CI run gives
+11.9% at tt, 7.5% at ss_cold and 14.3% at ff_hot (model 14.31 mV, 11.12 mV
+and 14.38 mV, filter 16.24 mV, 12.03 mV and 16.78 mV), and the row is met.
+The figure moves by several points with each new draw, while the model's
+own sigma moves by under 3%, so the row's margin is smaller than its
+figures suggest. No seed was changed to pass it.
 
 4.36 Model speed
 ----------------

@@ -68,7 +68,7 @@ The macro's ports are listed below.
 ## 3 Results
 
 The figures below come from `signoff run signoff/castor_gmc.toml` in the
-clean-clone CI run at commit d7210bf (section 4), with the whole analog core
+clean-clone CI run at commit 8cb1628 (section 4), with the whole analog core
 drawn and extracted (castor_core, parallel fingers merged into one device
 each). Each figure is the worst over the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot) unless its row names fewer. `tools/check_extracted.sh`
@@ -77,19 +77,19 @@ the extracted castor_core.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Cutoff of the best code against 150 MHz | 7 % max | 3.24 % | ff_cold | extracted core |
+| Cutoff of the best code against 150 MHz | 7 % max | 3.77 % | ff_cold | extracted core |
 | Largest code step | 12 % max | 8.17 % | ss_cold | extracted core |
-| Smallest code step (cutoff rises at every step) | 0.5 % min | 3.29 % | ff_cold | extracted core |
-| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 228 uVrms | ss_cold | extracted core |
-| Output noise at tt (stretch) | 300 uVrms max | 191 uVrms | tt | extracted core |
+| Smallest code step (cutoff rises at every step) | 0.5 % min | 3.28 % | ff_cold | extracted core |
+| Output noise, 1 MHz to 1 GHz | 400 uVrms max | 229 uVrms | ss_cold | extracted core |
+| Output noise at tt (stretch) | 300 uVrms max | 192 uVrms | tt | extracted core |
 | Passband peaking | 1 dB max | 0.21 dB | ss_cold | extracted core |
 | Common-mode loop gain at 1 MHz | 0.7 max | 0.418 | ss_cold | extracted core |
-| Mid-rail start-up to 1 % | 20 ns max | MIDRAIL ns | ss_cold | extracted core |
-| Output offset, 3 sigma of 30 samples | 25 mV max | 17.8 mV | tt | extracted core |
-| Output settled after pd release | 60 ns max | SETTLE ns | ss_cold | extracted core |
+| Mid-rail start-up to 1 % | 20 ns max | 17.3 ns | ss_cold | extracted core |
+| Output offset, 3 sigma of 30 samples | 25 mV max | 14.8 mV | ff_hot | extracted core |
+| Output settled after pd release | 60 ns max | 29.4 ns | ss_cold | extracted core |
 | READY after pd release | 60 ns max | 40.0 ns | ss_cold | extracted core |
-| READY less settling time | 0 ns min | MARGIN ns | ss_cold | extracted core |
-| Power-down supply current | 3 uA max | PD uA | ff_hot | extracted core |
+| READY less settling time | 0 ns min | 10.6 ns | ss_cold | extracted core |
+| Power-down supply current | 3 uA max | 1.83 uA | ff_hot | extracted core |
 | Supply power at code 15 | 3.5 mW max | 2.72 mW | tt | extracted core |
 | Gain at 20 MHz after READY | -1 dB to 1 dB | -0.23 dB | tt | extracted core |
 | 20 MHz gain less 600 MHz gain | 20 dB min | 23.7 dB | ff_hot | extracted core |
@@ -111,11 +111,11 @@ at ss_cold, and on the load of each digital pin, from the pins bench at tt.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Largest code step, 3 sigma of 30 samples | 12 % max | 9.79 % | ss_cold | extracted core |
-| Smallest code step, 3 sigma of 30 samples | 0.5 % min | 2.64 % | ss_cold | extracted core |
-| Output settled after pd release, shortest precharge | 60 ns max | EARLY ns | ss_cold | extracted core |
-| Output settled after a pd fall in a calibration run | 60 ns max | RUN ns | ss_cold | extracted core |
-| Input capacitance of a digital pin at 1 MHz, largest | 20 fF max | 4.45 fF (EN4) | tt | extracted core |
+| Largest code step, 3 sigma of 30 samples | 12 % max | 10.17 % | ss_cold | extracted core |
+| Smallest code step, 3 sigma of 30 samples | 0.5 % min | 2.49 % | ss_cold | extracted core |
+| Output settled after pd release, shortest precharge | 60 ns max | 25.6 ns | ss_cold | extracted core |
+| Output settled after a pd fall in a calibration run | 60 ns max | 29.5 ns | ss_cold | extracted core |
+| Input capacitance of a digital pin at 1 MHz, largest | 20 fF max | 4.84 fF (EN4) | tt | extracted core |
 
 Calibration mode has rows of its own. The calibrated cutoff bench measures
 the oscillation at every code from .ac and a transient at code 8, runs
@@ -126,10 +126,10 @@ hot corners, where it grows slowest.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Cutoff of the code that calibration picks against 150 MHz | 7 % max | 4.81 % | ss_cold | extracted core and the logic |
+| Cutoff of the code that calibration picks against 150 MHz | 7 % max | 4.40 % | ss_cold | extracted core and the logic |
 | Common-mode loop gain in calibration mode | 0.7 max | 0.175 | ss_cold | extracted core |
-| Time from the kick to a clock steady within 2 % | 60 ns max | 42.4 ns | ss_hot, code 0 | extracted core |
-| Differential amplitude at the squarer | 200 mV min | 508 mV | ff_hot, code 15 | extracted core |
+| Time from the kick to a clock steady within 2 % | 60 ns max | 42.2 ns | ss_hot, code 0 | extracted core |
+| Differential amplitude at the squarer | 200 mV min | 507 mV | ff_hot, code 15 | extracted core |
 | Failed checks of the calibration logic bench | 0 | 0 of 848 | tt | logic around the model |
 
 At the crossings the calibrated cutoff lies within 5.52 % of 150 MHz
@@ -144,7 +144,7 @@ extracted layouts, and both end SIGNOFF PASS.
 |---|---|---|---|
 | DRC, kit KLayout deck | 0 errors | 0 errors | 0 errors |
 | LVS against the schematic levels | match | match | match |
-| Cutoff of the best code, castor_core alone, worst corner | 7 % max | CORECUT % (ff_cold) | |
+| Cutoff of the best code, castor_core alone, worst corner | 7 % max | 3.77 % (ff_cold) | |
 | Unity-gain frequency step of castor_integ alone, worst corner | 12 % max | | 8.38 % (ss_hot) |
 | Area | | 43,616 um2 (114.0 um x 382.4 um) | 4,968 um2 |
 | Largest N+ distance to a substrate tie (`make lub`) | 20 um max | 15.8 um | 14.2 um |
@@ -171,18 +171,20 @@ generator.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Model cutoff against the transistors, worst of 16 codes | 4 % max | 0.93 % | ff_cold | model against extracted core |
-| Model step response, RMS difference, no time shift | 3 % max | 0.93 % | ss_cold | model against extracted core |
+| Model cutoff against the transistors, worst of 16 codes | 4 % max | 0.90 % | ff_cold | model against extracted core |
+| Model step response, RMS difference, no time shift | 3 % max | 0.94 % | ss_cold | model against extracted core |
 | Model noise, worst of three bands, against .noise | 20 % max | 7.74 % | ff_hot | model against extracted core |
-| Model offset sigma against all 60 filter samples | 20 % max | 20.9 % (missed, pending) | ss_cold | model against extracted core |
-| Model HD3 less the transistors', 300 mVpp, 30 MHz | -3 dB to 3 dB | 1.28 dB | tt | model against extracted core |
+| Model offset sigma against all 60 filter samples | 20 % max | 14.3 % | ff_hot | model against extracted core |
+| Model HD3 less the transistors', 300 mVpp, 30 MHz | -3 dB to 3 dB | 1.29 dB | tt | model against extracted core |
 
-The offset row misses at ss_cold by 0.9 points and stands in
-signoff/pending after three recorded attempts. The model follows the drawn
-fingers, while the filter samples that judge it simulate merged fingers,
-about 8 % more offset, and a 60-sample sigma scatters by about 9 % (design
-review, note 4.35). The model runs the 100 mV step about 25 times faster
-than the transistors at a 10 ps step (0.32 s against 8.0 s of CPU at tt).
+The offset row is met at its three corners (11.9 % at tt, 7.5 % at ss_cold,
+14.3 % at ff_hot). The model follows the drawn fingers, while the filter
+samples that judge it simulate merged fingers, about 8 % more offset, and a
+60-sample sigma scatters by about 9 %, so the row has less margin than its
+figures suggest (design review, note 4.35). The model runs the 100 mV step 25 to 40 times faster
+than the transistors at a 10 ps step (0.32 s against 8.0 s of CPU at tt in a
+run alone, and against 13.1 s in the CI run, where other runs shared the
+machine).
 
 The logic rows run once. The figures come from the same sign-off run.
 
@@ -191,8 +193,8 @@ The logic rows run once. The figures come from the same sign-off run.
 | Failed checks of the self-checking bench around the model | 0 | 0 of 334 |
 | Unknown outputs after reset in Icarus | 0 | 0 (48 cases) |
 | Routing and DRC violations after the stock flow (castor_seq with castor_cal) | 0 | 0 |
-| Setup slack, slow and fast corners, 5 % derate | 0 ns min | SETUP ns |
-| Hold slack, slow and fast corners, 5 % derate | 0 ns min | HOLD ns |
+| Setup slack, slow and fast corners, 5 % derate | 0 ns min | 0.065 ns |
+| Hold slack, slow and fast corners, 5 % derate | 0 ns min | 0.123 ns |
 
 Seven planted faults are caught by the sign-off runs: gm_bit_swap (the 8-
 and 4-finger cells on each other's code bit in schematic and layout, caught
