@@ -1710,8 +1710,8 @@ crossed block added in the netlist, off) moved the cutoff by +0.1% to +1.4%
 and left 0.02 dB of peaking at ss_cold.
 
 On the drawn core (signoff sim runs of the calibrated cutoff and start
-benches, before the mid-rail boost of note 4.40, whose clean-clone CI
-figures differ by under 1%) the oscillation at code 0 and code 15 starts at
+benches, before the mid-rail boost of note 4.40; the clean-clone CI run
+gives clock ratios within 0.3% of these) the oscillation at code 0 and code 15 starts at
 every corner, the weakest conductance at the zero of susceptance being -159 uS
 (ss_hot), and grows from the kick to a steady clock in 13 ns to 42 ns with
 500 mV to 690 mV of differential amplitude at the squarer. The ratio of the
