@@ -69,13 +69,13 @@ listed in the table below.
 
 Every figure below comes from the design as signed off here: the whole
 core drawn and extracted (castor_core, with parallel fingers merged) with
-calibration mode. The ac, cm, pd and cal_cutoff figures come from one run of
-``make crossings`` (two runs at a time, one thread each) on the core before
-the mid-rail generator's boost was added (design note 4.40), which acts only
-while PRE is high and so not in those benches. The midrail and wake benches,
-where it acts, were run again at every crossing after it was added, with
-the same command. Each figure was made by exactly this command, with the
-bench and the corner of its table row::
+calibration mode and the mid-rail generator's boost (design note 4.40). The
+benches were run with the command of ``make crossings``, two runs at a time,
+one thread each, while other runs shared the machine: midrail and wake
+once the boost was drawn, and ac, cm, pd and cal_cutoff again after the
+boost's drawing had lengthened the spines. Each figure was made by exactly
+this command, with the bench and the corner of its
+table row::
 
    signoff sim crossings/castor_gmc_crossings.toml BENCH --corner CORNER --out build/crossings/CORNER/BENCH -j 1
 
@@ -138,53 +138,53 @@ between adjacent codes.
      - peaking (max 1 dB)
      - Status
    * - ss_cold
-     - 0.702
-     - 8.16
-     - 3.46
-     - 228
-     - 0.205
-     - met
-   * - ss_cold_1v26
-     - 1.81
-     - 7.85
-     - 3.43
-     - 198
-     - 0.089
-     - met
-   * - ff_hot_1v14
-     - 0.058
-     - 7.66
-     - 3.44
-     - 198
-     - 0.0569
-     - met
-   * - ss_cold_bcs
-     - 0.66
-     - 8.16
+     - 0.281
+     - 8.17
      - 3.45
      - 229
-     - 0.193
+     - 0.211
+     - met
+   * - ss_cold_1v26
+     - 2.22
+     - 7.83
+     - 3.44
+     - 199
+     - 0.092
+     - met
+   * - ff_hot_1v14
+     - 0.647
+     - 7.64
+     - 3.44
+     - 198
+     - 0.0615
+     - met
+   * - ss_cold_bcs
+     - 0.237
+     - 8.17
+     - 3.44
+     - 229
+     - 0.198
      - met
    * - ss_hot_bcs
-     - 1.58
+     - 0.965
      - 7.77
-     - 3.51
-     - 219
-     - 0.0875
+     - 3.5
+     - 220
+     - 0.0926
      - met
    * - ff_cold_wcs
-     - 3.19
+     - 3.73
      - 7.6
-     - 3.3
-     - 178
-     - 0.0517
+     - 3.29
+     - 179
+     - 0.0552
      - met
    * - ff_hot_wcs
-     - 1.86
+     - 2.53
      - 7.58
      - 3.39
      - 198
-     - 0.0406
+     - 0.0444
      - met
 
 The 300 uVrms noise goal (noise_typical, a stretch row) is stated at typical
@@ -275,25 +275,25 @@ The pd bench gave the supply current in power-down listed below.
      - pd_current (max 3 uA)
      - Status
    * - ss_cold
-     - 0.000987
+     - 0.000989
      - met
    * - ss_cold_1v26
      - 0.00151
      - met
    * - ff_hot_1v14
-     - 1.71
+     - 1.72
      - met
    * - ss_cold_bcs
-     - 0.000987
+     - 0.000989
      - met
    * - ss_hot_bcs
-     - 0.0355
+     - 0.0357
      - met
    * - ff_cold_wcs
-     - 0.0688
+     - 0.0692
      - met
    * - ff_hot_wcs
-     - 1.82
+     - 1.83
      - met
 
 3.5 Wake-up
@@ -365,42 +365,42 @@ calibration run, listed below.
      - wake_settle_run (max 60 ns)
      - Status
    * - ss_cold
-     - 4.81
+     - 4.39
      - 0.175
      - 29.5
      - met
    * - ss_cold_1v26
-     - 1.64
+     - 4.51
      - 0.174
      - 28.6
      - met
    * - ff_hot_1v14
-     - 5.52
+     - 6.24
      - 0.171
      - 28.4
      - met
    * - ss_cold_bcs
-     - 4.77
+     - 4.35
      - 0.175
      - 29.5
      - met
    * - ss_hot_bcs
-     - 1.69
+     - 1.1
      - 0.174
      - 29
      - met
    * - ff_cold_wcs
-     - 3.07
+     - 3.62
      - 0.173
      - 28.1
      - met
    * - ff_hot_wcs
-     - 1.72
+     - 2.4
      - 0.17
      - 28.1
      - met
 
-The worst calibrated cutoff at the crossings is 5.52 % at ff_hot_1v14.
+The worst calibrated cutoff at the crossings is 6.24 % at ff_hot_1v14.
 
 4 Misses
 ========

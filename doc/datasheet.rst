@@ -693,7 +693,7 @@ release (README).
      - 153.67
      - +2.45%
 
-At the crossings the calibrated cutoff lies within 5.52% of 150 MHz (ff_hot
+At the crossings the calibrated cutoff lies within 6.24% of 150 MHz (ff_hot
 at 1.14 V, doc/crossings.rst). From a 20 uA, 1 ns differential kick the
 clock is steady within 2% after 42.2 ns at ss_hot and 39.3 ns at ff_hot at
 code 0, and 21.4 ns and 19.4 ns at code 15, with 507 mV to 631 mV of

@@ -132,7 +132,7 @@ hot corners, where it grows slowest.
 | Differential amplitude at the squarer | 200 mV min | 507 mV | ff_hot, code 15 | extracted core |
 | Failed checks of the calibration logic bench | 0 | 0 of 848 | tt | logic around the model |
 
-At the crossings the calibrated cutoff lies within 5.52 % of 150 MHz
+At the crossings the calibrated cutoff lies within 6.24 % of 150 MHz
 (doc/crossings.rst).
 
 The whole analog core, castor_core, is drawn and signed off on its own by
