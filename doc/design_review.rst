@@ -1826,6 +1826,29 @@ needed 67.3 um a side against 55.5 um, and all four in the generator tile
 made the row 40.45 um high, so both were dropped; the row kept is 31.91 um
 high and the core 114.0 um by 382.4 um (43,616 um2).
 
+4.41 CPU of the CI with calibration mode
+----------------------------------------
+
+The clean-clone CI run at commit 8cb1628 took 12,596 CPU seconds and 3256 s
+of wall time, against 4,596 s before calibration mode, and so misses the
+7,200 s budget of note 4.34. The run was not repeated on an idle machine or
+on 2 cores, and its CPU was not split by bench. The run before it (commit
+d7210bf, identical figures, other runs sharing the machine more heavily)
+took 11,443 s. What was measured apart, with ``signoff sim`` on a shared
+machine, is listed below. The cal_start bench takes 48 s to 70 s a run (four
+runs in the rows and ten in the fault cal_cross_own_side, which fail fast
+because nothing oscillates). The calibrated cutoff bench takes about 120 s
+a corner (a transient at code 8, two .ac sweeps of 16 codes and an Icarus
+search). The statistics bench gained the block offset decks (22 s to 44 s
+a corner) and the calibration clock's .ac and transient (about 60 s a
+corner). The wake bench runs three combinations at ss_cold instead of two.
+Three circuit faults now rebuild the layouts with ``make all``. The core has
+1,114 merged devices against 846, which slows every filter bench and the
+model bench's two-port deck. Trimming is left open: the calibrated cutoff
+bench and the statistics bench could share one transient deck's length with
+a shorter run at the fast corners, cal_start could run its fault at one
+code, and the mismatch samples could run at a longer step.
+
 5 Review of the re-sized unit
 =============================
 

@@ -244,12 +244,15 @@ what it needs, and its last line gives the run's wall time and its CPU
 seconds (user plus system of every process it started), against a budget of
 7,200 CPU seconds.
 
-A clean-clone run of .ci/run at commit 8549ea3, with an empty HOME and
-PYTHON_EXE unset on an 8-core machine that other runs shared, took 1148 s of
-wall time and 4596 CPU seconds. Every figure in section 3 comes from that
-run. Merging the parallel fingers of the drawn blocks (design review, note
-4.29) is what keeps the whole core within the budget. The CPU seconds of
-each bench are given in the design review, note 4.34.
+A clean-clone run of .ci/run at commit 8cb1628, with an empty HOME and
+PYTHON_EXE unset on an 8-core machine that other runs shared, took 3256 s of
+wall time and 12,596 CPU seconds, and ended SIGNOFF PASS on all three
+configurations. Every figure in section 3 comes from that run. The CPU
+seconds are over the 7,200 s budget: the calibration benches, the two new
+faults and the larger core more than doubled the run, and other runs on the
+machine inflated each process's time (design review, note 4.41). On a
+2-core machine this run would need about 105 minutes of CI's 120, so
+trimming it is the next piece of work.
 
 Longer runs are make targets outside CI. Their results are committed.
 
