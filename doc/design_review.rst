@@ -1804,6 +1804,18 @@ failures. The flow takes castor_cal inside castor_seq, with CAL_CLK's clock
 at 2.83 ns (353 MHz) in an asynchronous group with clk, on a core of 180 um
 square.
 
+Four bench failures were met while the calibration benches were written,
+each mended in the bench. The start bench's first runs (80 ns) were too
+short for eight clock periods at code 0, and now run 180 ns less 5 ns a
+code. The clock's edges are found one by one until a measure fails, and the
+statistics bench at first failed on ngspice's report of that last measure,
+so both command benches now pass over that one report and no other. The
+calibrated cutoff testbench first held its reset low from time zero, which
+gave the clears no edge and left the divider unknown, and then read the
+picked code half a cycle before the edge that takes the last decision, one
+code off at three corners; it now lowers the reset after time zero and
+reads the code once busy falls.
+
 4.40 Mid-rail start with calibration mode
 -----------------------------------------
 
