@@ -156,8 +156,8 @@ below.
 3 Operating conditions
 ======================
 
-Every figure in this datasheet is taken at the five corners below, with the
-source and load that the table gives.
+Each figure in this datasheet is taken at the five corners below unless its
+row names fewer, with the source and load that the table gives.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +236,7 @@ fingers merged into one device each, which the source column calls
      - 17.3 ns
      - ss_cold
      - extracted core
-   * - Output offset, 3 sigma of 30 samples
+   * - Output offset, 3 sigma of 30 samples at tt, ss_cold and ff_hot
      - 25 mV max
      - 14.8 mV
      - ff_hot

@@ -85,7 +85,7 @@ the extracted castor_core.
 | Passband peaking | 1 dB max | 0.21 dB | ss_cold | extracted core |
 | Common-mode loop gain at 1 MHz | 0.7 max | 0.418 | ss_cold | extracted core |
 | Mid-rail start-up to 1 % | 20 ns max | 17.3 ns | ss_cold | extracted core |
-| Output offset, 3 sigma of 30 samples | 25 mV max | 14.8 mV | ff_hot | extracted core |
+| Output offset, 3 sigma of 30 samples at tt, ss_cold and ff_hot | 25 mV max | 14.8 mV | ff_hot | extracted core |
 | Output settled after pd release | 60 ns max | 29.4 ns | ss_cold | extracted core |
 | READY after pd release | 60 ns max | 40.0 ns | ss_cold | extracted core |
 | READY less settling time | 0 ns min | 10.6 ns | ss_cold | extracted core |
